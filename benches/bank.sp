@@ -18,15 +18,8 @@ set num_threads=1
 echo "code frequency_hz" > bank_frequencies.txt
 set code = 0
 repeat 16
-  let bit = $code
-  let b0 = (bit - 2 * floor(bit / 2)) * vsupply
-  let b1 = (floor(bit / 2) - 2 * floor(bit / 4)) * vsupply
-  let b2 = (floor(bit / 4) - 2 * floor(bit / 8)) * vsupply
-  let b3 = floor(bit / 8) * vsupply
-  alter vc0 dc = $&b0
-  alter vc1 dc = $&b1
-  alter vc2 dc = $&b2
-  alter vc3 dc = $&b3
+  alterparam code = $code
+  reset
   ac lin 451 1.9e9 2.9e9
   let impedance_phase = ph(v(outp) - v(outn))
   meas ac resonance when impedance_phase=0

@@ -102,15 +102,8 @@ save outp outn
 echo "code gain" > cal_gain.txt
 set code = 0
 repeat 16
-  let bit = $code
-  let b0 = (bit - 2 * floor(bit / 2)) * vsupply
-  let b1 = (floor(bit / 2) - 2 * floor(bit / 4)) * vsupply
-  let b2 = (floor(bit / 4) - 2 * floor(bit / 8)) * vsupply
-  let b3 = floor(bit / 8) * vsupply
-  alter vc0 dc = $&b0
-  alter vc1 dc = $&b1
-  alter vc2 dc = $&b2
-  alter vc3 dc = $&b3
+  alterparam code = $code
+  reset
   ac lin 1 {TONE_HZ} {TONE_HZ}
   let out = mag(v(outp) - v(outn))
   echo "$code $&out" >> cal_gain.txt
