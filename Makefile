@@ -1,39 +1,105 @@
 SIGNOFF ?= signoff
-PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 CAL_RUN := build/signoff/holdtune.sim.cal/spec/cal/tt
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/lna_core.gds build/layout/cap_bank.gds
+RECORDED := runs/recorded.toml
+comma := ,
+space := $() $()
+ALL_CORNERS := $(subst $(space),$(comma),$(CORNERS))
 
-.PHONY: all cal test unit signoff detector decide clean
+# the project's own python, which the benches' scripts find first on the path
+VENV := $(abspath build/venv)
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
+
+.PHONY: all cal test unit rules signoff layout detector decide recorded hold-start supply-steps \
+	power-up offset-samples decide-mismatch comp-corners core-transient crossings stability-margin clean
 
 all: test
 
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # whole-circuit calibration at tt, kept in build/
-cal:
+cal: $(VENV)/installed $(LAYOUTS)
 	$(SIGNOFF) sim signoff/holdtune.toml cal --corner tt
 	grep -E '^step' $(CAL_RUN)/command.log
 	mkdir -p build/cal
 	$(PYTHON) scripts/plot_cal.py $(CAL_RUN)/cal_tran.txt build/cal/cal.png
 	@echo "transient in $(CAL_RUN)/cal_tran.txt, plot in build/cal/cal.png"
 
-test: unit signoff
+test: unit rules signoff
 
-unit:
+unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# latch-up and wide-metal spacing, measured on the drawn blocks
+rules: $(LAYOUTS)
+	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
+
+signoff: $(VENV)/installed $(LAYOUTS)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-# recorded decks with no locked row, every corner
-detector decide:
+# drawn blocks, each from its magic script, written to build/layout
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath $<) < /dev/null > $*.magic.log 2>&1 \
+	  || { tail -20 $*.magic.log; exit 1; }
+	test -s $@
+
+# recorded runs, failures too, each written to runs/ with its date
+# make recorded runs them all, about 5 hours of cpu time
+define record
 	mkdir -p runs
-	@for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim signoff/holdtune.toml $@ --corner $$corner; \
-	done | tee runs/$@.txt
+	{ date -u +'run of %Y-%m-%d %H:%M UTC'; $(SIGNOFF) sim $(1) --out build/signoff/$@ -j $(JOBS) 2>&1; } \
+	  | tee runs/$@.txt
+endef
+
+recorded: detector decide hold-start supply-steps power-up offset-samples decide-mismatch comp-corners \
+	core-transient crossings stability-margin
+
+detector decide: $(VENV)/installed $(LAYOUTS)
+	$(call record,signoff/holdtune.toml $@ --corner $(ALL_CORNERS))
+
+hold-start: $(VENV)/installed $(LAYOUTS)
+	$(call record,$(RECORDED) cal_best_low cal_best_high --corner tt)
+
+supply-steps: $(VENV)/installed $(LAYOUTS)
+	$(call record,$(RECORDED) cal_step_up cal_step_down cal_ramp_up cal_ramp_down --corner tt)
+
+power-up: $(VENV)/installed $(LAYOUTS)
+	$(call record,$(RECORDED) cal_power_up --corner ss_cold$(comma)ss_hot)
+
+offset-samples: $(VENV)/installed $(LAYOUTS)
+	$(call record,$(RECORDED) cal_mismatch --corner ss_hot --samples 30)
+
+decide-mismatch: $(VENV)/installed $(LAYOUTS)
+	$(call record,$(RECORDED) decide --corner ss_hot$(comma)ff_cold --samples 30)
+
+comp-corners: $(VENV)/installed $(LAYOUTS)
+	$(call record,$(RECORDED) comp --corner ss_hot$(comma)ff_cold --samples 30)
+
+core-transient: $(VENV)/installed $(LAYOUTS)
+	$(call record,$(RECORDED) core_tran --corner $(ALL_CORNERS))
+
+# output-to-input coupling far beyond the drawn core's, against the least mu
+stability-margin: $(VENV)/installed $(LAYOUTS)
+	$(call record,signoff/holdtune.toml lna --corner $(ALL_CORNERS) --at feedback=1e-18$(comma)10f$(comma)100f)
+
+crossings: $(VENV)/installed $(LAYOUTS)
+	$(call record,$(RECORDED) lna bank detector core_tran comp --corner ff_hot_low$(comma)ss_cold_bcs$(comma)ff_hot_wcs --samples 0)
 
 clean:
 	rm -rf build

@@ -15,17 +15,17 @@ rclock clock clk 100
 venable enable 0 pwl(0 0 100p 0 {100p+tedge} {vdd})
 renable enable cmp_en 100
 
-* held inputs at the level that the detector holds at tt
-* the holds float behind a few kohm, so kickback moves them as it moves the
-* detector's hold capacitors
+* held inputs across the held-level range of the corners
+* The holds float behind a few kohm, so kickback moves them as it moves the
+* detector's hold capacitors. The comparator is the first instance, as in the
+* top level, so a sample's draws are the same in both.
 vplus plus 0 dc {vcm+vdiff/2}
 vminus minus 0 dc {vcm-vdiff/2}
 rplus plus inp 3k
 rminus minus inm 3k
+x1 inp inm clk cmp_en win vdd 0 comparator
 xholdp inp vdd cap_cmim w=25.8u l=25.8u
 xholdm inm vdd cap_cmim w=25.8u l=25.8u
-
-x1 inp inm clk cmp_en win vdd 0 comparator
 cwin win 0 5f
 
 * start every run with win low
@@ -35,29 +35,43 @@ cwin win 0 5f
 set num_threads=1
 save v(win) v(clk) v(vdd)
 
-* bisection on the differential input
-let low = -20m
-let high = 20m
-let step = 0
-while step < 12
-  let mid = (low + high)/2
-  alterparam vdiff = $&mid
-  reset
-  tran 10p 9.9n
-  let last = length(v(win)) - 1
-  if v(win)[last] > v(vdd)[last]/2
-    let high = mid
-  else
-    let low = mid
+* bisection on the differential input at the low, middle and high held level
+let levels = vector(3)
+let levels[0] = 0.74
+let levels[1] = 0.9
+let levels[2] = 1.06
+let offsets = vector(3)
+let level = 0
+while level < 3
+  let common = levels[level]
+  alterparam vcm = $&common
+  let low = -20m
+  let high = 20m
+  let step = 0
+  while step < 12
+    let mid = (low + high)/2
+    alterparam vdiff = $&mid
+    reset
+    tran 10p 9.9n
+    let last = length(v(win)) - 1
+    if v(win)[last] > v(vdd)[last]/2
+      let high = mid
+    else
+      let low = mid
+    end
+    let step = step + 1
   end
-  let step = step + 1
+  let offsets[level] = (low + high)/2
+  let level = level + 1
 end
-let trip = (low + high)/2
-let offset_mv = abs(trip)*1e3
-print offset_mv
+let offset_low_mv = offsets[0]*1e3
+let offset_mid_mv = offsets[1]*1e3
+let offset_high_mv = offsets[2]*1e3
+let offset_mv = vecmax(abs(offsets))*1e3
+print offset_low_mv offset_mid_mv offset_high_mv offset_mv
 
-* decision delay, 1 mV past the trip point
-let drive = trip + 1m
+* decision delay at the high level, the slowest, 1 mV past the trip point
+let drive = offsets[2] + 1m
 alterparam vdiff = $&drive
 reset
 tran 10p 9.9n

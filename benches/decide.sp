@@ -26,12 +26,14 @@ rsample samplesource sample 100
 vcmp cmpsource 0 pwl(0 0 55n 0 55.05n {vdd} 65n {vdd} 65.05n 0)
 rcmp cmpsource cmp_en 100
 
+* comparator first, as in the top level, for the same mismatch draws
+xcomparator vnew vbest clk cmp_en win vdd 0 comparator
+
 * bias network from the bench reference
 iref vdd iref dc 100u
 xbias iref vgp vgn vcas vbdet vdd 0 bias
 
 xdetector outp outn vbdet track sample vnew vbest vdd 0 detector
-xcomparator vnew vbest clk cmp_en win vdd 0 comparator
 cwin win 0 10f
 .csparam vsupply={vdd}
 

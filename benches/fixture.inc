@@ -10,8 +10,8 @@ rsn sn gn 50 noisy=0
 
 .subckt gate_network sp sn inp inn
 xsource sp sn gp gn source_pair
-xlgp gp inp coil l=8.2n q=30
-xlgn gn inn coil l=8.2n q=30
+xlgp gp inp coil l=7.4n q=30
+xlgn gn inn coil l=7.4n q=30
 .ends gate_network
 
 * mixer input, returned to vdd
@@ -24,6 +24,9 @@ cn outn vdd 150f
 
 * whole circuit with the logic at rest, for small-signal decks
 * track and sample high as in reset, comparator not qualified
+* feedback is a capacitance from each output to its input, zero but in the
+* stability margin run
+.param feedback=1e-18
 .subckt small_signal sp sn code0 code1 code2 code3 outp outn vdd
 xtop inp inn iref clk cmp_en track sample code0 code1 code2 code3 win outp outn vdd 0 holdtune
 xsource sp sn inp inn gate_network
@@ -33,4 +36,6 @@ vclk clk 0 dc 0
 vcmp cmp_en 0 dc 0
 vtrack track 0 dc {vdd}
 vsample sample 0 dc {vdd}
+cfeedbackp outp inp {feedback}
+cfeedbackn outn inn {feedback}
 .ends small_signal

@@ -12,8 +12,10 @@ xss sourcep sourcen code0 code1 code2 code3 outp outn vdd small_signal
 vsp sourcep 0 dc 0 ac 0.70710678
 vsn sourcen 0 dc 0 ac -0.70710678
 
-* output port drive, open until the reverse run
+* output port drives, open until the reverse runs
 iport outn outp dc 0 ac 0
+icommonp 0 outp dc 0 ac 0
+icommonn 0 outn dc 0 ac 0
 
 * known answer for the noise figure: a matched 3 db pad a side at the circuit's
 * temperature, into a noiseless load, has f = 1 + (l - 1) t / 290
@@ -119,5 +121,41 @@ let delta = s11 * s22 - s12 * s21
 let mu = (1 - mag(s11)^2) / (mag(s22 - delta * conj(s11)) + mag(s12 * s21))
 let mu_min = vecmin(mu)
 print mu_min
+
+* common-mode two-port, 25 ohm ports
+* The halves share vcas and the substrate, so the common mode is its own case.
+alter iport acmag=0
+alter vsp acmag=0.70710678
+alter vsn acmag=0.70710678
+ac dec 40 1e8 2e10
+set common = $curplot
+let v1 = (v(xss.xsource.gp) + v(xss.xsource.gn)) / 2
+let i1 = (v(sourcep) - v(xss.xsource.gp) + v(sourcen) - v(xss.xsource.gn)) / 50
+let v2 = (v(outp) + v(outn)) / 2
+alter vsp acmag=0
+alter vsn acmag=0
+alter icommonp acmag=0.5
+alter icommonn acmag=0.5
+ac dec 40 1e8 2e10
+let v1r = (v(xss.xsource.gp) + v(xss.xsource.gn)) / 2
+let i1r = (v(sourcep) - v(xss.xsource.gp) + v(sourcen) - v(xss.xsource.gn)) / 50
+let v2r = (v(outp) + v(outn)) / 2
+let a1 = ({$common}.v1 + 25 * {$common}.i1) / 2
+let b1 = ({$common}.v1 - 25 * {$common}.i1) / 2
+let a2 = {$common}.v2 / 2
+let b2 = {$common}.v2 / 2
+let a1r = (v1r + 25 * i1r) / 2
+let b1r = (v1r - 25 * i1r) / 2
+let a2r = (v2r + 25) / 2
+let b2r = (v2r - 25) / 2
+let det = a1 * a2r - a1r * a2
+let s11 = (b1 * a2r - b1r * a2) / det
+let s12 = (b1r * a1 - b1 * a1r) / det
+let s21 = (b2 * a2r - b2r * a2) / det
+let s22 = (b2r * a1 - b2 * a1r) / det
+let delta = s11 * s22 - s12 * s21
+let mu = (1 - mag(s11)^2) / (mag(s22 - delta * conj(s11)) + mag(s12 * s21))
+let mu_common_min = vecmin(mu)
+print mu_common_min
 .endc
 .end

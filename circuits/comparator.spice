@@ -24,9 +24,9 @@ xdr2n eval gob vss vss sg13_lv_nmos w=3u l=0.13u ng=2                 $ tail and
 xdr2p eval gob vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 * strongarm
-xtail tail eval vss vss sg13_lv_nmos w=4u l=0.13u ng=2                $ limits current, keeps input pair saturated longer
-xinp dp inp tail vss sg13_lv_nmos w=120u l=0.5u ng=12                 $ 60 um2 for 0.7 mV pair sigma, near weak inversion
-xinm dm inm tail vss sg13_lv_nmos w=120u l=0.5u ng=12
+xtail tail eval vss vss sg13_lv_nmos w=4u l=1u ng=2                   $ long, so the input pair stays near weak inversion at a held level near vdd
+xinp dp inp tail vss sg13_lv_nmos w=160u l=0.5u ng=16                 $ 80 um2, the pair sets the offset near vdd
+xinm dm inm tail vss sg13_lv_nmos w=160u l=0.5u ng=16
 xlnp xp xm dp vss sg13_lv_nmos w=48u l=0.5u ng=8                      $ wide and long, latch offset divided by input gain
 xlnm xm xp dm vss sg13_lv_nmos w=48u l=0.5u ng=8
 xlpp xp xm vdd vdd sg13_lv_pmos w=48u l=0.4u ng=8                     $ fast regeneration, length against dl mismatch

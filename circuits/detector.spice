@@ -1,12 +1,11 @@
 .subckt detector outp outn vbdet track sample vnew vbest vdd vss
 
-* rectifying followers
-* The followers sit in an isolated p-well tied to venv, and each drain is tied
-* to its gate. Both lift the envelope gain above the 0.7 V/V of a plain
-* follower pair, which cannot reach 12 mV/dB at the 24 dB gain floor. Each
-* drain draws its 20 uA from the tank, a load of about 3.3 kohm per side.
-xmfp outp outp venv venv sg13_lv_nmos w=48u l=0.13u ng=6  $ weak inversion at 20 uA, about 34 fF load
-xmfn outn outn venv venv sg13_lv_nmos w=48u l=0.13u ng=6  $ matches xmfp
+* followers
+* Both followers sit in one isolated p-well tied to venv, so their threshold
+* does not move with the envelope and the pair keeps about 0.9 V/V.
+xmfp vdd outp venv venv sg13_lv_nmos w=48u l=0.13u ng=6   $ weak inversion at 20 uA, about 47 fF on the tank
+xmfn vdd outn venv venv sg13_lv_nmos w=48u l=0.13u ng=6   $ matches xmfp
+xiso venv vdd vss isolbox w=15u l=13u                     $ the well as drawn around both followers, n ring on vdd
 xmsink venv vbdet vss vss sg13_lv_nmos w=8u l=1u ng=4     $ four bias units, 40 uA for settling
 xcenv venv vdd cap_cmim w=26u l=26u                       $ 1 pF, ripple against settling
 

@@ -2,11 +2,14 @@
 
 .subckt holdtune inp inn iref clk cmp_en track sample code0 code1 code2 code3 win outp outn vdd vss
 
+* The comparator comes first, so that it takes the first mismatch draws of a
+* sample, as it does in the comp and decide decks, and a sample's offset there
+* is its offset here.
+xcomparator vnew vbest clk cmp_en win vdd vss comparator
 xbias iref vgp vgn vcas vbdet vdd vss bias
 xcore inp inn vgp vgn vcas sp sn outp outn vss lna_core
 xbank outp outn code0 code1 code2 code3 vdd vss cap_bank
 xdetector outp outn vbdet track sample vnew vbest vdd vss detector
-xcomparator vnew vbest clk cmp_en win vdd vss comparator
 
 * source and tank coils
 xlsp sp vss coil l=0.7n q=10
@@ -15,14 +18,11 @@ xltp outp vdd coil l=1n q=10
 xltn outn vdd coil l=1n q=10
 
 * wire loads
+* The core and the bank are drawn, and their extracted netlists carry their own
+* wiring, so only the pads and the routing between blocks stay estimates.
 * pad and esd capacitance
 cwinp inp vss 80f
 cwinn inn vss 80f
-* tank routing between core, bank and coils
-cwoutp outp vss 20f
-cwoutn outn vss 20f
-cwsp sp vss 10f
-cwsn sn vss 10f
 * detector taps and held levels
 cwvnew vnew vss 5f
 cwvbest vbest vss 5f

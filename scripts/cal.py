@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-circuit calibration: a transient of holdtune with its logic, then AC gain over the 16 codes."""
 
+import argparse
 import math
 import os
 import pathlib
@@ -19,8 +20,16 @@ TONE_DBM = -25.0
 SOURCE_OHM = 50.0
 PERIOD = 10e-9
 RELEASE = 20e-9
-STOP = 600e-9
+SEARCH = 580e-9
 STEP = 20e-12
+
+# supply disturbances, placed after code 7's sample closes and before code 8 is compared
+DISTURB = 287e-9
+SUPPLY_CASES = {"step_up": (10e-3, 1e-9), "step_down": (-10e-3, 1e-9),
+                "ramp_up": (20e-3, 30e-9), "ramp_down": (-20e-3, 30e-9)}
+
+# power-up: vdd ramps over 10 ns, then iref is applied
+RAMP = 10e-9
 
 # open-circuit peak voltage of a 50 ohm source of the given available power
 EMF = math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (TONE_DBM / 10))
@@ -29,7 +38,17 @@ WAVES = ["v(clk)", "v(done)", "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v
          "v(sample)", "v(win)", "v(xtop.vnew)", "v(xtop.vbest)", "i(vsupply)"]
 
 
-def circuit(environment, tone):
+def supply_source(case, power_up):
+    if power_up:
+        return f"vsupply vdd 0 pwl(0 0 {RAMP} {{vdd}})\niref vdd iref pwl(0 0 {RAMP} 0 {RAMP + 50e-12} 100u)"
+    if case:
+        size, span = SUPPLY_CASES[case]
+        return (f"vsupply vdd 0 pwl(0 {{vdd}} {DISTURB} {{vdd}} {DISTURB + span} {{vdd+({size})}})\n"
+                "iref vdd iref dc 100u")
+    return "vsupply vdd 0 dc {vdd}\niref vdd iref dc 100u"
+
+
+def circuit(environment, tone, supply="vsupply vdd 0 dc {vdd}\niref vdd iref dc 100u"):
     """The top level, the bench parts around it and the supply."""
     return f"""
 .include "{environment['SIGNOFF_HEADER']}"
@@ -47,21 +66,22 @@ xsource sp sn inp inn gate_network
 * mixer load
 xmixer outp outn vdd mixer_load
 
-vsupply vdd 0 dc {{vdd}}
-iref vdd iref dc 100u
+{supply}
 """
 
 
-def transient_deck(environment):
+def transient_deck(environment, release, options):
     amplitude = EMF / math.sqrt(2)
     tone = (f"vsp sp 0 dc 0 sin(0 {amplitude} {TONE_HZ})\n"
             f"vsn sn 0 dc 0 sin(0 {-amplitude} {TONE_HZ})")
+    start = {"low": ".ic v(xtop.vbest)=0", "high": ".ic v(xtop.vbest)={vdd}"}.get(options.best_start, "")
     return f"""holdtune calibration transient
-{circuit(environment, tone)}
+{circuit(environment, tone, supply_source(options.supply, options.power_up))}
+{start}
 * clock and reset through 100 ohm with 50 ps edges
 vclk clkin 0 pulse(0 {{vdd}} 5n 50p 50p 4.95n {PERIOD})
 rclk clkin clk 100
-vrst rstin 0 pwl(0 0 {RELEASE} 0 {RELEASE + 50e-12} {{vdd}})
+vrst rstin 0 pwl(0 0 {release} 0 {release + 50e-12} {{vdd}})
 rrst rstin rst_n 100
 
 * calibration logic
@@ -78,7 +98,7 @@ cdone done 0 10f
 .control
 set num_threads=1
 save {' '.join(WAVES)}
-tran {STEP} {STOP} 0 {STEP}
+tran {STEP} {release + SEARCH} 0 {STEP}
 wrdata cal_tran.txt {' '.join(WAVES)}
 .endc
 .end
@@ -128,13 +148,13 @@ def ngspice(folder, name, deck):
         raise MeasureError(f"ngspice {name} failed: {bad[:3] or done.returncode}")
 
 
-def search_steps(clock_edges, table, supply):
+def search_steps(clock_edges, table, supply, release=RELEASE):
     """Code, held levels and decision of each search step.
 
     Code i is applied at the (3 + 3i)th clock edge after the release, the comparator fires at the falling
     edge of the next cycle, and the logic reads its decision at the edge after that.
     """
-    edges = clock_edges[clock_edges > RELEASE]
+    edges = clock_edges[clock_edges > release]
     if edges.size < 4 + 3 * 15 + 1:
         raise MeasureError(f"only {edges.size} clock edges after the release")
     steps = []
@@ -151,13 +171,21 @@ def search_steps(clock_edges, table, supply):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--best-start", choices=["low", "high"], help="start the best hold at 0 V or at vdd")
+    parser.add_argument("--supply", choices=sorted(SUPPLY_CASES), help="disturb vdd during the search")
+    parser.add_argument("--power-up", type=float, metavar="DELAY",
+                        help="ramp vdd and iref from zero and release rst_n this long after iref")
+    options = parser.parse_args()
+    release = RAMP + options.power_up if options.power_up else RELEASE
+
     environment = os.environ
     folder = pathlib.Path(environment.get("SIGNOFF_DIR", "."))
     supply = float(environment["SIGNOFF_VDD"])
 
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "holdtune_cal"), str(ROOT / "rtl/holdtune_cal.sv")],
                    check=True)
-    ngspice(folder, "cal_tran", transient_deck(environment))
+    ngspice(folder, "cal_tran", transient_deck(environment, release, options))
     ngspice(folder, "cal_gain", ac_deck(environment))
 
     table = read_table(folder / "cal_tran.txt", 2 * len(WAVES))
@@ -165,7 +193,7 @@ def main():
     time = table[:, 0]
     clock_edges = rising_edges(time, table[:, 1], supply / 2)
 
-    for index, code, win, kept, new, best in search_steps(clock_edges, table, supply):
+    for index, code, win, kept, new, best in search_steps(clock_edges, table, supply, release):
         print(f"step {index:2d}  code {code:2d}  win {win}  kept {kept}  vnew {new:.4f} V  vbest {best:.4f} V")
 
     done_edges = rising_edges(time, table[:, 2], supply / 2)
@@ -183,11 +211,11 @@ def main():
     print(f"loss_db = {loss:.3f}")
 
     if done_edges.size:
-        window = (done_edges[0] + 2 * PERIOD, STOP)
+        window = (done_edges[0] + 2 * PERIOD, release + SEARCH)
         drawn = -(table[:, 13])
         print(f"power_mw = {average_power_mw(time, drawn, supply, *window):.3f}")
         if loss <= 1.0:
-            print(f"cycles = {cycles_between(clock_edges, RELEASE, done_edges[0])}")
+            print(f"cycles = {cycles_between(clock_edges, release, done_edges[0])}")
         else:
             print(f"done rose on code {chosen}, {loss:.2f} dB below the best, so no cycle count is given")
     else:

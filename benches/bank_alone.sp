@@ -1,0 +1,46 @@
+bank_alone: tank resonance over the bank codes, bank alone across the tank coils and the core
+
+.include circuits/coil.spice
+.include circuits/lna_core.spice
+.include circuits/bias.spice
+.include circuits/cap_bank.spice
+.include benches/fixture.inc
+.include benches/codes.inc
+
+vdd vdd 0 dc {vdd}
+iref vdd iref dc 100u
+
+* core at its operating point, inputs through the gate network with the sources at zero
+xbias iref vgp vgn vcas vbdet vdd 0 bias
+xcore inp inn vgp vgn vcas sp sn outp outn 0 lna_core
+xsource sourcep sourcen inp inn gate_network
+vsp sourcep 0 dc 0
+vsn sourcen 0 dc 0
+xlsp sp 0 coil l=0.7n q=10
+xlsn sn 0 coil l=0.7n q=10
+
+* tank
+xltp outp vdd coil l=1n q=10
+xltn outn vdd coil l=1n q=10
+xbank outp outn code0 code1 code2 code3 vdd 0 cap_bank
+
+* differential probe current
+iprobe outn outp dc 0 ac 1
+
+.control
+set num_threads=1
+echo "code frequency_hz" > bank_frequencies.txt
+set code = 0
+repeat 16
+  alterparam code = $code
+  reset
+  ac lin 451 1.9e9 2.9e9
+  let impedance_phase = ph(v(outp) - v(outn))
+  meas ac resonance when impedance_phase=0
+  echo "$code $&resonance" >> bank_frequencies.txt
+  destroy all
+  let next = $code + 1
+  set code = "$&next"
+end
+.endc
+.end

@@ -1,0 +1,61 @@
+core: noise figure of the lna core alone at 2.4 GHz, bank at its highest-gain code
+
+.include circuits/coil.spice
+.include circuits/lna_core.spice
+.include circuits/bias.spice
+.include circuits/cap_bank.spice
+.include benches/fixture.inc
+.include benches/codes.inc
+
+vdd vdd 0 dc {vdd}
+iref vdd iref dc 100u
+
+xcore inp inn vgp vgn vcas sp sn outp outn 0 lna_core
+xbias iref vgp vgn vcas vbdet vdd 0 bias
+xbank outp outn code0 code1 code2 code3 vdd 0 cap_bank
+
+* balun ports, off-chip gate coils and the pad capacitance
+xgate sourcep sourcen inp inn gate_network
+cpadp inp 0 80f
+cpadn inn 0 80f
+
+* source and tank coils
+xlsp sp 0 coil l=0.7n q=10
+xlsn sn 0 coil l=0.7n q=10
+xltp outp vdd coil l=1n q=10
+xltn outn vdd coil l=1n q=10
+
+xmixer outp outn vdd mixer_load
+
+* balun, one antiphase half per side
+vsp sourcep 0 dc 0 ac 0.70710678
+vsn sourcen 0 dc 0 ac -0.70710678
+
+.control
+set num_threads=1
+.endc
+
+.include benches/best_code.ctl
+
+.control
+echo "code = $best_code"
+set nf_output = "v(outp,outn)"
+set nf_plus = vsp
+set nf_minus = vsn
+.endc
+
+.include benches/noise_figure.ctl
+
+.control
+let nf_db = $nf_result
+print nf_db
+
+* gain and match at 2.4 ghz, 1 v at the unbalanced port
+ac lin 1 2.4e9 2.4e9
+let emf = 1.41421356
+let vport = v(xgate.gp) - v(xgate.gn)
+let gain_db = db((v(outp) - v(outn)) / 0.5)
+let s11_db = db(2 * vport / emf - 1)
+print gain_db s11_db
+.endc
+.end
