@@ -10,6 +10,7 @@ RECORDED := runs/recorded.toml
 comma := ,
 space := $() $()
 ALL_CORNERS := $(subst $(space),$(comma),$(CORNERS))
+CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
 # the project's own python, which the benches' scripts find first on the path
 VENV := $(abspath build/venv)
@@ -17,7 +18,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all cal test unit rules signoff layout detector decide recorded hold-start supply-steps \
-	power-up offset-samples decide-mismatch comp-corners core-transient crossings stability-margin clean
+	power-up offset-samples decide-mismatch comp-corners core-transient crossings crossings-cal stability-margin clean
 
 all: test
 
@@ -26,9 +27,10 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# whole-circuit calibration at tt, kept in build/
+# whole-circuit calibration at tt on the schematic blocks, kept in build/
+# signoff run simulates the drawn blocks extracted, which takes five times as long
 cal: $(VENV)/installed $(LAYOUTS)
-	$(SIGNOFF) sim signoff/holdtune.toml cal --corner tt
+	$(SIGNOFF) sim signoff/holdtune.toml cal --corner tt --schematic
 	grep -E '^step' $(CAL_RUN)/command.log
 	mkdir -p build/cal
 	$(PYTHON) scripts/plot_cal.py $(CAL_RUN)/cal_tran.txt build/cal/cal.png
@@ -60,7 +62,8 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@
 
 # recorded runs, failures too, each written to runs/ with its date
-# make recorded runs them all, about 5 hours of cpu time
+# the calibration transients run on the schematic blocks, and make recorded takes
+# about 4 hours of cpu time
 define record
 	mkdir -p runs
 	{ date -u +'run of %Y-%m-%d %H:%M UTC'; $(SIGNOFF) sim $(1) --out build/signoff/$@ -j $(JOBS) 2>&1; } \
@@ -68,22 +71,23 @@ define record
 endef
 
 recorded: detector decide hold-start supply-steps power-up offset-samples decide-mismatch comp-corners \
-	core-transient crossings stability-margin
+	core-transient crossings crossings-cal stability-margin
 
 detector decide: $(VENV)/installed $(LAYOUTS)
 	$(call record,signoff/holdtune.toml $@ --corner $(ALL_CORNERS))
 
 hold-start: $(VENV)/installed $(LAYOUTS)
-	$(call record,$(RECORDED) cal_best_low cal_best_high --corner tt)
+	$(call record,$(RECORDED) cal_best_low cal_best_high --corner tt --schematic)
 
 supply-steps: $(VENV)/installed $(LAYOUTS)
-	$(call record,$(RECORDED) cal_step_up cal_step_down cal_ramp_up cal_ramp_down --corner tt)
+	$(call record,$(RECORDED) cal_step_up cal_step_down cal_ramp_up cal_ramp_down --corner tt --schematic)
 
 power-up: $(VENV)/installed $(LAYOUTS)
-	$(call record,$(RECORDED) cal_power_up --corner ss_cold$(comma)ss_hot)
+	$(call record,$(RECORDED) cal cal_power_up --corner ss_cold$(comma)ss_hot --schematic)
 
+# samples 15 and 18 hold the largest comparator offsets of each sign at ss_hot
 offset-samples: $(VENV)/installed $(LAYOUTS)
-	$(call record,$(RECORDED) cal_mismatch --corner ss_hot --samples 30)
+	$(call record,$(RECORDED) cal_mismatch --corner ss_hot --samples 18 --schematic)
 
 decide-mismatch: $(VENV)/installed $(LAYOUTS)
 	$(call record,$(RECORDED) decide --corner ss_hot$(comma)ff_cold --samples 30)
@@ -99,7 +103,10 @@ stability-margin: $(VENV)/installed $(LAYOUTS)
 	$(call record,signoff/holdtune.toml lna --corner $(ALL_CORNERS) --at feedback=1e-18$(comma)10f$(comma)100f)
 
 crossings: $(VENV)/installed $(LAYOUTS)
-	$(call record,$(RECORDED) lna bank detector core_tran comp --corner ff_hot_low$(comma)ss_cold_bcs$(comma)ff_hot_wcs --samples 0)
+	$(call record,$(RECORDED) lna bank detector core_tran comp --corner $(CROSSINGS) --samples 0)
+
+crossings-cal: $(VENV)/installed $(LAYOUTS)
+	$(call record,$(RECORDED) cal --corner $(CROSSINGS) --schematic)
 
 clean:
 	rm -rf build

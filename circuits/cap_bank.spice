@@ -3,10 +3,10 @@
 .subckt cap_bank outp outn code0 code1 code2 code3 vdd vss
 
 * fixed tank capacitance, returned to vdd so that supply ripple does not ring the tank
-xcfp1 outp vdd cap_cmim w=32.35u l=32.35u    $ 3.1 pf a side with xcfp2, centres the range on 2.4 ghz
-xcfp2 outp vdd cap_cmim w=32.35u l=32.35u
-xcfn1 outn vdd cap_cmim w=32.35u l=32.35u
-xcfn2 outn vdd cap_cmim w=32.35u l=32.35u
+xcfp1 outp vdd cap_cmim w=31.6u l=31.6u    $ 3.0 pf a side with xcfp2, centres the range on 2.4 ghz with the drawn blocks
+xcfp2 outp vdd cap_cmim w=31.6u l=31.6u
+xcfn1 outn vdd cap_cmim w=31.6u l=31.6u
+xcfn2 outn vdd cap_cmim w=31.6u l=31.6u
 
 * bit drivers
 xd0 code0 g0 h0 vdd vss bank_driver wn=0.5u wp=1.2u
@@ -64,7 +64,7 @@ xk3 a3 b3 g3 h3 vss cap_bank_bias wk=4u
 
 * one switched unit of a side
 .subckt cap_bank_unit top bottom
-xc top bottom cap_cmim w=8.65u l=8.65u    $ 112 ff, range 8.9% with a 1.39% top step, margin for wiring
+xc top bottom cap_cmim w=8.75u l=8.75u    $ 115 ff, range 8.3% at ff_cold drawn, top step 1.42% at ss_cold
 .ends cap_bank_unit
 
 * switch node bias

@@ -62,11 +62,13 @@ Detector slope below 12 mV/dB
 -----------------------------
 
 Two followers with their drains at VDD and their bulk at ground gave 11.2 mV/dB at tt and
-11.1 mV/dB at ss_hot at the 24 dB gain floor. The body effect holds their envelope gain near
-0.68 V/V whatever their size or current. The followers now sit in an isolated p-well tied
-to venv, and each drain is tied to its gate, which gives 12.8 to 13.3 mV/dB. The follower
-current (about 20 µA a side) now flows from the tank, a load of about 3.3 kΩ a side, and
-the well must be drawn as an isolated NMOS.
+11.1 mV/dB at ss_hot at the 24 dB gain floor, because the body effect holds their envelope
+gain near 0.68 V/V. The first fix tied each drain to its gate as well as moving the bulk
+into an isolated p-well on venv, which drew the follower current from the tank (a load of
+3.3 kΩ a side) and made the detector a rectifier rather than a follower. The drain alone
+was never needed. With the drain back on VDD and the body on the source in the isolated
+well (the kit's isolbox in the schematic), the slope is 12.0 to 12.9 mV/dB at every corner,
+the tank load falls to about 16 kΩ a side, and the held level settles in 8.4 ns at ss_hot.
 
 Wide single-finger switches
 ---------------------------
@@ -109,12 +111,82 @@ to 1.00 mV on the same ten samples.
 Comparator offset grows near VDD
 --------------------------------
 
-With the inputs near VDD the input pair leaves saturation before the latch regenerates,
-so the latch devices' mismatch takes over. On five samples the worst offset was 1.8 mV
-at 0.85 V, 3.4 mV at 1.1 V at tt, and 4.4 mV at 1.1 V at ss_hot. The offset row is taken
-at 0.9 V, the level that the detector holds at tt in the cal transient. The held level
-reaches 1.05 V at ff_cold at 28 dB of gain, so this is not closed and is listed in
-signoff/pending until the comparator is measured at the held level of each corner.
+With the inputs near VDD the short tail (4/0.13 µm) drew enough current to push the input
+pair into strong inversion, where its current-factor mismatch adds to its threshold
+mismatch. On 30 samples at tt the worst offset was 4.2 mV at 1.05 V of common mode against
+2.1 mV at 0.76 V. Longer PMOS and NMOS latch devices changed nothing, which placed the
+offset in the input pair. The tail is now 4/1 µm, which limits its current, and the pair
+is 160/0.5 µm. The comp deck measures the offset at 0.74, 0.9 and 1.06 V, the ends and
+middle of the held levels that the corners produce, and the worst of 30 samples is
+2.8 mV. The decision for 1 mV past the trip point takes 2.5 ns at tt and 3.6 ns at ss_hot
+near VDD, inside the 5 ns between the firing edge and the edge at which the logic reads it.
+
+Mismatch draws depend on instance order
+---------------------------------------
+
+ngspice draws a sample's mismatch in the order in which instances are expanded. With the
+hold capacitors ahead of the comparator in the comp deck, the same seed gave the comparator
+another offset (2.3 mV against 0.5 mV on one sample), so a sample found in the comp deck
+could not be found again in the whole circuit. The comparator is now the first instance of
+the top level, the comp deck and the decide deck, so that a sample's comparator draws are
+the same in all three. Instances placed after it do not change them.
+
+Tuning range lost to the drawn wiring
+-------------------------------------
+
+The bank was drawn with its range at 8.80% at ff_cold on the schematic. With both blocks
+extracted the whole circuit gave 7.88% at ff_cold, and the tank's centre fell by 1.7%,
+because the drawn bank adds about 0.6 pF of wiring and the core and detector add fixed
+capacitance on the tank. The fixed capacitors were cut from 32.35 to 31.6 µm, which
+centres the range on 2.4 GHz again, and the unit was raised from 8.65 to 8.75 µm, which
+gives 8.32 to 8.71% of range with a top step of 1.37 to 1.42% on the extracted blocks.
+
+Range lost across the open switches
+-----------------------------------
+
+The first extraction of the bank gave only 7.59% of range at ff_cold alone. The switches'
+interleaved drain and source stripes, each with full Metal1 and Metal2, coupled about
+0.8 fF per finger (96 fF in all) across each open switch. Contacts now cover only the
+middle 40% of each stripe, and Via1 and Metal2 sit only at the stripe's own end. The
+coupling across bit 3 fell from 51 to 10.6 fF for a few ohms more per finger.
+
+Input match lost to the drawn gate wiring
+-----------------------------------------
+
+The drawn core adds about 75 fF at each input gate, mostly metal over the gate and the
+DC-block capacitor's bottom plate. At tt the worst S11 rose from -19.7 dB on the schematic
+to -12.3 dB, with the best match moved down to 2.3 GHz. The off-chip gate coil was
+retuned from 8.2 to 7.4 nH, which centres the match again (-12.5 to -14.1 dB worst across
+the channel) and keeps the noise figure within 0.05 dB.
+
+Coupling inside the drawn core
+------------------------------
+
+With vias along each whole strip, the input devices' neighbouring drain and source strips
+faced each other on Metal2, which gave 105 fF from the middle node to the source and 66 fF
+to the output. Drain vias now cover only the top half of each strip and source vias the
+bottom half, which brings these to 58 fF and 36 fF.
+
+Layout rule faults met while drawing
+------------------------------------
+
+- The straps that tie the core's cascode dummies to the tie ring stopped 0.02 µm short of
+  the dummies' Metal1 (M1.b). They now overlap it by 0.5 µm.
+- A via anchored to one end of a strip stops about half a via short of that end, so
+  connections that started at the strip end missed it. They now overlap the strip by
+  0.6 µm.
+- The kit's Magic cap generator limits width and length to 30 µm and silently shrinks a
+  45 µm DC-block capacitor. The core's script raises that limit for those two capacitors
+  (45 × 45 µm is inside the kit's 5625 µm² per MIM), and the bank draws its 31.6 µm fixed
+  capacitors through the cell maker, which does not apply the check.
+- With its gates joined, a one-finger device leaves its unused far gate pad at 0.08 µm²,
+  under the Metal1 minimum area (M1.d). Each such pad is extended outward by 0.28 µm.
+- The unconnected Metal2 pads at the far heads of the bank's rppd were 0.133 µm², under the
+  Metal2 minimum area (M2.d). The two far heads of each resistor are joined on Metal2 as
+  well as Metal1.
+- After the switches' via coverage was cut, their stripe extensions left a 0.08 µm gap to
+  the shortened Metal2, which opened the switch drains and left an M2.b notch. The
+  extensions now start closer to the device.
 
 Source noise read at 317 K
 --------------------------

@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification and its locked limits.
-Each finding below was worked as a concrete failing case, and the plan was changed as stated.
-No limit of the specification was eased. The last column names the test or run that covers
-the finding and whether it exists yet. A run that is still missing is also listed in
-``signoff/pending``.
+The plan was reviewed before design work against the specification and its locked limits,
+and the first cut of the whole circuit was reviewed again once it stood as schematic
+transistors (rows RV1 to RV8). Each finding below was worked as a concrete failing case,
+and the plan or the circuit was changed as stated. No limit of the specification was
+eased. The last column names the test or run that covers the finding. Recorded runs are
+make targets whose output is in ``runs/``, described in ``runs/README.md``. A run that is
+still missing is also listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -24,81 +26,82 @@ the finding and whether it exists yet. A run that is still missing is also liste
      - Every comparison is biased against a win by a lose bias of about 5 mV, set by a
        capacitor ratio in the detector's new branch, so a false win cannot lower the hold.
      - Model bench row calibration_residual with the offset at +4 mV and -4 mV (not built
-       yet). Cal transient at ss_hot on the mismatch samples of largest offset of each sign
-       (make target, not built yet). Lose bias in the detector deck (exists).
+       yet). ``make offset-samples``: calibration at ss_hot on mismatch samples 1 to 18,
+       which hold the largest comparator offsets of each sign. Lose bias in the detector
+       deck.
    * - DR2
      - Two followers on one node give about 0.7 V/V on the envelope, so at 21.5 dB of gain
        the detector slope is 7 to 9 mV/dB, too low for the code-loss budget.
      - high
      - Gain is held to 24 to 28 dB at every corner, which gives at least 12 mV/dB.
-     - Detector deck, slope at the 24 dB gain floor (exists, ``make detector``, figures in
-       ``runs/``). Gain of the lna deck at each corner (exists).
+     - ``make detector``: slope at the 24 dB gain floor at every corner. Gain of the lna
+       and cal benches at every corner.
    * - DR3
      - The gain target had no tank behind it. A 3 nH tank coil gives 37 dB and a tone that
        clips the cascode.
      - high
      - Tank coil of 1 nH and Q 10 with about 4.4 pF per side, mostly cap_cmim, and about
        1.5 pF switched per side.
-     - Gain of the lna and cal benches at every corner (exists). Core transient at -25 dBm
-       with under 250 mV per side and gain within 0.5 dB of AC (not built yet).
+     - Gain of the lna and cal benches at every corner. ``make core-transient``: the
+       amplifier at -25 dBm, swing per side under 250 mV and gain within 0.5 dB of AC.
    * - DR4
      - An NMOS hold switch has no overdrive at the envelope level, and leaves 30% of a step
        after 10 ns at ss_cold.
      - high
      - Transmission-gate switches with dummies. The comparator works from 0.6 to 1.1 V of
        common mode.
-     - Detector deck at ss_cold and ff_cold, settling of the held level after a 20 mV step
-       (exists, ``make detector``).
+     - ``make detector``: settling of the held level after a 20 mV step at every
+       corner.
    * - DR5
      - The comparator's gate charge and kickback land on a floating hold but on a driven
        envelope node, which biases the decision by several millivolts.
      - high
      - Two matched sample-and-hold branches, so both comparator inputs are held capacitors
        of equal size behind equal switches.
-     - Decide deck, threshold of vnew against vbest through the real branches and
-       comparator, equal to the lose bias within 1 mV (exists, ``make decide``).
+     - ``make decide``: threshold of vnew against vbest through the real branches and
+       comparator, equal to the lose bias within 1 mV.
    * - DR6
      - With sample low in reset the best hold starts at a leakage level that no later code
        can beat, so code 0 is applied.
      - high
      - Both branches track the envelope in reset, and the first code is always sampled.
-     - Logic in the cal transient (exists). Cal transient with the best branch started at
-       0 V and at VDD (make target, not built yet).
+     - Logic in the cal transient. ``make hold-start``: calibration with the best branch
+       started at 0 V and at VDD.
    * - DR7
      - A hold returned to ground does not follow a supply sag, and 10 mV of sag moves the
        margin by 1 dB.
      - medium
      - Both hold capacitors return to VDD.
-     - Cal transient with a 10 mV step and a 20 mV ramp on VDD in both signs (make target,
-       not built yet).
+     - ``make supply-steps``: calibration with a 10 mV step and a 20 mV ramp on VDD in
+       both signs.
    * - DR8
      - The gate feed filters settle over 0.15 to 0.6 us, which a bench started from the
        operating point never sees.
      - medium
      - A stated minimum delay from power-up to the release of rst_n, five time constants of
        the slowest feed filter.
-     - Power-up transient at ss_cold with rst_n at the stated delay (make target, not built
-       yet).
+     - ``make power-up``: calibration from power-up at ss_cold and ss_hot with rst_n at
+       the stated delay, against the plain run.
    * - DR9
      - The logic raises done after 52 cycles whatever the analog blocks do, so the
        calibration rows cannot fail on an analog fault.
      - medium
      - The cal bench prints cycles only when done rises on a code within 1 dB of the best.
      - Planted fault ``tests/faults/comparator_inverted.patch`` against
-       calibration_typical (exists).
+       calibration_typical.
    * - DR10
      - Range and step cannot both meet tight targets, because frequency goes as one over
        the square root of capacitance.
      - medium
      - Targets of 8.6% range and 1.4% step, with the definitions stated, and a fixed tank
        capacitance that is mostly cap_cmim.
-     - Bank deck at every corner (exists). Unit test of the step and range on a synthetic
-       1/sqrt(C) ladder, ``tests/test_tank.py`` (exists). Crossings (not run yet).
+     - Bank deck at every corner. Unit test of the step and range on a synthetic
+       1/sqrt(C) ladder, ``tests/test_tank.py``. ``make crossings``.
    * - DR11
      - Mismatch rows and planted faults rerun benches and can push CI past its time.
      - low
      - 30 s a mismatch sample, and faults aimed at rows that run at one corner.
-     - One whole signoff run with the time of each bench in the README (exists).
+     - One whole signoff run with the time of each bench in the README.
    * - R2-1
      - ngspice gives the 50 ohm source resistor the circuit's temperature, so at 85 C the
        noise figure is referred to 358 K and reads low. The suggested instance temperature of
@@ -108,4 +111,79 @@ the finding and whether it exists yet. A run that is still missing is also liste
        at 290 K from the gain of each side, at every corner.
      - Row noise_figure_reference of the project's configuration: the same recipe on a
        matched 3 dB pad at the corner's temperature, within 0.05 dB of its known noise
-       figure (exists).
+       figure.
+   * - RV1
+     - ``make cal`` fails on a fresh clone with an empty HOME, because the plot script
+       imports matplotlib, which only the environment made by ``.ci/run`` had.
+     - high
+     - The Makefile makes the project's own Python environment in ``build/venv`` from
+       ``requirements.txt``, puts it first on the path, and ``make cal`` and ``make test``
+       depend on it. ``.ci/run`` runs ``make cal`` and then ``make test``, as the README
+       gives them.
+     - ``.ci/run`` in a fresh clone with an empty HOME.
+   * - RV2
+     - The least μ is 1.0025 near 20 GHz at ss_cold, and the drawn core's wiring could
+       take it under 1. The common-mode half was not shown.
+     - medium
+     - None to the circuit, for the reason found. Above 6 GHz μ tends to 1/|S22|,
+       because the output is the tank's capacitance, nearly lossless, and the gate coil
+       makes the input nearly lossless too, while the feedback term |S12 S21| stays
+       hundreds of times below 1 − |S11|². Capacitive wiring cannot take μ under 1
+       there. The only cure is series loss in the tank capacitance, which by estimate
+       costs about 1 dB of gain for 1% of μ. The lna
+       deck now also gives the common-mode two-port's least μ at every corner.
+     - Row stability on the extracted core at every corner (least μ 1.0024 to 1.0038).
+       ``make stability-margin``: 10 fF and 100 fF from each output to its input, against
+       none extracted, leave μ at or above 1.0002 while the match is lost first.
+       Common-mode least μ 1.0015 to 1.0034 in every lna run.
+   * - RV3
+     - The comparator offset row was taken at 0.9 V of common mode and tt only, while the
+       held level runs from 0.76 to about 1.05 V. Five samples gave 4.4 mV at 1.1 V.
+     - medium
+     - The tail was lengthened to 1 µm and the input pair widened to 160/0.5 µm, because
+       the pair's current-factor mismatch at high common mode set the offset. The comp
+       deck gives the worst offset at 0.74, 0.9 and 1.06 V.
+     - Row comparator_offset (30 samples at tt, worst 2.8 mV). ``make comp-corners``:
+       30 samples at ss_hot and ff_cold, worst 2.1 mV at ss_hot's held levels (0.74 to
+       0.9 V), 2.5 mV at ff_cold, and 3.4 mV at 1.06 V at ss_hot, a level that corner
+       does not reach.
+   * - RV4
+     - The followers' isolated p-well was in no schematic, so its junction capacitance
+       and leakage on venv were missing.
+     - medium
+     - The well is the kit's isolbox (15 × 13 µm, its n ring on VDD) in the detector's
+       schematic.
+     - ``make detector`` at every corner with the well in place.
+   * - RV5
+     - The detector's devices were diode-connected rectifiers, where the specification
+       names a source follower, and the slope shortfall behind that was measured with the
+       body at ground.
+     - medium
+     - Source followers with the drain on VDD and the body on the source in the isolated
+       well. The slope is 12.0 to 12.9 mV/dB at the gain floor, so no departure from the
+       specification remains.
+     - ``make detector``: slope at every corner.
+   * - RV6
+     - The threshold of vnew against vbest was measured only on nominal devices. On a
+       sample whose offset and kickback difference exceed the lose bias, a false win
+       lowers the held best.
+     - medium
+     - The comparator change of RV3 narrowed the offset. Each sample must keep the
+       threshold above zero and under 9 mV (0.75 dB at 12 mV/dB).
+     - ``make decide-mismatch``: 30 samples at ss_hot (2.1 to 5.9 mV) and ff_cold (1.9 to
+       6.2 mV). ``make offset-samples``: calibration at ss_hot on samples 1 to 18, which
+       hold the largest offsets of each sign.
+   * - RV7
+     - The tuning range was 8.47% at ff_cold, and the drawn bank adds fixed capacitance.
+     - medium
+     - The unit was raised to 8.75 µm and the fixed capacitors cut to 31.6 µm, which
+       recentres the range with the drawn blocks' wiring.
+     - Rows tuning_range and tuning_step on the extracted bank and core at every corner
+       (8.32 to 8.71%, top step 1.37 to 1.42%). Row bank_tuning_range of
+       ``signoff/cap_bank.toml``. ``make crossings``.
+   * - RV8
+     - The code-to-bit arithmetic was written three times.
+     - low
+     - The code lines take the parameter code in ``benches/codes.inc``, and every deck
+       steps it with alterparam.
+     - ``duplicates`` on the tree.

@@ -26,8 +26,11 @@ signal sees at the gate.
    * - Pad and ESD
      - 80 fF
      - wire load at inp and inn
+   * - Gate wiring, drawn core
+     - about 75 fF
+     - metal over the gate and the bottom plate of Cb, extracted
    * - Lg
-     - 8.2 nH, Q 30, 4.1 Ω
+     - 7.4 nH, Q 30, 3.7 Ω
      - bench part
    * - Ls
      - 0.7 nH, Q 10
@@ -57,9 +60,12 @@ falls to 8.2 nH. The simulated real part of the gate branch, 55 Ω at 0.7 nH,
 corresponds to an effective ωT of 2π · 12.5 GHz, lower than gm/Cgs because of
 Cgd and the coil and gate losses.
 
-The port then sees 43 to 47 Ω across 2.4 to 2.5 GHz, with the reactance passing
-zero at 2.47 GHz, which centres the match in the channel. Lg stays below the
-8.4 nH allowed for 0.35 dB of coil loss.
+On the schematic the port then sees 43 to 47 Ω across 2.4 to 2.5 GHz, with the
+reactance passing zero at 2.47 GHz. The drawn core adds about 75 fF at each gate,
+which moved the best match down to 2.3 GHz and raised the worst S11 in the channel
+from -19.7 to -12.3 dB at tt. Lg was retuned from 8.2 to 7.4 nH for the extracted
+core, which centres the match in the channel again. Lg stays below the 8.4 nH
+allowed for 0.35 dB of coil loss.
 
 The transconductance from the open-circuit source voltage at resonance is
 :math:`G_m = \omega_T / (2 \omega_0 R_s)`, 52 mS with the effective ωT. With
@@ -81,16 +87,16 @@ The noise factor of the stage is
    \qquad Q_{in} = \frac{1}{2 \omega_0 C_{gs} R_s},
 
 the usual result for an inductively degenerated stage with induced gate noise.
-The gate coil term is :math:`R_{Lg}/R_s` = 0.082, or
-0.34 dB, which is what limits Lg. Q_in is 1.3 here. With the long-channel
+The gate coil term is :math:`R_{Lg}/R_s` = 0.074, or
+0.31 dB, which is what limits Lg. Q_in is 1.3 here. With the long-channel
 coefficients (γ = 2/3, α = 1, δ = 4/3, c = 0.395) the device term is 0.20,
 and with the simulated cascode, tank and feed terms added the stage comes to
 about 1.4 dB. The kit's PSP model is quieter than that estimate in moderate
 inversion.
 
 The .noise analysis at 2.4 GHz splits F − 1 as follows at tt. The split was taken on
-the core with a fixed tank capacitor in place of the bank, and is given against a
-source at 290 K.
+the schematic core with the 8.2 nH gate coil and a fixed tank capacitor in place of
+the bank, and is given against a source at 290 K.
 
 .. list-table::
    :header-rows: 1
@@ -128,11 +134,26 @@ tt and 107 ns at ss_hot (passives at their worst case). The release of rst_n
 must therefore wait at least 0.55 µs after VDD and the reference current are
 applied.
 
+Stability
+---------
+
+The least Edwards-Sinsky μ of the differential two-port lies at the top of the
+0.1 to 20 GHz span. There the output is the tank's capacitance, nearly lossless, so
+μ tends to 1/|S22|, about 1.002, while the feedback term |S12 S21| stays hundreds of
+times below 1 − |S11|². Feedback does not set the margin. ``make stability-margin``
+adds 10 fF and 100 fF from each output to its input, where the extraction finds none,
+and μ stays at or above 1.0002 while the match and gain are lost first. Raising
+|S22|'s loss at 20 GHz would need series resistance in the tank capacitance, which
+costs gain in the channel, so it was not done. The lna deck also builds the
+common-mode two-port (25 Ω ports, both halves driven together), whose least μ is
+given beside the differential one.
+
 Results
 -------
 
-Figures from ``signoff run signoff/holdtune.toml`` on 2026-12-23, schematic, with the whole
-circuit loading the core and the bank at its highest-gain code at each corner.
+Figures from ``make stability-margin`` (the lna deck with no added feedback) on
+2026-12-24, with the core and the bank extracted from their layouts and the bank at
+its highest-gain code at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -142,27 +163,28 @@ circuit loading the core and the bank at its highest-gain code at each corner.
      - Noise figure, dB
      - Worst S11, dB
      - Least μ
+     - Least μ, common mode
    * - tt
-     - 25.1
-     - 1.04
-     - -18.7
-     - 1.003
+     - 25.0
+     - 1.09
+     - -13.3
+     - 1.0034
+     - 1.0021
    * - ss_hot
-     - 24.9
-     - 1.26
-     - -17.8
-     - 1.003
+     - 24.5
+     - 1.33
+     - -13.0
+     - 1.0027
+     - 1.0015
    * - ss_cold
      - 25.3
-     - 0.81
-     - -20.5
-     - 1.003
+     - 0.84
+     - -13.7
+     - 1.0024
+     - 1.0015
    * - ff_cold
-     - 25.3
-     - 0.80
-     - -21.4
-     - 1.004
-
-The least μ falls at 20 GHz, where Lg makes the input port almost fully
-reflective. With the fixed tank capacitor it was above 1.06 below 2 GHz and above
-1.8 in the channel.
+     - 25.4
+     - 0.82
+     - -14.1
+     - 1.0038
+     - 1.0034

@@ -52,8 +52,8 @@ proc tie {x1 y1 x2 y2} {
 }
 
 # array geometry
-set pitch 10.45
-set plate 4.925
+set pitch 10.55
+set plate 4.975
 set base 10.8
 set ring_x 72.2
 set ring_y 63.6
@@ -66,9 +66,9 @@ proc row_y {row} {
 # bottom plate tracks: bit, x, rows. From the axis outward the active rows hold the bits
 # 3 2 3 2 3, 3 1 0 1 3 and 3 2 3 2 3, so that every bit is centred on the middle column.
 set tracks {
-    3 -20.9 {1 2 3}   3 20.9 {1 2 3}   3 -2.2 {1 3}
-    2 -12.65 {1 3}    2 12.65 {1 3}
-    1 -8.25 {2}       1 8.25 {2}
+    3 -21.1 {1 2 3}   3 21.1 {1 2 3}   3 -2.2 {1 3}
+    2 -12.75 {1 3}    2 12.75 {1 3}
+    1 -8.35 {2}       1 8.35 {2}
     0 2.2 {2}
 }
 
@@ -92,8 +92,8 @@ cellname create cap_bank
 load cap_bank
 
 # device cells
-set unit [device sg13g2::cap_cmim w 8.65 l 8.65]
-set fixed [device sg13g2::cap_cmim w 32.35 l 32.35]
+set unit [device sg13g2::cap_cmim w 8.75 l 8.75]
+set fixed [device sg13g2::cap_cmim w 31.6 l 31.6]
 set n1 [mos nmos 0.5 1]
 set p1 [mos pmos 1.2 1]
 

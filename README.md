@@ -57,23 +57,32 @@ comparator's kickback on the hold capacitors, which both branches share.
 
 ## Blocks
 
-| Block | File | Ports |
-|---|---|---|
-| LNA core | circuits/lna_core.spice | inp inn vgp vgn vcas sp sn outp outn vss |
-| Bias network | circuits/bias.spice | iref vgp vgn vcas vbdet vdd vss |
-| Capacitor bank | circuits/cap_bank.spice | outp outn code0 code1 code2 code3 vdd vss |
-| Envelope detector | circuits/detector.spice | outp outn vbdet track sample vnew vbest vdd vss |
-| Comparator | circuits/comparator.spice | inp inm clk cmp_en win vdd vss |
-| Coil | circuits/coil.spice | a b (parameters l, q) |
-| Top level | circuits/holdtune.spice | inp inn iref clk cmp_en track sample code0..3 win outp outn vdd vss |
-| Calibration logic | rtl/holdtune_cal.sv | clk rst_n win, code[3:0] track cmp_en sample done |
+| Block | Schematic | Layout | Ports |
+|---|---|---|---|
+| LNA core | circuits/lna_core.spice | layout/lna_core.tcl | inp inn vgp vgn vcas sp sn outp outn vss |
+| Bias network | circuits/bias.spice | | iref vgp vgn vcas vbdet vdd vss |
+| Capacitor bank | circuits/cap_bank.spice | layout/cap_bank.tcl | outp outn code0 code1 code2 code3 vdd vss |
+| Envelope detector | circuits/detector.spice | | outp outn vbdet track sample vnew vbest vdd vss |
+| Comparator | circuits/comparator.spice | | inp inm clk cmp_en win vdd vss |
+| Coil | circuits/coil.spice | | a b (parameters l, q) |
+| Top level | circuits/holdtune.spice | | inp inn iref clk cmp_en track sample code0..3 win outp outn vdd vss |
+| Calibration logic | rtl/holdtune_cal.sv | | clk rst_n win, code[3:0] track cmp_en sample done |
+
+The core and the bank are drawn by Magic scripts from the kit's device generators and
+simulated from their extracted layouts (capacitance only) in every configuration. The core
+(196 × 62 µm) places its two halves mirror-symmetric about the centre line, with dummy
+fingers at the ends of each row and a substrate tie ring. The bank (145 × 129 µm) places the
+outp half's units above the differential axis and the outn half's below it, each a 5 × 3
+array with every bit centred on the middle column and a ring of dummy units, and puts every
+switch with its driver on the axis. The detector, comparator and bias are not drawn and
+keep their estimated wire loads in the top level.
 
 The source coils (0.7 nH) and tank coils (1 nH) are lumped coil models in the top level,
-with the estimated wire loads (80 fF of pad and ESD capacitance on each RF input). The gate
-coils (8.2 nH, Q 30), the balun and the mixer load are bench parts in benches/fixture.inc.
-The bias runs from a bench reference of 100 µA into iref. The slowest gate-feed filter has a
-time constant of 90 ns at tt and 107 ns at ss_hot, so rst_n must be released at least
-0.55 µs after VDD and iref are applied.
+with 80 fF of pad and ESD capacitance on each RF input. The gate coils (7.4 nH, Q 30), the
+balun and the mixer load are bench parts in benches/fixture.inc. The bias runs from a bench
+reference of 100 µA into iref. The slowest gate-feed filter has a time constant of 90 ns at
+tt and 107 ns at ss_hot, so rst_n must be released at least 0.55 µs after VDD and iref are
+applied.
 
 ## Calibration sequence
 
@@ -88,48 +97,77 @@ rises, 52 cycles after the release.
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which runs
 the benches at every corner and judges each figure against the locked limits), ngspice 45
-with d_cosim, Icarus Verilog, the IHP SG13G2 PDK in `$PDK_ROOT`, and Python 3.11 with the
-packages in requirements.txt.
+with d_cosim, Icarus Verilog, Magic, the IHP SG13G2 PDK in `$PDK_ROOT`, KLayout's Python
+module in `$PYTHON_EXE` (default /opt/eda/bin/python3), and Python 3.11. The Makefile makes
+its own Python environment in build/venv from requirements.txt and puts it first on the path.
 
-    make cal     # whole-circuit calibration at tt: each step, the chosen code and its gain
-    make test    # unit tests of the measurement code, then signoff run on every configuration
+    make cal     # whole-circuit calibration at tt on the schematic blocks: each step, the chosen code and its gain
+    make test    # unit tests, the layout rule script on both drawn blocks, then signoff run on every configuration
 
 `make cal` leaves the transient in build/ and a plot of code, vnew, vbest and win against
-time in build/cal/cal.png. `make detector` and `make decide` run the two decks that carry no
-locked row at every corner and record their output in runs/.
+time in build/cal/cal.png. It runs on the schematic blocks, because the transient on the
+extracted core and bank takes five times as long, and `make test` judges that one. `make
+layout` writes the drawn blocks' GDS to build/layout, and `make rules` measures the kit's
+latch-up rule LU.b and the wide-metal spacing rules on them with layout/rules.py.
+
+| Configuration | Kind | Blocks | Rows |
+|---|---|---|---|
+| signoff/holdtune.toml | models | whole circuit, core and bank extracted | every row of the specification |
+| signoff/lna_core.toml | analog | drawn core alone | core noise figure, DRC, LVS, layout fault |
+| signoff/cap_bank.toml | analog | drawn bank alone | tuning range and step, DRC, LVS |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the pending list, signoff/pending, which CI prints and
 which also lists every part of the design not built yet.
 
+Runs too long for CI, or at conditions outside the corners, are make targets that write
+their output to runs/ with their date. runs/README.md gives the figures of each, failures
+too, and runs/recorded.toml holds their benches and the crossings' corners.
+
+| Target | Run |
+|---|---|
+| detector, decide | the detector's transfer and the decision threshold at every corner |
+| decide-mismatch | decision threshold on 30 mismatch samples at ss_hot and ff_cold |
+| comp-corners | comparator offset on 30 samples at ss_hot and ff_cold |
+| hold-start | calibration with the best hold started at 0 V and at VDD |
+| supply-steps | calibration with a 10 mV step and a 20 mV ramp on VDD, both signs |
+| power-up | calibration from power-up with rst_n at the least delay, against the plain run, ss_cold and ss_hot |
+| offset-samples | calibration at ss_hot on mismatch samples 1 to 18 |
+| core-transient | the amplifier at -25 dBm in transient against its AC gain |
+| stability-margin | least μ with output-to-input coupling added |
+| crossings, crossings-cal | each block's shortest bench and the calibration at the crossings |
+
 ## Benches
 
-| Bench | Kind | Figures |
-|---|---|---|
-| cal | command, scripts/cal.py | cycles, code, gain_db, best_gain_db, loss_db, power_mw |
-| lna | deck | nf_db, s11_db, mu_min, gain_db, power_mw |
-| bank | deck with scripts/tank.py | range_pct, step_pct, reversals |
-| psrr | deck, 30 mismatch samples | rejection_db |
-| comp | deck, 30 mismatch samples | offset_mv, tdec_ns |
-| iip3 | deck | iip3_dbm |
-| detector | deck, recorded | slope, settling, ripple, pedestal, droop, lose bias |
-| decide | deck, recorded | threshold of vnew against vbest |
+| Bench | Configuration | Kind | Figures |
+|---|---|---|---|
+| cal | holdtune | command, scripts/cal.py | cycles, code, gain_db, best_gain_db, loss_db, power_mw |
+| lna | holdtune | deck | nf_db, s11_db, mu_min, mu_common_min, gain_db, power_mw |
+| bank | holdtune | deck with scripts/tank.py | range_pct, step_pct, reversals |
+| psrr | holdtune | deck, 30 mismatch samples | rejection_db |
+| comp | holdtune | deck, 30 mismatch samples | offset_mv at 0.74, 0.9 and 1.06 V, tdec_ns |
+| iip3 | holdtune | deck | iip3_dbm |
+| detector | holdtune | deck, recorded | slope, settling, ripple, pedestal, droop, lose bias |
+| decide | holdtune | deck, recorded | threshold of vnew against vbest |
+| core | lna_core | deck | nf_db, gain_db, s11_db |
+| bank | cap_bank | deck with scripts/tank.py | range_pct, step_pct, reversals |
 
 The noise figure is referred to a source at 290 K at every corner. The 50 Ω source resistors
 are noiseless, and benches/noise_figure.ctl adds their noise at 290 K from the gain of each
 side. The same recipe is checked on a matched 3 dB pad of known noise figure (row
-noise_figure_reference of the project's own configuration). ngspice has no periodic noise analysis, so noise
-is taken from .noise with the logic at rest.
+noise_figure_reference of the project's own configuration). ngspice has no periodic noise
+analysis, so noise is taken from .noise with the logic at rest.
 
-Wall time of each bench run (one ngspice thread each), read from the run folders of the same
-signoff run (8 runs at a time): cal 258 to 278 s per corner, lna 2 s, bank 3 s, psrr 2 s
-per sample (30 samples), comp 8 s per sample (30 samples), iip3 92 s. The planted fault
-reruns cal at tt. In a fresh clone, `.ci/run` took 10 min 45 s of wall time on 8 cores,
-of which the benches took 321 s and the planted fault 312 s. The decks detector and decide
-take about 35 s and 85 s a corner.
+The comparator is the first instance of the top level and of the comp and decide decks, so a
+mismatch sample's comparator draws are the same in all three. The lna deck gives the least μ
+of the differential two-port (the row) and of the common-mode two-port. The bank code lines
+take the parameter code in benches/codes.inc, which every deck steps with alterparam.
+
+TIMES
 
 ## Documents
 
-- doc/design_review.rst: the findings of the plan's review and the test or run that covers each
-- doc/input_network.rst: gate and source coils from the match and noise equations
+- doc/design_review.rst: the findings of the plan's review and of the first cut's, and the test or run that covers each
+- doc/input_network.rst: gate and source coils from the match and noise equations, and stability
 - doc/design_notes.rst: design failures met, with cause and fix
+- runs/README.md: the recorded runs and their figures

@@ -1,41 +1,197 @@
 # Recorded runs
 
-The decks detector and decide carry no locked row. `make detector` and `make decide` run them
-at tt, ss_hot, ss_cold and ff_cold with `signoff sim` and write what it prints to
-detector.txt and decide.txt here. The figures below come from those runs of the schematic on
-2026-12-23, with nominal devices (no mismatch sample).
+These runs carry no locked row, or run at conditions outside the corners of the
+configuration, or take too long for CI. Each is a make target that writes what `signoff sim`
+prints to a file here named after the target, headed by the run's date. runs/recorded.toml
+holds their benches, the three crossings as extra corners, and two rows of the project's own
+that judge the mismatch runs. The calibration transients run on the schematic blocks
+(`--schematic`), because on the extracted core and bank each takes five times as long. The
+other runs use the extracted core and bank, as signoff/holdtune.toml does, except those of
+the detector, the comparator and the decision, which are not drawn. All figures below are
+from the runs of 2026-12-24.
 
 ## Detector
 
+`make detector`, nominal devices, with the followers' isolated well in place.
+
 | Figure | Target | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| slope at the 24 dB gain floor (mV/dB) | ≥ 12 | 12.9 | 12.9 | 13.4 | 13.0 |
-| settling of the held level after a 20 mV step (ns) | ≤ 9 | 7.6 | 9.2 | 8.8 | 6.4 |
-| held error 10 ns after the step (mV) | < 1 | 0.32 | 0.74 | 0.64 | 0.12 |
-| ripple on venv at 4.8 GHz (mV) | < 1 | 1.26 | 0.99 | 1.14 | 1.65 |
-| ripple on vnew while tracking (mV) | | 0.18 | 0.09 | 0.06 | 0.36 |
+| slope at the 24 dB gain floor (mV/dB) | ≥ 12 | 12.1 | 12.0 | 12.9 | 12.4 |
+| settling of the held level after a 20 mV step (ns) | ≤ 9 | 6.6 | 8.4 | 7.9 | 5.5 |
+| held error 10 ns after the step (mV) | < 1 | 0.21 | 0.56 | 0.45 | 0.06 |
+| ripple on venv at 4.8 GHz (mV) | < 1 | 1.17 | 0.91 | 1.10 | 1.56 |
+| ripple on vnew while tracking (mV) |  | 0.16 | 0.08 | 0.06 | 0.35 |
 | pedestal difference of the branches (mV) | < 1 | 0.001 | 0.001 | 0.002 | 0.001 |
 | droop of vbest over 640 ns (mV) | < 1 | 0.16 | 0.01 | 0.01 | 0.56 |
 | lose bias (mV) | 4 to 6 | 5.08 | 4.83 | 4.83 | 5.32 |
-| venv at the gain floor (V) | 0.6 to 1.1 | 0.91 | 0.84 | 0.76 | 0.97 |
+| venv at the gain floor (V) | 0.6 to 1.1 | 0.91 | 0.84 | 0.76 | 0.98 |
+| load on each tank side (kΩ) |  | 16.0 | 17.4 | 16.7 | 14.4 |
 
-Two targets of the plan are missed. The settling at ss_hot is 9.2 ns against 9 ns, although
-the held level is within 0.74 mV of its final value when track falls 10 ns after the step.
-The ripple on venv is over 1 mV at three corners, but the switch and hold capacitor filter
-it, so vnew carries at most 0.36 mV. Both stand in signoff/pending.
+The source followers meet every target but the ripple on venv, which is 0.91 to 1.56 mV at
+twice the tone. A 1.5 pF smoothing capacitor left it unchanged, so it does not come from
+the follower's discharge. The switch and hold capacitor filter it, and the held level
+carries at most 0.35 mV. It stands in signoff/pending.
 
-## Decide
+## Decision threshold
 
-Threshold of the held new level against the held best, as the difference of their venv
-levels, through the real detector branches and comparator. The review asks for the lose
-bias within 1 mV.
+`make decide` gives the threshold of the held new level against the held best, as the
+difference of their venv levels, through the real detector branches and comparator, on
+nominal devices. `make decide-mismatch` repeats it on 30 mismatch samples at ss_hot and
+ff_cold. Every sample must keep the threshold above zero, so that the held best never
+falls, and under 9 mV, the code-loss budget of 0.75 dB at 12 mV/dB (row decide_mismatch of
+runs/recorded.toml).
 
 | Corner | Threshold (mV) | Lose bias (mV) | Difference (mV) |
 |---|---|---|---|
-| tt | 4.47 | 5.08 | -0.61 |
-| ss_hot | 4.36 | 4.83 | -0.47 |
-| ss_cold | 4.38 | 4.83 | -0.45 |
-| ff_cold | 4.57 | 5.32 | -0.75 |
+| tt | 4.34 | 5.08 | -0.74 |
+| ss_hot | 4.24 | 4.83 | -0.59 |
+| ss_cold | 4.24 | 4.83 | -0.59 |
+| ff_cold | 4.41 | 5.32 | -0.91 |
 
-The threshold sits 0.45 to 0.75 mV below the lose bias at every corner, inside the 1 mV
-that the review allows. The decide deck has not been run on mismatch samples.
+On nominal devices the threshold sits 0.6 to 0.9 mV below the lose bias at every corner,
+inside the 1 mV that the plan allows.
+
+`make decide-mismatch`:
+
+| Corner | Least (mV) | Greatest (mV) | Sigma (mV) |
+|---|---|---|---|
+| ss_hot | 2.13 | 5.87 | 0.89 |
+| ff_cold | 1.93 | 6.19 | 1.02 |
+
+Every sample holds. The least threshold is on sample 18, whose comparator offset is the
+largest in favour of the new level.
+
+## Comparator offset at the corners
+
+`make comp-corners` runs the comp deck on 30 samples at ss_hot and ff_cold. The deck finds
+the offset at 0.74, 0.9 and 1.06 V of common mode. The detector holds 0.76 to 0.98 V at the
+gain floor over the corners, about 0.84 V at ss_hot and 0.98 to 1.0 V at ff_cold.
+
+| Corner | 0.74 V | 0.9 V | 1.06 V | Decision, 1 mV past the trip point |
+|---|---|---|---|---|
+| ss_hot | -1.70 to 1.55 mV | -2.12 to 1.87 mV | -3.40 to 2.82 mV | 3.81 to 3.88 ns |
+| ff_cold | -1.65 to 1.55 mV | -1.99 to 1.82 mV | -2.50 to 2.25 mV | 1.58 to 1.62 ns |
+
+At ss_hot the worst offset at its own held levels is 2.12 mV, and the 3.40 mV at 1.06 V
+lies at a level that corner does not reach. At ff_cold the worst is 2.50 mV. Samples 15 and
+18 hold the largest offsets of each sign at ss_hot (2.82 and -3.40 mV at 1.06 V).
+
+## Calibration with the best hold started at 0 V and at VDD
+
+`make hold-start` starts vbest at 0 V and at VDD with an initial condition, at tt.
+
+| Start | Code | Gain (dB) | Best (dB) | Loss (dB) | Cycles |
+|---|---|---|---|---|---|
+| 0 V | 6 | 25.10 | 25.55 | 0.45 | 52 |
+| VDD | 6 | 25.10 | 25.55 | 0.45 | 52 |
+
+Both branches track the envelope in reset, so both starts end on the same code as the
+plain run of `make cal`.
+
+## Calibration with a disturbed supply
+
+`make supply-steps` steps VDD by 10 mV in 1 ns, or ramps it by 20 mV over 30 ns, at 287 ns,
+after code 7's sample closes and before code 8 is compared, at tt.
+
+| Disturbance | Code | Loss (dB) | Cycles |
+|---|---|---|---|
+| +10 mV step | 6 | 0.45 | 52 |
+| -10 mV step | 6 | 0.45 | 52 |
+| +20 mV ramp | 6 | 0.45 | 52 |
+| -20 mV ramp | 6 | 0.45 | 52 |
+
+The hold capacitors return to VDD, so both held levels move with venv, and no decision
+changes.
+
+## Calibration from power-up
+
+`make power-up` ramps VDD over 10 ns, then applies the 100 µA reference, and releases rst_n
+0.55 µs later, the least delay that the README states. The plain run of the same bench
+beside it starts from the operating point.
+
+| Corner | Run | Code | Gain (dB) | Loss (dB) | Cycles |
+|---|---|---|---|---|---|
+| ss_cold | plain | 3 | 25.37 | 0.42 | 52 |
+| ss_cold | from power-up | 3 | 25.37 | 0.42 | 52 |
+| ss_hot | plain | 3 | 24.82 | 0.34 | 52 |
+| ss_hot | from power-up | 3 | 24.82 | 0.34 | 52 |
+
+The gate feeds have settled by the release, and both runs end on the same code.
+
+## Calibration on mismatch samples
+
+`make offset-samples` runs the whole-circuit calibration at ss_hot on mismatch samples 1 to
+18. The comparator is the first instance in both the top level and the comp deck, so each
+sample's comparator has the offsets that `make comp-corners` found for it, and samples 15
+and 18 hold the largest of each sign (2.82 and -3.40 mV at 1.06 V). Every device of the
+circuit carries its own mismatch draw.
+
+Every sample chose code 3 in 52 cycles, with a code loss of 0.333 to 0.353 dB and a gain of
+24.55 to 25.08 dB (row calibration_mismatch of runs/recorded.toml, at most 1 dB).
+
+## Core transient
+
+CORETRAN
+
+## Stability margin
+
+`make stability-margin` adds a capacitor from each output to its own input in the lna
+deck, with the core and bank extracted. The extraction itself finds no capacitance between
+them.
+
+| Corner | Added | Gain (dB) | Worst S11 (dB) | Least μ | Least μ, common mode |
+|---|---|---|---|---|---|
+| tt | none | 24.98 | -13.3 | 1.0034 | 1.0021 |
+| tt | 10 fF | 24.22 | -11.6 | 1.0034 | 1.0021 |
+| tt | 100 fF | 18.60 | -2.3 | 1.0014 | 1.0012 |
+| ss_hot | none | 24.54 | -13.0 | 1.0027 | 1.0015 |
+| ss_hot | 10 fF | 23.84 | -10.6 | 1.0021 | 1.0013 |
+| ss_hot | 100 fF | 18.39 | -2.6 | 1.0003 | 1.0008 |
+| ss_cold | none | 25.31 | -13.7 | 1.0024 | 1.0015 |
+| ss_cold | 10 fF | 24.50 | -10.9 | 1.0019 | 1.0014 |
+| ss_cold | 100 fF | 18.71 | -2.5 | 1.0002 | 1.0009 |
+| ff_cold | none | 25.45 | -14.1 | 1.0038 | 1.0034 |
+| ff_cold | 10 fF | 24.66 | -12.1 | 1.0038 | 1.0033 |
+| ff_cold | 100 fF | 18.84 | -2.4 | 1.0025 | 1.0021 |
+
+μ stays above 1 in both the differential and the common-mode two-port, even where the
+coupling has already destroyed the match and taken 6 dB of gain.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings that the
+specification's ranges allow, which runs/recorded.toml adds as corners, and `make
+crossings-cal` runs the whole-circuit calibration there on the schematic blocks. The
+comparator is run on nominal devices there.
+
+| Corner | Process | VDD | Temperature | Passives |
+|---|---|---|---|---|
+| ff_hot_low | ff | 1.14 V | 85 °C | bcs |
+| ss_cold_bcs | ss | 1.14 V | -40 °C | bcs |
+| ff_hot_wcs | ff | 1.26 V | 85 °C | wcs |
+
+| Figure | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|
+| gain at 2.4 GHz (dB) | 24.52 | 25.02 | 25.09 |
+| noise figure (dB) | 1.30 | 0.86 | 1.24 |
+| worst S11 (dB) | -13.0 | -13.5 | -13.6 |
+| least μ | 1.0051 | 1.0046 | 1.0025 |
+| least μ, common mode | 1.0028 | 1.0027 | 1.0017 |
+| tuning range (%) | 8.31 | 8.28 | 8.73 |
+| tuning step (%) | 1.37 | 1.36 | 1.43 |
+| detector slope (mV/dB) | 11.4 | 12.9 | 11.4 |
+| detector settling (ns) | 6.4 | 6.7 | 7.0 |
+| droop of vbest over 640 ns (mV) | 1.15 | 0.01 | 1.71 |
+| venv at the gain floor (V) | 0.942 | 0.762 | 1.058 |
+| swing per side at -25 dBm (mV) | 150 | 158 | 160 |
+| transient against AC gain (dB) | -0.009 | -0.009 | -0.012 |
+| comparator decision (ns) | 2.88 | 2.82 | 2.34 |
+| calibrated code | 11 | 10 | 3 |
+| code loss (dB) | 0.03 | 0.49 | 0.32 |
+| calibration cycles | 52 | 52 | 52 |
+
+Every row of the specification holds at the crossings. Two of the plan's detector targets
+are missed at ff and 85 °C: the slope falls to 11.4 mV/dB, and the best hold droops by 1.1
+and 1.7 mV over 640 ns through leakage. The calibration there still ends within 0.32 dB of
+the best code, so the crossings were not added as corners of the configuration. Both
+misses stand in signoff/pending.
