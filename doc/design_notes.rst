@@ -199,3 +199,17 @@ against 1.26 dB). The source resistors are now noiseless (``noisy=0``), and
 benches/noise_figure.ctl adds their noise at 290 K from the gain of each side. The lna deck
 runs the same recipe on a matched 3 dB pad at the corner's temperature, whose noise figure
 is known, and the row noise_figure_reference holds the difference under 0.05 dB.
+
+Calibration transient on the extracted blocks
+---------------------------------------------
+
+Magic extracts every drawn finger as its own transistor, so the core and the bank bring
+about 500 transistors into the whole circuit, against a few dozen in the schematics. The
+calibration transient then took five times as long (100 s against 20 s for the first 40 ns
+at tt), and the first run on the extracted blocks, sharing the cores with six other runs,
+did not finish within the bench's 20 minutes. A larger maximum time step changed nothing, because the simulator's own step
+control set the step. An own extraction with the parallel fingers merged by Magic
+(``ext2spice merge``) ran at nearly the schematic's speed, but gave 1.5 dB less gain and
+4 dB worse S11 than the stock extraction with the same capacitances, so it was not used.
+The cal bench now has 60 minutes, ``make cal`` and the recorded calibration runs use the
+schematic blocks, and signoff run judges the extracted ones.
