@@ -213,3 +213,13 @@ control set the step. An own extraction with the parallel fingers merged by Magi
 4 dB worse S11 than the stock extraction with the same capacitances, so it was not used.
 The cal bench now has 60 minutes, ``make cal`` and the recorded calibration runs use the
 schematic blocks, and signoff run judges the extracted ones.
+
+Linearity after the detector change
+-----------------------------------
+
+IIP3 at tt rose from -8.1 dBm in the first cut to +3.6 dBm with the drawn blocks, and to
++4.0 dBm on the schematic blocks. The followers no longer draw a rectified current from the
+tank, and the retuned gate coil lowers the voltage gain from the source to the gate, both in
+its favour. The two were not separated. The intercept is not a floor of the simulator's
+accuracy: on the schematic blocks at -20 dBm a tone, the third-order products rise by 35 dB
+and give +1.5 dBm.

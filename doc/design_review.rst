@@ -180,7 +180,9 @@ still missing is also listed in ``signoff/pending``.
        recentres the range with the drawn blocks' wiring.
      - Rows tuning_range and tuning_step on the extracted bank and core at every corner
        (8.32 to 8.71%, top step 1.37 to 1.42%). Row bank_tuning_range of
-       ``signoff/cap_bank.toml``. ``make crossings``.
+       ``signoff/cap_bank.toml``. ``make crossings``. The project's own row
+       bank_tuning_step of ``signoff/cap_bank.toml`` misses by 0.004% on the bank
+       alone at ss_cold and stands in ``signoff/pending``.
    * - RV8
      - The code-to-bit arithmetic was written three times.
      - low

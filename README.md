@@ -22,38 +22,49 @@ best.
 
 ## Results
 
-Figures from `signoff run signoff/holdtune.toml` on 2026-12-23, all from the schematic
-(no block is drawn yet), worst over the corners tt, ss_hot, ss_cold and ff_cold unless the
-row is stated at tt. The Where column names the corner of the worst figure.
+Figures from the `signoff run` of each configuration in a fresh clone by `.ci/run` on
+2026-12-24. The core and the bank are extracted from their layouts (capacitance only),
+and the bias, detector and comparator are schematics with estimated wire loads. Each
+figure is the worst over the corners tt, ss_hot, ss_cold and ff_cold unless the row is
+stated at tt, and the Where column names the corner of the worst figure.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
 | Calibration, cycles after reset release | ≤ 64 | 52 | every corner | cal |
-| Gain at 2.4 GHz after calibration | ≥ 20 dB | 24.89 dB (24.89 to 25.14) | tt | cal |
-| Code loss against the best code | ≤ 1 dB | 0.34 dB | ff_cold | cal |
-| Supply power | ≤ 16 mW | 10.73 mW | tt | cal |
-| Noise figure, source at 290 K | ≤ 4 dB | 1.26 dB | ss_hot | lna |
-| Noise figure, typical (stretch) | ≤ 3 dB | 1.04 dB | tt | lna |
-| S11, 2.4 to 2.5 GHz | ≤ -7 dB | -17.8 dB | ss_hot | lna |
-| Stability, least mu from 0.1 to 20 GHz | ≥ 1 | 1.0025 | ss_cold | lna |
-| Tuning range | ≥ 8% | 8.47% | ff_cold | bank |
-| Tuning step | ≤ 1.5% | 1.35% | ss_cold | bank |
-| Supply rejection, worst of 30 samples | ≥ 30 dB | 65.6 dB | tt | psrr |
-| Comparator offset, worst of 30 samples | ≤ 4 mV | 2.76 mV | tt | comp |
-| IIP3 (stretch) | ≥ -12 dBm | -8.2 dBm | tt | iip3 |
+| Gain at 2.4 GHz after calibration | ≥ 20 dB | 24.03 dB (24.03 to 25.45) | ss_hot | cal |
+| Code loss against the best code | ≤ 1 dB | 0.51 dB | ss_hot | cal |
+| Supply power | ≤ 16 mW | 10.70 mW | tt | cal |
+| Noise figure, source at 290 K | ≤ 4 dB | 1.33 dB | ss_hot | lna |
+| Noise figure, typical (stretch) | ≤ 3 dB | 1.09 dB | tt | lna |
+| S11, 2.4 to 2.5 GHz | ≤ -7 dB | -13.0 dB | ss_hot | lna |
+| Stability, least μ from 0.1 to 20 GHz | ≥ 1 | 1.0024 | ss_cold | lna |
+| Tuning range | ≥ 8% | 8.32% | ff_cold | bank |
+| Tuning step | ≤ 1.5% | 1.42% | ss_cold | bank |
+| Supply rejection, worst of 30 samples | ≥ 30 dB | 66.0 dB | tt | psrr |
+| Comparator offset, worst of 30 samples (schematic) | ≤ 4 mV | 2.80 mV | tt | comp |
+| IIP3 (stretch) | ≥ -12 dBm | +3.6 dBm | tt | iip3 |
+| Core noise figure, drawn core alone (lna_core) | ≤ 4 dB | 1.33 dB | ss_hot | core |
+| Tuning range, drawn bank alone (cap_bank) | ≥ 8% | 8.82% | ff_cold | bank |
+| Tuning step, drawn bank alone (cap_bank, own row) | ≤ 1.5% | 1.504%, unmet | ss_cold | bank |
 
-The chosen codes were 5, 3, 2 and 9 at tt, ss_hot, ss_cold and ff_cold. The rows of the
-model, the logic's bench and reset test and the logic's flow are not built yet and stand
-in signoff/pending. Mu stays above 1 only narrowly near 20 GHz, where the 8.2 nH gate coil
-makes the input port almost fully reflective. The comparator offset was taken at 0.9 V of
-common mode, the level that the detector holds at tt.
+The chosen codes were 6, 1, 2 and 10 at tt, ss_hot, ss_cold and ff_cold, within 0.51 dB of
+the best code at each. Both drawn blocks pass the kit's DRC with no error and match their
+schematics in LVS, and layout/rules.py finds no LU.b or wide-metal spacing violation on
+either. The planted faults are caught: the inverted comparator output fails
+calibration_typical, and a missing via on the core's cascode gate feed fails LVS. The
+comparator offset is the worst over held levels of 0.74, 0.9 and 1.06 V, which span what the
+corners produce. The bank's tuning step on its own, without the mixer load and the detector
+on its tank, misses the project's own row by 0.004% and stands in signoff/pending. So do
+the rows of the model, the logic's bench and reset test and the logic's flow, which are not
+built yet. Mu stays above 1 only narrowly near 20 GHz, where both ports are nearly lossless
+reactances, and doc/input_network.rst shows that feedback does not set that margin.
 
 ![calibration at tt](doc/cal_tt.png)
 
-Code, held levels and decision against time in the whole-circuit transient at tt
-(schematic), made by scripts/plot_cal.py from the transient of `make cal` on 2026-12-23.
-Both branches follow the envelope in reset. The common-mode dips at each decision are the
-comparator's kickback on the hold capacitors, which both branches share.
+Code, held levels and decision against time in the whole-circuit transient at tt on the
+schematic blocks, made by scripts/plot_cal.py from the transient of `make cal` on
+2026-12-24. Both branches follow the envelope in reset. The common-mode dips at each
+decision are the comparator's kickback on the hold capacitors, which both branches share.
 
 ## Blocks
 
@@ -163,7 +174,15 @@ mismatch sample's comparator draws are the same in all three. The lna deck gives
 of the differential two-port (the row) and of the common-mode two-port. The bank code lines
 take the parameter code in benches/codes.inc, which every deck steps with alterparam.
 
-TIMES
+Wall time of each bench run (one ngspice thread each), read from the run folders of the
+same `.ci/run`, with 8 runs at a time on 8 cores: cal 22 to 25 min per corner on the
+extracted blocks, lna 35 to 41 s, bank 25 to 28 s, psrr 29 s per sample and comp 26 s per
+sample (30 samples each), iip3 8.6 min. The planted comparator fault reruns cal at tt, 25
+min. `make cal` on the schematic blocks took about 4 min, signoff/cap_bank.toml 22 s and
+signoff/lna_core.toml 40 s. In all, `.ci/run` took 55 min 34 s of wall time in a fresh
+clone with an empty HOME, against the 30 minutes that CI aims at, because each drawn finger
+is its own transistor in the calibration transient (signoff/pending, ci-time). The recorded
+calibration runs take about 5 min each on the schematic blocks.
 
 ## Documents
 
