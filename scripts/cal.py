@@ -48,7 +48,7 @@ def supply_source(case, power_up):
     return "vsupply vdd 0 dc {vdd}\niref vdd iref dc 100u"
 
 
-def circuit(environment, tone, supply="vsupply vdd 0 dc {vdd}\niref vdd iref dc 100u"):
+def circuit(environment, tone, supply):
     """The top level, the bench parts around it and the supply."""
     return f"""
 .include "{environment['SIGNOFF_HEADER']}"
@@ -109,7 +109,7 @@ def ac_deck(environment):
     amplitude = EMF / math.sqrt(2)
     tone = f"vsp sp 0 dc 0 ac {amplitude}\nvsn sn 0 dc 0 ac {amplitude} 180"
     return f"""holdtune gain over the bank codes
-{circuit(environment, tone)}
+{circuit(environment, tone, supply_source(None, None))}
 .include "{ROOT}/benches/codes.inc"
 vclk clk 0 dc 0
 vcmp cmp_en 0 dc 0
