@@ -13,20 +13,5 @@ vsn sourcen 0 dc 0
 * differential probe current
 iprobe outn outp dc 0 ac 1
 
-.control
-set num_threads=1
-echo "code frequency_hz" > bank_frequencies.txt
-set code = 0
-repeat 16
-  alterparam code = $code
-  reset
-  ac lin 451 1.9e9 2.9e9
-  let impedance_phase = ph(v(outp) - v(outn))
-  meas ac resonance when impedance_phase=0
-  echo "$code $&resonance" >> bank_frequencies.txt
-  destroy all
-  let next = $code + 1
-  set code = "$&next"
-end
-.endc
+.include benches/tank_resonance.ctl
 .end
