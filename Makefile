@@ -17,7 +17,7 @@ VENV := $(abspath build/venv)
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all cal test unit rules signoff layout detector decide recorded hold-start supply-steps \
+.PHONY: all cal test unit rules signoff layout model logic flow plots detector decide recorded hold-start supply-steps \
 	power-up offset-samples decide-mismatch comp-corners core-transient crossings crossings-cal stability-margin clean
 
 all: test
@@ -51,6 +51,16 @@ signoff: $(VENV)/installed $(LAYOUTS)
 	  echo "== $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# the model at tt, the logic's testbench and reset test, and the logic's flow, each alone
+model: $(VENV)/installed $(LAYOUTS)
+	$(SIGNOFF) sim signoff/holdtune.toml model --corner tt
+
+logic: $(VENV)/installed
+	$(PYTHON) scripts/logic_bench.py
+
+flow:
+	python3 flow/run.py
 
 # drawn blocks, each from its magic script, written to build/layout
 layout: $(LAYOUTS)

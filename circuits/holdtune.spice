@@ -6,23 +6,14 @@
 * sample, as it does in the comp and decide decks, and a sample's offset there
 * is its offset here.
 xcomparator vnew vbest clk cmp_en win vdd vss comparator
-xbias iref vgp vgn vcas vbdet vdd vss bias
-xcore inp inn vgp vgn vcas sp sn outp outn vss lna_core
+xamplifier inp inn iref vbdet outp outn vdd vss amplifier
 xbank outp outn code0 code1 code2 code3 vdd vss cap_bank
 xdetector outp outn vbdet track sample vnew vbest vdd vss detector
-
-* source and tank coils
-xlsp sp vss coil l=0.7n q=10
-xlsn sn vss coil l=0.7n q=10
-xltp outp vdd coil l=1n q=10
-xltn outn vdd coil l=1n q=10
+xtank outp outn vdd tank_coils
 
 * wire loads
 * The core and the bank are drawn, and their extracted netlists carry their own
 * wiring, so only the pads and the routing between blocks stay estimates.
-* pad and esd capacitance
-cwinp inp vss 80f
-cwinn inn vss 80f
 * detector taps and held levels
 cwvnew vnew vss 5f
 cwvbest vbest vss 5f
@@ -36,10 +27,29 @@ cwcode1 code1 vss 10f
 cwcode2 code2 vss 10f
 cwcode3 code3 vss 10f
 cwwin win vss 10f
+* detector bias feed
+cwvbdet vbdet vss 10f
+
+.ends holdtune
+
+* bias, core, source coils, pads and gate feeds, which the model takes as one two-port
+.subckt amplifier inp inn iref vbdet outp outn vdd vss
+xbias iref vgp vgn vcas vbdet vdd vss bias
+xcore inp inn vgp vgn vcas sp sn outp outn vss lna_core
+xlsp sp vss coil l=0.7n q=10
+xlsn sn vss coil l=0.7n q=10
+
+* pad and esd capacitance
+cwinp inp vss 80f
+cwinn inn vss 80f
+
 * bias feeds
 cwvgp vgp vss 10f
 cwvgn vgn vss 10f
 cwvcas vcas vss 10f
-cwvbdet vbdet vss 10f
+.ends amplifier
 
-.ends holdtune
+.subckt tank_coils outp outn vdd
+xltp outp vdd coil l=1n q=10
+xltn outn vdd coil l=1n q=10
+.ends tank_coils
