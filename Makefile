@@ -62,6 +62,15 @@ logic: $(VENV)/installed
 flow:
 	python3 flow/run.py
 
+# the datasheet's plots in doc/: model bench at tt, and the drawn blocks
+PLOT_RUN := build/signoff/plots/spec/model/tt
+plots: $(VENV)/installed $(LAYOUTS)
+	$(SIGNOFF) sim signoff/holdtune.toml model --corner tt --out build/signoff/plots
+	$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUN) doc \
+	  --label "model bench at tt, extracted core and bank, $$(date -u +%Y-%m-%d)"
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/lna_core.gds doc/lna_core.png
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/cap_bank.gds doc/cap_bank.png --width 480
+
 # drawn blocks, each from its magic script, written to build/layout
 layout: $(LAYOUTS)
 

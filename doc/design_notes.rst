@@ -223,3 +223,21 @@ tank, and the retuned gate coil lowers the voltage gain from the source to the g
 its favour. The two were not separated. The intercept is not a floor of the simulator's
 accuracy: on the schematic blocks at -20 dBm a tone, the third-order products rise by 35 dB
 and give +1.5 dBm.
+
+The KLU solver was tried on the same transient (60 ns at tt, extracted blocks) and took
+2 min 7 s against 1 min 59 s for the default solver, so the time goes into the transistor
+models rather than the matrix. Fewer, wider fingers would cut it, but the core's input
+devices would carry four times the gate resistance for half the fingers. The calibration
+transient therefore still sets CI's length (``signoff/pending``, ci-time).
+
+Lose bias read from an unsettled level
+--------------------------------------
+
+The model bench's first detector run held the best branch 10 ns after the start and the new
+branch 6 ns later, and read a lose bias of 20 mV at tt, against 5 mV in the detector deck.
+The envelope node was still falling from its operating point without the tone, so the new
+branch held a lower level than the best one. In a second cut the ladder of tone levels
+came first, and the step down to the floor level had not settled, which gave 56 mV. Both
+branches now follow the floor level for 20 ns before they hold, and the ladder starts after
+a second window at its lowest level. The lose bias then reads 3.4 to 3.9 mV over the
+corners, against 4.8 to 5.3 mV in the detector deck, which holds the branches after 40 ns.

@@ -25,8 +25,10 @@ still missing is also listed in ``signoff/pending``.
      - high
      - Every comparison is biased against a win by a lose bias of about 5 mV, set by a
        capacitor ratio in the detector's new branch, so a false win cannot lower the hold.
-     - Model bench row calibration_residual with the offset at +4 mV and -4 mV (not built
-       yet). ``make offset-samples``: calibration at ss_hot on mismatch samples 1 to 18,
+     - Row calibration_residual of the model bench: the search replayed over 200 tank
+       shifts within ±8% with the offset at +4 mV and -4 mV and the lose bias as built,
+       worst loss 0.59 to 0.72 dB over the corners. Planted fault
+       ``tests/faults/lose_capacitor_size.patch`` against the same row. ``make offset-samples``: calibration at ss_hot on mismatch samples 1 to 18,
        which hold the largest comparator offsets of each sign. Lose bias in the detector
        deck.
    * - DR2
@@ -88,7 +90,9 @@ still missing is also listed in ``signoff/pending``.
      - medium
      - The cal bench prints cycles only when done rises on a code within 1 dB of the best.
      - Planted fault ``tests/faults/comparator_inverted.patch`` against
-       calibration_typical.
+       calibration_typical. The logic's testbench runs the search with win stuck at 0
+       and at 1, and the planted fault ``tests/faults/logic_best_not_stored.patch``
+       fails row logic_bench.
    * - DR10
      - Range and step cannot both meet tight targets, because frequency goes as one over
        the square root of capacitance.
@@ -100,8 +104,11 @@ still missing is also listed in ``signoff/pending``.
    * - DR11
      - Mismatch rows and planted faults rerun benches and can push CI past its time.
      - low
-     - 30 s a mismatch sample, and faults aimed at rows that run at one corner.
-     - One whole signoff run with the time of each bench in the README.
+     - 30 s a mismatch sample, and faults aimed at rows that run at one corner or on
+       short benches (the model bench, about 90 s a corner, and the logic's testbench).
+     - One whole signoff run with the time of each bench in the README. The calibration
+       transient on the extracted blocks, rerun by the comparator fault, keeps CI near
+       an hour (``signoff/pending``, ci-time).
    * - R2-1
      - ngspice gives the 50 ohm source resistor the circuit's temperature, so at 85 C the
        noise figure is referred to 358 K and reads low. The suggested instance temperature of

@@ -27,7 +27,7 @@ def main():
     noise_model, noise, match_model, match = curves[:, 33:37].T
 
     colours = plt.cm.viridis(np.linspace(0, 1, 16))
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=110)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=90)
     for code in range(16):
         axes.plot(frequency, transistors[:, code], color=colours[code], linewidth=1.2,
                   label="transistors" if code == 0 else None)
@@ -44,7 +44,7 @@ def main():
     figure.tight_layout()
     figure.savefig(options.output / "gain_codes.png")
 
-    figure, (left, right) = plt.subplots(1, 2, figsize=(6, 2.8), dpi=110)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6, 2.8), dpi=90)
     left.plot(frequency, noise, label="transistors")
     left.plot(frequency, noise_model, linestyle=":", label="model")
     left.set_xlabel("frequency (GHz)")
@@ -56,6 +56,7 @@ def main():
     right.axvspan(2.4, 2.5, color="grey", alpha=0.15)
     right.set_xlabel("frequency (GHz)")
     right.set_ylabel("S11 (dB)")
+    right.legend(fontsize=8)
     right.grid(alpha=0.3)
     figure.text(0.01, 0.01, options.label, fontsize=6, color="grey")
     figure.tight_layout()

@@ -46,17 +46,24 @@ stated at tt, and the Where column names the corner of the worst figure.
 | Core noise figure, drawn core alone (lna_core) | ≤ 4 dB | 1.33 dB | ss_hot | core |
 | Tuning range, drawn bank alone (cap_bank) | ≥ 8% | 8.82% | ff_cold | bank |
 | Tuning step, drawn bank alone (cap_bank, own row) | ≤ 1.5% | 1.504%, unmet | ss_cold | bank |
+| Model against transistors, gain at 2.4 GHz, every code | ≤ 1 dB | 0.004 dB | ff_cold | model |
+| Calibration residual, 200 tank shifts, model | ≤ 1 dB | 0.72 dB | ss_hot | model |
+| Logic testbench, failed checks over 191 cases | 0 | 0 | | logic |
+| Logic reset test, unknown outputs | 0 | 0 | | logic |
+| Logic flow, detailed-route violations | 0 | 0 | | flow |
+| Logic flow, worst slack at the slow Liberty corner | ≥ 0 ns | 0.336 ns (setup, from win) | slow | flow |
+| Logic flow, worst slack at the fast Liberty corner | ≥ 0 ns | 0.133 ns (hold) | fast | flow |
 
 The chosen codes were 6, 1, 2 and 10 at tt, ss_hot, ss_cold and ff_cold, within 0.51 dB of
 the best code at each. Both drawn blocks pass the kit's DRC with no error and match their
 schematics in LVS, and layout/rules.py finds no LU.b or wide-metal spacing violation on
-either. The planted faults are caught: the inverted comparator output fails
-calibration_typical, and a missing via on the core's cascode gate feed fails LVS. The
+either. The four planted faults are caught: the inverted comparator output fails
+calibration_typical, a lose-bias capacitor entered ten times too wide fails the model's
+calibration_residual, a logic that stores no code after code 0 fails logic_bench, and a
+missing via on the core's cascode gate feed fails LVS. The
 comparator offset is the worst over held levels of 0.74, 0.9 and 1.06 V, which span what the
 corners produce. The bank's tuning step on its own, without the mixer load and the detector
-on its tank, misses the project's own row by 0.004% and stands in signoff/pending. So do
-the rows of the model, the logic's bench and reset test and the logic's flow, which are not
-built yet. Mu stays above 1 only narrowly near 20 GHz, where both ports are nearly lossless
+on its tank, misses the project's own row by 0.004% and stands in signoff/pending. Mu stays above 1 only narrowly near 20 GHz, where both ports are nearly lossless
 reactances, and doc/input_network.rst shows that feedback does not set that margin.
 
 ![calibration at tt](doc/cal_tt.png)
@@ -108,9 +115,11 @@ rises, 52 cycles after the release.
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which runs
 the benches at every corner and judges each figure against the locked limits), ngspice 45
-with d_cosim, Icarus Verilog, Magic, the IHP SG13G2 PDK in `$PDK_ROOT`, KLayout's Python
+with d_cosim, Icarus Verilog, Verilator 5, Magic, KLayout, the IHP SG13G2 PDK in
+`$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys and OpenROAD, KLayout's Python
 module in `$PYTHON_EXE` (default /opt/eda/bin/python3), and Python 3.11. The Makefile makes
-its own Python environment in build/venv from requirements.txt and puts it first on the path.
+its own Python environment in build/venv from requirements.txt (numpy, scipy, scikit-rf,
+matplotlib and pytest) and puts it first on the path.
 
     make cal     # whole-circuit calibration at tt on the schematic blocks: each step, the chosen code and its gain
     make test    # unit tests, the layout rule script on both drawn blocks, then signoff run on every configuration
@@ -119,7 +128,10 @@ its own Python environment in build/venv from requirements.txt and puts it first
 time in build/cal/cal.png. It runs on the schematic blocks, because the transient on the
 extracted core and bank takes five times as long, and `make test` judges that one. `make
 layout` writes the drawn blocks' GDS to build/layout, and `make rules` measures the kit's
-latch-up rule LU.b and the wide-metal spacing rules on them with layout/rules.py.
+latch-up rule LU.b and the wide-metal spacing rules on them with layout/rules.py. `make
+model`, `make logic` and `make flow` run the model bench at tt, the logic's testbench and
+reset test, and the logic's flow, each on its own. `make plots` remakes the datasheet's
+plots in doc/ from a model bench run at tt and the drawn blocks' GDS.
 
 | Configuration | Kind | Blocks | Rows |
 |---|---|---|---|
@@ -160,6 +172,9 @@ too, and runs/recorded.toml holds their benches and the crossings' corners.
 | iip3 | holdtune | deck | iip3_dbm |
 | detector | holdtune | deck, recorded | slope, settling, ripple, pedestal, droop, lose bias |
 | decide | holdtune | deck, recorded | threshold of vnew against vbest |
+| model | holdtune | command, scripts/model_bench.py | gain_error_db, residual_db, and the model's noise figure, S11 and supply rejection beside the transistors' |
+| logic | holdtune | command, scripts/logic_bench.py | failures, unknown_outputs |
+| flow | holdtune | command, flow/run.py | route_violations, slow_slack_ns, fast_slack_ns |
 | core | lna_core | deck | nf_db, gain_db, s11_db |
 | bank | cap_bank | deck with scripts/tank.py | range_pct, step_pct, reversals |
 
@@ -174,6 +189,30 @@ mismatch sample's comparator draws are the same in all three. The lna deck gives
 of the differential two-port (the row) and of the common-mode two-port. The bank code lines
 take the parameter code in benches/codes.inc, which every deck steps with alterparam.
 
+The model bench simulates the amplifier block (bias, core, source coils and pads), the
+bank at each code, the tank coils, the loads, the source network, the detector and the
+comparator at the corner, builds model/holdtune.py from them, and compares its gain at
+2.4 GHz with the whole circuit's on transistors at every code. It then replays the search
+over 200 tank shifts within ±8% (seed 2024) with the comparator offset at +4 mV and at
+-4 mV. doc/datasheet.rst gives the model's equations and figures.
+
+The logic's testbench (benches/logic/holdtune_cal_tb.sv, Verilator) checks every cycle of
+the search against a replay of its rule over 191 cases written by scripts/logic_cases.py:
+the model's gain curves at 16 tank shifts with slopes of 11 to 13 mV/dB, each with offsets
+of -4, 0 and +4 mV and held errors of -1, 0 and +1 mV, and hand-made ties, steps near the
+lose bias, peaks on either end of the bank, flat levels and a comparator stuck at 0 or 1.
+The reset test (benches/logic/reset_tb.sv, Icarus) asserts rst_n before, during and after
+40 searches while win is unknown or toggling, and counts every output that is X or Z after
+a release. An unknown win reads as a loss in the logic, so the test cannot show an X on win
+reaching the stored code. The flow (flow/config.mk, flow/holdtune_cal.sdc) runs the stock
+OpenROAD flow on holdtune_cal at 100 MHz with slow and fast Liberty corners, and
+flow/run.py times the routed design at each corner alone with a 5% derate. win arrives
+3.9 ns after the falling clock edge, the comparator's decision time at ss_hot for 1 mV, and
+cmp_en must settle within half a period, before the comparator fires. The path from win to
+the stored code then sets the slow corner's slack. Both corners
+use the flow's one nominal parasitic extraction, because the platform's extraction rules
+have only one corner.
+
 Wall time of each bench run (one ngspice thread each), read from the run folders of the
 same `.ci/run`, with 8 runs at a time on 8 cores: cal 22 to 25 min per corner on the
 extracted blocks, lna 35 to 41 s, bank 25 to 28 s, psrr 29 s per sample and comp 26 s per
@@ -186,6 +225,7 @@ calibration runs take about 5 min each on the schematic blocks.
 
 ## Documents
 
+- doc/datasheet.rst: pins, operating conditions, the sequence, every row at every corner, the model, mismatch, crossings and the drawn blocks
 - doc/design_review.rst: the findings of the plan's review and of the first cut's, and the test or run that covers each
 - doc/input_network.rst: gate and source coils from the match and noise equations, and stability
 - doc/design_notes.rst: design failures met, with cause and fix

@@ -131,7 +131,19 @@ Every sample chose code 3 in 52 cycles, with a code loss of 0.333 to 0.353 dB an
 
 ## Core transient
 
-CORETRAN
+`make core-transient` drives the whole circuit with the -25 dBm tone in transient, at the
+highest-gain code, with the core and bank extracted, and compares the output with the AC
+gain at the same code.
+
+| Corner | Code | Swing per side (mV) | Transient gain (dB) | AC gain (dB) | Difference (dB) |
+|---|---|---|---|---|---|
+| tt | 6 | 158 | 24.97 | 24.98 | -0.007 |
+| ss_hot | 3 | 150 | 24.53 | 24.54 | -0.010 |
+| ss_cold | 3 | 164 | 25.29 | 25.31 | -0.012 |
+| ff_cold | 10 | 167 | 25.44 | 25.45 | -0.009 |
+
+The swing stays under the 250 mV per side that the cascode allows, and the transient gain
+is within 0.02 dB of the AC gain, so the tone is small-signal at every corner.
 
 ## Stability margin
 
