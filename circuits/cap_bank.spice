@@ -64,7 +64,7 @@ xk3 a3 b3 g3 h3 vss cap_bank_bias wk=4u
 
 * one switched unit of a side
 .subckt cap_bank_unit top bottom
-xc top bottom cap_cmim w=8.75u l=8.75u    $ 115 ff, range 8.3% at ff_cold drawn, top step 1.42% at ss_cold
+xc top bottom cap_cmim w=8.7u l=8.7u      $ 114 ff, top step under 1.5% on the drawn bank alone
 .ends cap_bank_unit
 
 * switch node bias

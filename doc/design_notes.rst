@@ -139,7 +139,18 @@ extracted the whole circuit gave 7.88% at ff_cold, and the tank's centre fell by
 because the drawn bank adds about 0.6 pF of wiring and the core and detector add fixed
 capacitance on the tank. The fixed capacitors were cut from 32.35 to 31.6 µm, which
 centres the range on 2.4 GHz again, and the unit was raised from 8.65 to 8.75 µm, which
-gives 8.32 to 8.71% of range with a top step of 1.37 to 1.42% on the extracted blocks.
+gave 8.32 to 8.71% of range with a top step of 1.37 to 1.42% on the extracted blocks.
+
+Tuning step of the bank alone
+-----------------------------
+
+With the 8.75 µm unit the drawn bank alone, across the tank coils and the core but without
+the mixer load and the detector, had a top step of 1.504% at ss_cold against the project's
+own row of 1.5%, because its tank carries less fixed capacitance than the whole circuit's.
+The step from code 1 to 2 exceeded the step from 0 to 1, so bit 0 acts about 2% light,
+most likely because the wiring at its switch does not shrink with it. The unit was cut to
+8.7 µm, which gives a top step of 1.44 to 1.485% on the bank alone with a range of 8.73 to
+9.07%, and 1.35 to 1.40% with a range of 8.24 to 8.62% in the whole circuit.
 
 Range lost across the open switches
 -----------------------------------

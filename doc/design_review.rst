@@ -183,13 +183,13 @@ still missing is also listed in ``signoff/pending``.
    * - RV7
      - The tuning range was 8.47% at ff_cold, and the drawn bank adds fixed capacitance.
      - medium
-     - The unit was raised to 8.75 µm and the fixed capacitors cut to 31.6 µm, which
-       recentres the range with the drawn blocks' wiring.
+     - The fixed capacitors were cut to 31.6 µm, which recentres the range with the drawn
+       blocks' wiring, and the unit set to 8.7 µm, which keeps the top step of the bank
+       alone under 1.5%.
      - Rows tuning_range and tuning_step on the extracted bank and core at every corner
-       (8.32 to 8.71%, top step 1.37 to 1.42%). Row bank_tuning_range of
-       ``signoff/cap_bank.toml``. ``make crossings``. The project's own row
-       bank_tuning_step of ``signoff/cap_bank.toml`` misses by 0.004% on the bank
-       alone at ss_cold and stands in ``signoff/pending``.
+       (8.24 to 8.62%, top step 1.35 to 1.40%). Rows bank_tuning_range and the project's
+       own bank_tuning_step of ``signoff/cap_bank.toml`` (8.73 to 9.07%, top step 1.44 to
+       1.485%). ``make crossings``.
    * - RV8
      - The code-to-bit arithmetic was written three times.
      - low

@@ -92,7 +92,7 @@ cellname create cap_bank
 load cap_bank
 
 # device cells
-set unit [device sg13g2::cap_cmim w 8.75 l 8.75]
+set unit [device sg13g2::cap_cmim w 8.7 l 8.7]
 set fixed [device sg13g2::cap_cmim w 31.6 l 31.6]
 set n1 [mos nmos 0.5 1]
 set p1 [mos pmos 1.2 1]
