@@ -71,6 +71,15 @@ plots: $(VENV)/installed $(LAYOUTS)
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/lna_core.gds doc/lna_core.png
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/cap_bank.gds doc/cap_bank.png --width 480
 
+# the datasheet's table of rows, from the values of the last signoff run of each configuration
+doc/datasheet_rows.rst: $(wildcard build/signoff/*/spec/values.csv)
+	{ echo ".. written by scripts/datasheet_table.py from build/signoff/*/spec/values.csv of signoff run, $$(date -u +%Y-%m-%d)"; \
+	  echo; \
+	  $(PYTHON) scripts/datasheet_table.py \
+	    $(foreach config,holdtune lna_core cap_bank,--config signoff/$(config).toml --values build/signoff/$(config)/spec/values.csv) \
+	    --mixed "core and bank extracted, the rest schematic" --mixed extracted --mixed extracted; \
+	} > $@.new && mv $@.new $@
+
 # drawn blocks, each from its magic script, written to build/layout
 layout: $(LAYOUTS)
 

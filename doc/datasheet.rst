@@ -163,7 +163,7 @@ the source of the figure. Rows with samples give the worst sample. A row stated 
 has no figure at the other corners. The logic's rows are judged in digital simulation and
 the flow's by static timing at the slow and fast Liberty corners, so they stand under tt.
 The table is written by ``scripts/datasheet_table.py`` from the ``values.csv`` of each
-configuration's ``signoff run`` in CI.
+configuration's ``signoff run`` in ``.ci/run``, in a fresh clone on 2026-12-24.
 
 .. include:: datasheet_rows.rst
 
@@ -201,12 +201,12 @@ whole circuit in the same bench.
      - 6 / 6
      - 3 / 3
      - 3 / 3
-     - 10 / 10
+     - 11 / 11
    * - Gain at that code (dB), model / transistors
      - 24.98 / 24.98
-     - 24.54 / 24.54
-     - 25.31 / 25.30
-     - 25.45 / 25.45
+     - 24.55 / 24.54
+     - 25.31 / 25.31
+     - 25.46 / 25.46
    * - Worst gain error over the 16 codes (dB)
      - 0.003
      - 0.003
@@ -219,19 +219,19 @@ whole circuit in the same bench.
      - 0.82 / 0.82
    * - Worst S11, 2.4 to 2.5 GHz (dB), model / transistors
      - -13.3 / -13.3
-     - -13.0 / -13.0
-     - -13.7 / -13.7
-     - -14.1 / -14.1
+     - -12.9 / -12.9
+     - -13.6 / -13.6
+     - -14.5 / -14.5
    * - Supply to one output (dB), model / transistors
      - -5.1 / -3.8
-     - -4.1 / -2.9
+     - -4.2 / -2.9
      - -4.0 / -2.9
-     - -4.9 / -3.8
+     - -4.7 / -3.7
    * - Supply rejection with 1% halves mismatch (dB), model
      - 70.1
      - 68.7
      - 69.3
-     - 70.4
+     - 70.2
    * - Detector slope at that code (mV/dB)
      - 13.9
      - 12.9
@@ -248,15 +248,15 @@ whole circuit in the same bench.
      - 0.01
      - 0.01
    * - Calibration residual (dB)
-     - 0.65
-     - 0.72
+     - 0.70
+     - 0.68
+     - 0.56
      - 0.59
-     - 0.63
    * - Shift and offset of the residual
-     - +6.0%, -4 mV
      - +7.2%, -4 mV
-     - +5.3%, -4 mV
-     - +5.3%, -4 mV
+     - +6.9%, -4 mV
+     - +3.8%, -4 mV
+     - +5.0%, -4 mV
 
 The model's gain agrees with the transistors' within a few thousandths of a decibel at
 every code, because the blocks are linear at the tone and the model joins them by their
@@ -274,7 +274,7 @@ residual comes with the offset at -4 mV, where a code must beat the held best by
 .. image:: gain_codes.png
 
 Gain against frequency of the 16 codes at tt, transistors (solid) and model (dotted),
-from the model bench of PLOTRUN.
+from the model bench of ``make plots`` on 2026-12-24 (extracted core and bank).
 
 .. image:: noise_match.png
 
@@ -296,10 +296,10 @@ a sample's comparator carries the same draws in each.
      - Result
      - Run
    * - Supply rejection, worst of 30 samples at tt
-     - MISMATCH_PSRR
+     - 66.1 dB (sample 25)
      - row supply_rejection
    * - Comparator offset at 0.74, 0.9 and 1.06 V, worst of 30 samples at tt
-     - MISMATCH_COMP
+     - 2.80 mV (sample 18)
      - row comparator_offset
    * - Comparator offset, 30 samples at ss_hot and ff_cold at their held levels
      - 2.12 and 2.50 mV
@@ -308,7 +308,7 @@ a sample's comparator carries the same draws in each.
      - 2.13 to 5.87 mV at ss_hot, 1.93 to 6.19 mV at ff_cold
      - ``make decide-mismatch``
    * - Calibration at ss_hot on samples 1 to 18, which hold the largest offsets
-     - code 3 in 52 cycles, loss 0.33 to 0.35 dB
+     - code 3 in 52 cycles, loss 0.35 to 0.37 dB
      - ``make offset-samples``, schematic blocks
 
 Crossings
@@ -318,9 +318,9 @@ The ranges of the specification allow three more combinations, which were run on
 CI (``make crossings`` and ``make crossings-cal``, figures in ``runs/README.md``): ff at
 1.14 V and 85 °C with passives at their best case, ss at -40 °C with passives at their best
 case, and ff at 1.26 V and 85 °C with passives at their worst case. Every row holds there.
-The gain is 24.5 to 25.1 dB, the noise figure at most 1.30 dB, S11 at most -13.0 dB, the
-least μ 1.0025, the tuning range at least 8.28% with a top step of at most 1.43%, and the
-calibration ends in 52 cycles within 0.49 dB of the best code. At ff and 85 °C the
+The gain is 24.5 to 25.1 dB, the noise figure at most 1.30 dB, S11 at most -12.9 dB, the
+least μ 1.0024, the tuning range at least 8.19% with a top step of at most 1.41%, and the
+calibration ends in 52 cycles within 0.33 dB of the best code. At ff and 85 °C the
 detector's slope falls to 11.4 mV/dB and the best hold droops by up to 1.7 mV over 640 ns,
 both outside the detector's own targets, without a change of code.
 
@@ -351,8 +351,8 @@ Open points
 
 The items still open stand in ``signoff/pending``, which CI prints. The detector,
 comparator and bias are not drawn. The ripple on the envelope node is 0.9 to 1.6 mV against
-the detector's target of 1 mV, although the held level carries at most 0.35 mV. The drawn
-bank alone, without the mixer load and the detector on its tank, has a top tuning step of
-1.504% at ss_cold against the project's own row of 1.5%. CI takes about an hour against the
-30 minutes aimed at, because the calibration transient on the extracted blocks takes 22 to
-25 minutes a corner.
+the detector's target of 1 mV, although the held level carries at most 0.35 mV. At ff and
+85 °C the detector's slope and the best hold's droop miss the detector's own targets. CI
+takes about an hour against the 30 minutes aimed at, because the calibration transient on
+the extracted blocks takes 25 to 27 minutes a corner and the comparator fault runs it
+again at tt.

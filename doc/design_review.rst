@@ -27,7 +27,7 @@ still missing is also listed in ``signoff/pending``.
        capacitor ratio in the detector's new branch, so a false win cannot lower the hold.
      - Row calibration_residual of the model bench: the search replayed over 200 tank
        shifts within ±8% with the offset at +4 mV and -4 mV and the lose bias as built,
-       worst loss 0.59 to 0.72 dB over the corners. Planted fault
+       worst loss 0.56 to 0.70 dB over the corners. Planted fault
        ``tests/faults/lose_capacitor_size.patch`` against the same row. ``make offset-samples``: calibration at ss_hot on mismatch samples 1 to 18,
        which hold the largest comparator offsets of each sign. Lose bias in the detector
        deck.
@@ -139,10 +139,10 @@ still missing is also listed in ``signoff/pending``.
        there. The only cure is series loss in the tank capacitance, which by estimate
        costs about 1 dB of gain for 1% of μ. The lna
        deck now also gives the common-mode two-port's least μ at every corner.
-     - Row stability on the extracted core at every corner (least μ 1.0024 to 1.0038).
+     - Row stability on the extracted core at every corner (least μ 1.0024 to 1.0039).
        ``make stability-margin``: 10 fF and 100 fF from each output to its input, against
        none extracted, leave μ at or above 1.0002 while the match is lost first.
-       Common-mode least μ 1.0015 to 1.0034 in every lna run.
+       Common-mode least μ 1.0015 to 1.0036 in every lna run.
    * - RV3
      - The comparator offset row was taken at 0.9 V of common mode and tt only, while the
        held level runs from 0.76 to about 1.05 V. Five samples gave 4.4 mV at 1.1 V.

@@ -10,6 +10,7 @@ import tomllib
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 SOURCES = {"model": "model", "logic": "RTL", "flow": "routed layout"}
+NETLISTS = {"layout": "extracted"}
 
 
 class TableError(Exception):
@@ -64,10 +65,10 @@ def margin(value, minimum, maximum):
 
 
 def format_value(value):
-    return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
+    return f"{value:.4g}" if abs(value) < 1000 else f"{value:.0f}"
 
 
-def table(rows, values):
+def table(rows, values, mixed="schematic"):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
     lines += [f"     - {corner}" for corner in CORNERS] + ["     - Margin", "     - Source"]
     for name, (figure, minimum, maximum, unit, _) in rows.items():
@@ -85,7 +86,8 @@ def table(rows, values):
                 continue
             value = worst([entry[0] for entry in found], minimum, maximum)
             worst_values.append(value)
-            netlists.update(entry[1] for entry in found)
+            netlists.update(mixed if entry[1] == "schematic" else NETLISTS.get(entry[1], entry[1])
+                            for entry in found)
             cells.append(format_value(value))
         if not worst_values:
             raise TableError(f"row {name} has no value at {', '.join(CORNERS)}")
@@ -102,12 +104,17 @@ def main():
     parser.add_argument("--config", type=pathlib.Path, action="append", required=True,
                         help="a configuration, followed by the values.csv of its run")
     parser.add_argument("--values", type=pathlib.Path, action="append", required=True)
+    parser.add_argument("--mixed", action="append",
+                        help="for each configuration, what its netlist is where signoff calls it schematic")
     options = parser.parse_args()
     if len(options.config) != len(options.values):
         raise TableError("give one values.csv for each configuration")
+    mixed = options.mixed or ["schematic"] * len(options.config)
+    if len(mixed) != len(options.config):
+        raise TableError("give --mixed for every configuration or for none")
     output = []
-    for configuration, path in zip(options.config, options.values):
-        output.append(table(limits(configuration), read_values(path)))
+    for configuration, path, netlist in zip(options.config, options.values, mixed):
+        output.append(f"``{configuration}``\n\n" + table(limits(configuration), read_values(path), netlist))
     sys.stdout.write("\n".join(output))
 
 

@@ -31,46 +31,47 @@ stated at tt, and the Where column names the corner of the worst figure.
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
 | Calibration, cycles after reset release | ≤ 64 | 52 | every corner | cal |
-| Gain at 2.4 GHz after calibration | ≥ 20 dB | 24.03 dB (24.03 to 25.45) | ss_hot | cal |
-| Code loss against the best code | ≤ 1 dB | 0.51 dB | ss_hot | cal |
+| Gain at 2.4 GHz after calibration | ≥ 20 dB | 24.01 dB (24.01 to 25.44) | ss_hot | cal |
+| Code loss against the best code | ≤ 1 dB | 0.53 dB | ss_hot | cal |
 | Supply power | ≤ 16 mW | 10.70 mW | tt | cal |
 | Noise figure, source at 290 K | ≤ 4 dB | 1.33 dB | ss_hot | lna |
 | Noise figure, typical (stretch) | ≤ 3 dB | 1.09 dB | tt | lna |
-| S11, 2.4 to 2.5 GHz | ≤ -7 dB | -13.0 dB | ss_hot | lna |
+| S11, 2.4 to 2.5 GHz | ≤ -7 dB | -12.9 dB | ss_hot | lna |
 | Stability, least μ from 0.1 to 20 GHz | ≥ 1 | 1.0024 | ss_cold | lna |
-| Tuning range | ≥ 8% | 8.32% | ff_cold | bank |
-| Tuning step | ≤ 1.5% | 1.42% | ss_cold | bank |
-| Supply rejection, worst of 30 samples | ≥ 30 dB | 66.0 dB | tt | psrr |
+| Tuning range | ≥ 8% | 8.24% | ff_cold | bank |
+| Tuning step | ≤ 1.5% | 1.40% | ss_cold | bank |
+| Supply rejection, worst of 30 samples | ≥ 30 dB | 66.1 dB | tt | psrr |
 | Comparator offset, worst of 30 samples (schematic) | ≤ 4 mV | 2.80 mV | tt | comp |
 | IIP3 (stretch) | ≥ -12 dBm | +3.6 dBm | tt | iip3 |
 | Core noise figure, drawn core alone (lna_core) | ≤ 4 dB | 1.33 dB | ss_hot | core |
-| Tuning range, drawn bank alone (cap_bank) | ≥ 8% | 8.82% | ff_cold | bank |
-| Tuning step, drawn bank alone (cap_bank, own row) | ≤ 1.5% | 1.504%, unmet | ss_cold | bank |
+| Tuning range, drawn bank alone (cap_bank) | ≥ 8% | 8.73% | ff_cold | bank |
+| Tuning step, drawn bank alone (cap_bank, own row) | ≤ 1.5% | 1.485% | ss_cold | bank |
 | Model against transistors, gain at 2.4 GHz, every code | ≤ 1 dB | 0.004 dB | ff_cold | model |
-| Calibration residual, 200 tank shifts, model | ≤ 1 dB | 0.72 dB | ss_hot | model |
+| Calibration residual, 200 tank shifts, model | ≤ 1 dB | 0.70 dB | tt | model |
 | Logic testbench, failed checks over 191 cases | 0 | 0 | | logic |
 | Logic reset test, unknown outputs | 0 | 0 | | logic |
 | Logic flow, detailed-route violations | 0 | 0 | | flow |
 | Logic flow, worst slack at the slow Liberty corner | ≥ 0 ns | 0.336 ns (setup, from win) | slow | flow |
 | Logic flow, worst slack at the fast Liberty corner | ≥ 0 ns | 0.133 ns (hold) | fast | flow |
 
-The chosen codes were 6, 1, 2 and 10 at tt, ss_hot, ss_cold and ff_cold, within 0.51 dB of
-the best code at each. Both drawn blocks pass the kit's DRC with no error and match their
-schematics in LVS, and layout/rules.py finds no LU.b or wide-metal spacing violation on
-either. The four planted faults are caught: the inverted comparator output fails
-calibration_typical, a lose-bias capacitor entered ten times too wide fails the model's
-calibration_residual, a logic that stores no code after code 0 fails logic_bench, and a
-missing via on the core's cascode gate feed fails LVS. The
-comparator offset is the worst over held levels of 0.74, 0.9 and 1.06 V, which span what the
-corners produce. The bank's tuning step on its own, without the mixer load and the detector
-on its tank, misses the project's own row by 0.004% and stands in signoff/pending. Mu stays above 1 only narrowly near 20 GHz, where both ports are nearly lossless
-reactances, and doc/input_network.rst shows that feedback does not set that margin.
+The chosen codes were 6, 1, 2 and 10 at tt, ss_hot, ss_cold and ff_cold, within 0.53 dB of
+the best code at each. Every configuration ends SIGNOFF PASS. Both drawn blocks pass the
+kit's DRC with no error and match their schematics in LVS, and layout/rules.py finds no
+LU.b or wide-metal spacing violation on either. The four planted faults are caught: the
+inverted comparator output fails calibration_typical, a lose-bias capacitor entered ten
+times too wide fails the model's calibration_residual (5.5 to 8.2 dB), a logic that stores
+no code after code 0 fails logic_bench (1914 failed checks), and a missing via on the
+core's cascode gate feed fails LVS. The comparator offset is the worst over held levels of
+0.74, 0.9 and 1.06 V, which span what the corners produce. Mu stays above 1 only narrowly
+near 20 GHz, where both ports are nearly lossless reactances, and doc/input_network.rst
+shows that feedback does not set that margin. doc/datasheet.rst gives every row at every
+corner.
 
 ![calibration at tt](doc/cal_tt.png)
 
 Code, held levels and decision against time in the whole-circuit transient at tt on the
-schematic blocks, made by scripts/plot_cal.py from the transient of `make cal` on
-2026-12-24. Both branches follow the envelope in reset. The common-mode dips at each
+schematic blocks, made by scripts/plot_cal.py from the transient of `make cal` in the same
+`.ci/run`. Both branches follow the envelope in reset. The common-mode dips at each
 decision are the comparator's kickback on the hold capacitors, which both branches share.
 
 ## Blocks
@@ -214,14 +215,15 @@ use the flow's one nominal parasitic extraction, because the platform's extracti
 have only one corner.
 
 Wall time of each bench run (one ngspice thread each), read from the run folders of the
-same `.ci/run`, with 8 runs at a time on 8 cores: cal 22 to 25 min per corner on the
-extracted blocks, lna 35 to 41 s, bank 25 to 28 s, psrr 29 s per sample and comp 26 s per
-sample (30 samples each), iip3 8.6 min. The planted comparator fault reruns cal at tt, 25
-min. `make cal` on the schematic blocks took about 4 min, signoff/cap_bank.toml 22 s and
-signoff/lna_core.toml 40 s. In all, `.ci/run` took 55 min 34 s of wall time in a fresh
-clone with an empty HOME, against the 30 minutes that CI aims at, because each drawn finger
-is its own transistor in the calibration transient (signoff/pending, ci-time). The recorded
-calibration runs take about 5 min each on the schematic blocks.
+same `.ci/run`, with up to 8 runs at a time on 8 cores: cal 25 to 27 min per corner on the
+extracted blocks, lna 31 to 47 s, psrr 29 to 36 s per sample and comp 22 to 30 s per
+sample (30 samples each), iip3 8.3 min, model 90 to 109 s per corner, logic 11 s and flow
+1 min 55 s. The planted faults took 25.6 min together, nearly all of it the comparator
+fault's rerun of cal at tt. In all, `.ci/run` took 58 min 36 s of wall time in a fresh clone
+with an empty HOME, against the 30 minutes that CI aims at, because each drawn finger is
+its own transistor in the calibration transient (signoff/pending, ci-time). During its last
+40 minutes the recorded runs of the changed bank shared the machine, three at a time. The
+recorded calibration runs take about 5 min each on the schematic blocks.
 
 ## Documents
 

@@ -8,7 +8,8 @@ that judge the mismatch runs. The calibration transients run on the schematic bl
 (`--schematic`), because on the extracted core and bank each takes five times as long. The
 other runs use the extracted core and bank, as signoff/holdtune.toml does, except those of
 the detector, the comparator and the decision, which are not drawn. All figures below are
-from the runs of 2026-12-24.
+from the runs of 2026-12-24. Every run that holds the bank was made again after its unit
+was cut to 8.7 µm. The detector, decision and comparator runs hold no bank and were not.
 
 ## Detector
 
@@ -82,8 +83,8 @@ lies at a level that corner does not reach. At ff_cold the worst is 2.50 mV. Sam
 
 | Start | Code | Gain (dB) | Best (dB) | Loss (dB) | Cycles |
 |---|---|---|---|---|---|
-| 0 V | 6 | 25.10 | 25.55 | 0.45 | 52 |
-| VDD | 6 | 25.10 | 25.55 | 0.45 | 52 |
+| 0 V | 6 | 25.07 | 25.56 | 0.50 | 52 |
+| VDD | 6 | 25.07 | 25.56 | 0.50 | 52 |
 
 Both branches track the envelope in reset, so both starts end on the same code as the
 plain run of `make cal`.
@@ -95,10 +96,10 @@ after code 7's sample closes and before code 8 is compared, at tt.
 
 | Disturbance | Code | Loss (dB) | Cycles |
 |---|---|---|---|
-| +10 mV step | 6 | 0.45 | 52 |
-| -10 mV step | 6 | 0.45 | 52 |
-| +20 mV ramp | 6 | 0.45 | 52 |
-| -20 mV ramp | 6 | 0.45 | 52 |
+| +10 mV step | 6 | 0.50 | 52 |
+| -10 mV step | 6 | 0.50 | 52 |
+| +20 mV ramp | 6 | 0.50 | 52 |
+| -20 mV ramp | 6 | 0.50 | 52 |
 
 The hold capacitors return to VDD, so both held levels move with venv, and no decision
 changes.
@@ -111,10 +112,10 @@ beside it starts from the operating point.
 
 | Corner | Run | Code | Gain (dB) | Loss (dB) | Cycles |
 |---|---|---|---|---|---|
-| ss_cold | plain | 3 | 25.37 | 0.42 | 52 |
-| ss_cold | from power-up | 3 | 25.37 | 0.42 | 52 |
-| ss_hot | plain | 3 | 24.82 | 0.34 | 52 |
-| ss_hot | from power-up | 3 | 24.82 | 0.34 | 52 |
+| ss_cold | plain | 3 | 25.35 | 0.46 | 52 |
+| ss_cold | from power-up | 3 | 25.35 | 0.46 | 52 |
+| ss_hot | plain | 3 | 24.81 | 0.36 | 52 |
+| ss_hot | from power-up | 3 | 24.81 | 0.36 | 52 |
 
 The gate feeds have settled by the release, and both runs end on the same code.
 
@@ -126,8 +127,8 @@ sample's comparator has the offsets that `make comp-corners` found for it, and s
 and 18 hold the largest of each sign (2.82 and -3.40 mV at 1.06 V). Every device of the
 circuit carries its own mismatch draw.
 
-Every sample chose code 3 in 52 cycles, with a code loss of 0.333 to 0.353 dB and a gain of
-24.55 to 25.08 dB (row calibration_mismatch of runs/recorded.toml, at most 1 dB).
+Every sample chose code 3 in 52 cycles, with a code loss of 0.347 to 0.367 dB and a gain of
+24.53 to 25.06 dB (row calibration_mismatch of runs/recorded.toml, at most 1 dB).
 
 ## Core transient
 
@@ -137,10 +138,10 @@ gain at the same code.
 
 | Corner | Code | Swing per side (mV) | Transient gain (dB) | AC gain (dB) | Difference (dB) |
 |---|---|---|---|---|---|
-| tt | 6 | 158 | 24.97 | 24.98 | -0.007 |
+| tt | 6 | 158 | 24.97 | 24.98 | -0.006 |
 | ss_hot | 3 | 150 | 24.53 | 24.54 | -0.010 |
-| ss_cold | 3 | 164 | 25.29 | 25.31 | -0.012 |
-| ff_cold | 10 | 167 | 25.44 | 25.45 | -0.009 |
+| ss_cold | 3 | 164 | 25.30 | 25.31 | -0.012 |
+| ff_cold | 11 | 166 | 25.45 | 25.46 | -0.011 |
 
 The swing stays under the 250 mV per side that the cascode allows, and the transient gain
 is within 0.02 dB of the AC gain, so the tone is small-signal at every corner.
@@ -154,17 +155,17 @@ them.
 | Corner | Added | Gain (dB) | Worst S11 (dB) | Least μ | Least μ, common mode |
 |---|---|---|---|---|---|
 | tt | none | 24.98 | -13.3 | 1.0034 | 1.0021 |
-| tt | 10 fF | 24.22 | -11.6 | 1.0034 | 1.0021 |
+| tt | 10 fF | 24.23 | -11.5 | 1.0033 | 1.0021 |
 | tt | 100 fF | 18.60 | -2.3 | 1.0014 | 1.0012 |
-| ss_hot | none | 24.54 | -13.0 | 1.0027 | 1.0015 |
+| ss_hot | none | 24.54 | -12.9 | 1.0027 | 1.0015 |
 | ss_hot | 10 fF | 23.84 | -10.6 | 1.0021 | 1.0013 |
 | ss_hot | 100 fF | 18.39 | -2.6 | 1.0003 | 1.0008 |
-| ss_cold | none | 25.31 | -13.7 | 1.0024 | 1.0015 |
-| ss_cold | 10 fF | 24.50 | -10.9 | 1.0019 | 1.0014 |
+| ss_cold | none | 25.31 | -13.6 | 1.0024 | 1.0015 |
+| ss_cold | 10 fF | 24.49 | -10.9 | 1.0018 | 1.0014 |
 | ss_cold | 100 fF | 18.71 | -2.5 | 1.0002 | 1.0009 |
-| ff_cold | none | 25.45 | -14.1 | 1.0038 | 1.0034 |
-| ff_cold | 10 fF | 24.66 | -12.1 | 1.0038 | 1.0033 |
-| ff_cold | 100 fF | 18.84 | -2.4 | 1.0025 | 1.0021 |
+| ff_cold | none | 25.46 | -14.5 | 1.0039 | 1.0036 |
+| ff_cold | 10 fF | 24.68 | -11.9 | 1.0037 | 1.0033 |
+| ff_cold | 100 fF | 18.84 | -2.3 | 1.0024 | 1.0021 |
 
 μ stays above 1 in both the differential and the common-mode two-port, even where the
 coupling has already destroyed the match and taken 6 dB of gain.
@@ -184,26 +185,26 @@ comparator is run on nominal devices there.
 
 | Figure | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|
-| gain at 2.4 GHz (dB) | 24.52 | 25.02 | 25.09 |
+| gain at 2.4 GHz (dB) | 24.52 | 25.04 | 25.10 |
 | noise figure (dB) | 1.30 | 0.86 | 1.24 |
-| worst S11 (dB) | -13.0 | -13.5 | -13.6 |
-| least μ | 1.0051 | 1.0046 | 1.0025 |
-| least μ, common mode | 1.0028 | 1.0027 | 1.0017 |
-| tuning range (%) | 8.31 | 8.28 | 8.73 |
-| tuning step (%) | 1.37 | 1.36 | 1.43 |
+| worst S11 (dB) | -12.9 | -13.9 | -13.6 |
+| least μ | 1.0050 | 1.0047 | 1.0024 |
+| least μ, common mode | 1.0028 | 1.0029 | 1.0017 |
+| tuning range (%) | 8.22 | 8.19 | 8.64 |
+| tuning step (%) | 1.35 | 1.34 | 1.41 |
 | detector slope (mV/dB) | 11.4 | 12.9 | 11.4 |
 | detector settling (ns) | 6.4 | 6.7 | 7.0 |
 | droop of vbest over 640 ns (mV) | 1.15 | 0.01 | 1.71 |
 | venv at the gain floor (V) | 0.942 | 0.762 | 1.058 |
-| swing per side at -25 dBm (mV) | 150 | 158 | 160 |
-| transient against AC gain (dB) | -0.009 | -0.009 | -0.012 |
+| swing per side at -25 dBm (mV) | 150 | 159 | 160 |
+| transient against AC gain (dB) | -0.008 | -0.013 | -0.012 |
 | comparator decision (ns) | 2.88 | 2.82 | 2.34 |
-| calibrated code | 11 | 10 | 3 |
-| code loss (dB) | 0.03 | 0.49 | 0.32 |
+| calibrated code | 11 | 12 | 3 |
+| code loss (dB) | 0.07 | 0.00 | 0.33 |
 | calibration cycles | 52 | 52 | 52 |
 
 Every row of the specification holds at the crossings. Two of the plan's detector targets
 are missed at ff and 85 °C: the slope falls to 11.4 mV/dB, and the best hold droops by 1.1
-and 1.7 mV over 640 ns through leakage. The calibration there still ends within 0.32 dB of
+and 1.7 mV over 640 ns through leakage. The calibration there still ends within 0.33 dB of
 the best code, so the crossings were not added as corners of the configuration. Both
 misses stand in signoff/pending.
