@@ -73,7 +73,7 @@ plots: $(VENV)/installed $(LAYOUTS)
 
 # the datasheet's table of rows, from the values of the last signoff run of each configuration
 doc/datasheet_rows.rst: $(wildcard build/signoff/*/spec/values.csv)
-	{ echo ".. written by scripts/datasheet_table.py from build/signoff/*/spec/values.csv of signoff run, $$(date -u +%Y-%m-%d)"; \
+	{ echo ".. written by scripts/datasheet_table.py from the values.csv of each configuration's signoff run, $$(date -u +%Y-%m-%d)"; \
 	  echo; \
 	  $(PYTHON) scripts/datasheet_table.py \
 	    $(foreach config,holdtune lna_core cap_bank,--config signoff/$(config).toml --values build/signoff/$(config)/spec/values.csv) \

@@ -1,4 +1,4 @@
-.. written by scripts/datasheet_table.py from build/signoff/*/spec/values.csv of signoff run, 2026-12-24
+.. written by scripts/datasheet_table.py from the values.csv of each configuration's signoff run, 2026-12-24
 
 ``signoff/holdtune.toml``
 
