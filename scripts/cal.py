@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from measure import (MeasureError, average_power_mw, code_loss_db, cycles_between, decode, gain_db,
+from measure import (MeasureError, average_power_mw, code_loss_db, cycles_between, decode, gain_db, ngspice,
                      read_table, rising_edges)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -134,18 +134,6 @@ end
 .endc
 .end
 """
-
-
-def ngspice(folder, name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text()
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation interrupted" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise MeasureError(f"ngspice {name} failed: {bad[:3] or done.returncode}")
 
 
 def search_steps(clock_edges, table, supply, release=RELEASE):

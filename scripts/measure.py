@@ -1,12 +1,26 @@
 """Figures computed from ngspice output for the holdtune benches."""
 
 import math
+import subprocess
 
 import numpy as np
 
 
 class MeasureError(Exception):
     pass
+
+
+def ngspice(folder, name, deck):
+    """Run a deck in batch mode in its folder, and fail on any error line or a stopped transient."""
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text()
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+           or "simulation interrupted" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise MeasureError(f"ngspice {name} failed: {bad[:3] or done.returncode}")
 
 
 def read_table(path, columns):

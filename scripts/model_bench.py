@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: block simulations at the corner, the model built from them, and the model against the transistors."""
 
-import math
 import os
 import pathlib
 import subprocess
@@ -9,7 +8,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, read_table
+from measure import MeasureError, ngspice, read_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
@@ -321,18 +320,6 @@ echo "offset $&offset" > comparator_offset.txt
 .endc
 .end
 """
-
-
-def ngspice(folder, name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text()
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation interrupted" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise MeasureError(f"ngspice {name} failed: {bad[:3] or done.returncode}")
 
 
 def complex_columns(path, pairs):

@@ -46,14 +46,14 @@ def test_bad_route_metric_fails(text):
 # timing
 
 def test_hold_bound_log():
-    setup, hold = flow.worst_slacks(case("flow_timing_hold.log"))
+    setup, hold = flow.worst_slacks(case("flow_timing_hold.txt"))
     assert setup == pytest.approx(6.9209)
     assert hold == pytest.approx(0.3906)
     assert flow.worst_slack(setup, hold) == pytest.approx(0.3906)
 
 
 def test_setup_bound_log():
-    setup, hold = flow.worst_slacks(case("flow_timing_setup.log"))
+    setup, hold = flow.worst_slacks(case("flow_timing_setup.txt"))
     assert setup == pytest.approx(-0.125)
     assert hold == pytest.approx(0.45)
     assert flow.worst_slack(setup, hold) == pytest.approx(-0.125)
@@ -64,7 +64,7 @@ def test_worst_of_setup_and_hold(setup, hold):
     assert flow.worst_slack(setup, hold) == min(setup, hold)
 
 
-@pytest.mark.parametrize("name", ["flow_timing_unconstrained.log", "flow_timing_truncated.log"])
+@pytest.mark.parametrize("name", ["flow_timing_unconstrained.txt", "flow_timing_truncated.txt"])
 def test_missing_or_infinite_slack_fails(name):
     with pytest.raises(flow.FlowError):
         flow.worst_slacks(case(name))
@@ -78,24 +78,24 @@ def test_empty_timing_log_fails():
 
 
 def test_repeated_slack_fails():
-    text = case("flow_timing_hold.log") + "worst slack min 0.9000\n"
+    text = case("flow_timing_hold.txt") + "worst slack min 0.9000\n"
     with pytest.raises(flow.FlowError):
         flow.worst_slacks(text)
 
 
 def test_annotated_log_passes():
-    flow.check_annotation(case("flow_timing_hold.log"))
-    flow.check_messages(case("flow_timing_hold.log"))
+    flow.check_annotation(case("flow_timing_hold.txt"))
+    flow.check_messages(case("flow_timing_hold.txt"))
 
 
 def test_unannotated_drivers_fail():
     with pytest.raises(flow.FlowError):
-        flow.check_annotation(case("flow_timing_unannotated.log"))
+        flow.check_annotation(case("flow_timing_unannotated.txt"))
 
 
 def test_constraint_that_matches_nothing_fails():
     with pytest.raises(flow.FlowError):
-        flow.check_messages(case("flow_timing_sdc_miss.log"))
+        flow.check_messages(case("flow_timing_sdc_miss.txt"))
 
 
 # flow variables

@@ -4,6 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
+import measure
 from measure import (MeasureError, average_power_mw, code_loss_db, cycles_between, decode, gain_db, read_table,
                      rising_edges)
 
@@ -127,3 +128,14 @@ def test_emf_of_minus_25_dbm():
     # 8 R P for the open-circuit peak
     emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (-25 / 10))
     assert emf == pytest.approx(35.57e-3, rel=1e-3)
+
+
+def test_ngspice_runs_a_good_deck(tmp_path):
+    measure.ngspice(tmp_path, "divider", "divider\nv1 a 0 dc 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\n"
+                    "echo \"$&v(b)\" > half.txt\n.endc\n.end\n")
+    assert float((tmp_path / "half.txt").read_text()) == pytest.approx(0.5)
+
+
+def test_ngspice_fails_on_an_error(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.ngspice(tmp_path, "broken", "broken\nv1 a 0 dc 1\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n")
