@@ -220,8 +220,8 @@ extracted blocks, lna 31 to 47 s, psrr 29 to 36 s per sample and comp 22 to 30 s
 sample (30 samples each), iip3 8.3 min, model 90 to 109 s per corner, logic 11 s and flow
 1 min 55 s. The planted faults took 25.6 min together, nearly all of it the comparator
 fault's rerun of cal at tt. In all, `.ci/run` took 58 min 36 s of wall time in a fresh clone
-with an empty HOME while recorded runs shared the machine, and 55 min 49 s alone on the
-final commit, with the same figures. Both are over the 30 minutes that CI aims at, because
+with an empty HOME while recorded runs shared the machine, and 53 min 37 s to 55 min 49 s alone on the
+last two commits, with the same figures. All are over the 30 minutes that CI aims at, because
 each drawn finger is its own transistor in the calibration transient (signoff/pending,
 ci-time). The recorded calibration runs take about 5 min each on the schematic blocks.
 
