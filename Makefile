@@ -6,6 +6,8 @@ CORNERS := tt ss_hot ss_cold ff_cold
 CAL_RUN := build/signoff/holdtune.sim.cal/spec/cal/tt
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/layout/lna_core.gds build/layout/cap_bank.gds
+JOINED := build/joined/lna_core.spice build/joined/cap_bank.spice
+STOCK := -D core_netlist= -D bank_netlist=
 RECORDED := runs/recorded.toml
 comma := ,
 space := $() $()
@@ -18,7 +20,8 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all cal test unit rules signoff layout model logic flow plots detector decide recorded hold-start supply-steps \
-	power-up offset-samples decide-mismatch comp-corners core-transient crossings crossings-cal stability-margin clean
+	power-up offset-samples decide-mismatch comp-corners core-transient crossings crossings-cal stability-margin \
+	extraction clean
 
 all: test
 
@@ -27,11 +30,10 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# whole-circuit calibration at tt on the schematic blocks, kept in build/
-# signoff run simulates the drawn blocks extracted, which takes five times as long
-cal: $(VENV)/installed $(LAYOUTS)
-	$(SIGNOFF) sim signoff/holdtune.toml cal --corner tt --schematic
-	grep -E '^step' $(CAL_RUN)/command.log
+# whole-circuit calibration at tt on the extracted core and bank, kept in build/
+cal: $(VENV)/installed $(LAYOUTS) $(JOINED)
+	$(SIGNOFF) sim signoff/holdtune.toml cal --corner tt
+	grep -E '^(step|transient)' $(CAL_RUN)/command.log
 	mkdir -p build/cal
 	$(PYTHON) scripts/plot_cal.py $(CAL_RUN)/cal_tran.txt build/cal/cal.png
 	@echo "transient in $(CAL_RUN)/cal_tran.txt, plot in build/cal/cal.png"
@@ -45,15 +47,28 @@ unit: $(VENV)/installed
 rules: $(LAYOUTS)
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
 
-signoff: $(VENV)/installed $(LAYOUTS)
+# every configuration at once, the models configuration on six cores and each drawn
+# block's on one, then each log in turn
+signoff: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@rm -rf build/logs && mkdir -p build/logs
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  if grep -q '^kind = "models"' signoff/$$name.limits.toml; then cores=6; else cores=1; fi; \
+	  { $(SIGNOFF) run $$config -j $$cores; echo $$? > build/logs/$$name.status; } > build/logs/$$name.txt 2>&1 & \
+	done; \
+	wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  cat build/logs/$$name.txt; \
+	  test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || failed=1; \
+	done; \
+	exit $$failed
 
 # the model at tt, the logic's testbench and reset test, and the logic's flow, each alone
-model: $(VENV)/installed $(LAYOUTS)
+model: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(SIGNOFF) sim signoff/holdtune.toml model --corner tt
 
 logic: $(VENV)/installed
@@ -64,7 +79,7 @@ flow:
 
 # the datasheet's plots in doc/: model bench at tt, and the drawn blocks
 PLOT_RUN := build/signoff/plots/spec/model/tt
-plots: $(VENV)/installed $(LAYOUTS)
+plots: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(SIGNOFF) sim signoff/holdtune.toml model --corner tt --out build/signoff/plots
 	$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUN) doc \
 	  --label "model bench at tt, extracted core and bank, $$(date -u +%Y-%m-%d)"
@@ -89,6 +104,16 @@ build/layout/%.gds: layout/%.tcl
 	  || { tail -20 $*.magic.log; exit 1; }
 	test -s $@
 
+# signoff's extraction of the drawn blocks, one instance a finger, and the same with
+# each device's fingers joined by m, which signoff/holdtune.toml simulates
+.SECONDARY: $(JOINED:build/joined/%=build/extracted/%)
+
+build/extracted/%.spice: build/layout/%.gds
+	$(SIGNOFF) extract signoff/holdtune.toml $* $(STOCK) --out build/extract/$* --to build/extracted
+
+build/joined/%.spice: build/extracted/%.spice scripts/join_fingers.py
+	python3 scripts/join_fingers.py $< -o $@
+
 # recorded runs, failures too, each written to runs/ with its date
 # the calibration transients run on the schematic blocks, and make recorded takes
 # about 4 hours of cpu time
@@ -98,42 +123,65 @@ define record
 	  | tee runs/$@.txt
 endef
 
-recorded: detector decide hold-start supply-steps power-up offset-samples decide-mismatch comp-corners \
+recorded: extraction detector decide hold-start supply-steps power-up offset-samples decide-mismatch comp-corners \
 	core-transient crossings crossings-cal stability-margin
 
-detector decide: $(VENV)/installed $(LAYOUTS)
+# the joined netlists against signoff's own extraction and the schematic: the small-signal
+# decks at every corner, the calibration at tt and ss_hot, and the supply rejection's
+# mismatch samples at tt, three runs at a time
+extraction: $(VENV)/installed $(LAYOUTS) $(JOINED)
+	mkdir -p runs build/extraction
+	for netlists in joined stock schematic; do \
+	  case $$netlists in stock) flags="$(STOCK)";; schematic) flags=--schematic;; *) flags=;; esac; \
+	  { $(SIGNOFF) sim signoff/holdtune.toml lna bank --corner $(ALL_CORNERS) $$flags \
+	      --out build/signoff/extraction-$$netlists -j 1 \
+	    && $(SIGNOFF) sim signoff/holdtune.toml cal --corner tt,ss_hot $$flags \
+	      --out build/signoff/extraction-$$netlists-cal -j 2 \
+	    && $(SIGNOFF) sim signoff/holdtune.toml psrr --corner tt $$flags \
+	      --out build/signoff/extraction-$$netlists-psrr -j 2; } > build/extraction/$$netlists.txt 2>&1 & \
+	done; \
+	for job in $$(jobs -p); do wait $$job || exit 1; done
+	{ date -u +'run of %Y-%m-%d %H:%M UTC'; \
+	  for netlists in joined stock schematic; do \
+	    echo "== $$netlists"; \
+	    cat build/extraction/$$netlists.txt; \
+	    grep -H 'transient took' build/signoff/extraction-$$netlists-cal/spec/cal/*/command.log; \
+	  done; \
+	} | tee runs/extraction.txt
+
+detector decide: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,signoff/holdtune.toml $@ --corner $(ALL_CORNERS))
 
-hold-start: $(VENV)/installed $(LAYOUTS)
+hold-start: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) cal_best_low cal_best_high --corner tt --schematic)
 
-supply-steps: $(VENV)/installed $(LAYOUTS)
+supply-steps: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) cal_step_up cal_step_down cal_ramp_up cal_ramp_down --corner tt --schematic)
 
-power-up: $(VENV)/installed $(LAYOUTS)
+power-up: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) cal cal_power_up --corner ss_cold$(comma)ss_hot --schematic)
 
 # samples 15 and 18 hold the largest comparator offsets of each sign at ss_hot
-offset-samples: $(VENV)/installed $(LAYOUTS)
+offset-samples: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) cal_mismatch --corner ss_hot --samples 18 --schematic)
 
-decide-mismatch: $(VENV)/installed $(LAYOUTS)
+decide-mismatch: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) decide --corner ss_hot$(comma)ff_cold --samples 30)
 
-comp-corners: $(VENV)/installed $(LAYOUTS)
+comp-corners: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) comp --corner ss_hot$(comma)ff_cold --samples 30)
 
-core-transient: $(VENV)/installed $(LAYOUTS)
+core-transient: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) core_tran --corner $(ALL_CORNERS))
 
 # output-to-input coupling far beyond the drawn core's, against the least mu
-stability-margin: $(VENV)/installed $(LAYOUTS)
+stability-margin: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,signoff/holdtune.toml lna --corner $(ALL_CORNERS) --at feedback=1e-18$(comma)10f$(comma)100f)
 
-crossings: $(VENV)/installed $(LAYOUTS)
+crossings: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) lna bank detector core_tran comp --corner $(CROSSINGS) --samples 0)
 
-crossings-cal: $(VENV)/installed $(LAYOUTS)
+crossings-cal: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) cal --corner $(CROSSINGS) --schematic)
 
 clean:

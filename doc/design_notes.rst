@@ -215,15 +215,43 @@ Calibration transient on the extracted blocks
 ---------------------------------------------
 
 Magic extracts every drawn finger as its own transistor, so the core and the bank bring
-about 500 transistors into the whole circuit, against a few dozen in the schematics. The
-calibration transient then took five times as long (100 s against 20 s for the first 40 ns
-at tt), and the first run on the extracted blocks, sharing the cores with six other runs,
-did not finish within the bench's 20 minutes. A larger maximum time step changed nothing, because the simulator's own step
-control set the step. An own extraction with the parallel fingers merged by Magic
-(``ext2spice merge``) ran at nearly the schematic's speed, but gave 1.5 dB less gain and
-4 dB worse S11 than the stock extraction with the same capacitances, so it was not used.
-The cal bench now has 60 minutes, ``make cal`` and the recorded calibration runs use the
-schematic blocks, and signoff run judges the extracted ones.
+276 and 151 transistors into the whole circuit, against a few dozen in the schematics. The
+calibration transient on that netlist took 25 to 27 minutes a corner, five times the
+schematic's, and CI took 56 minutes. A larger maximum time step changed nothing, because
+the simulator's own step control set the step, and the KLU solver took 2 min 7 s against
+1 min 59 s for 60 ns at tt, so the time goes into the transistor models rather than the
+matrix. A first own extraction with the fingers merged by Magic (``ext2spice merge``)
+ran at nearly the schematic's speed, but gave 1.5 dB less gain and 4 dB worse S11,
+because a merged device is one instance with ng fingers, and the kit's model gives such an
+instance about 28% less gate capacitance than the same fingers drawn apart.
+
+``scripts/join_fingers.py`` now joins the fingers of Magic's own netlist into one instance
+of the finger's width with m equal to the finger count, averaging the junction areas and
+perimeters and keeping every wiring capacitance. The kit's model multiplies an m instance
+exactly, so the lna and bank decks give the same figures on both netlists at every corner
+to the printed digits, and the calibration at tt and ss_hot ends on the same code with the
+same gain (``runs/extraction.txt``). The core and the bank drop to 5 and 28 devices, and
+the transient takes 338 to 354 s against 316 to 326 s on the schematic blocks.
+
+The joined copies of a device share one draw of the kit's width and length mismatch, where
+separate fingers average theirs, so the halves' mismatch is overstated on the joined
+netlist. The row supply_rejection is a least figure, so that error is on the safe side: its
+worst sample reads SUPPLYJOINED dB on the joined netlist against SUPPLYSTOCK dB on the
+stock one.
+
+Schematic devices against drawn fingers
+---------------------------------------
+
+The core's schematic gives each device its total width with ng fingers, which is what the
+layout's LVS compares. The kit's model gives such a device less gate and overlap
+capacitance than its fingers drawn apart, and assumes pre-layout junctions, so the
+schematic is not the drawn circuit's small-signal twin. At tt the schematic blocks give
+25.56 dB at their best code (code 8), a noise figure of 1.04 dB and an S11 of -14.0 dB,
+against 24.98 dB (code 6), 1.09 dB and -13.3 dB on the extracted core and bank, and the
+bank's range reads 9.2 to 9.5% against 8.2 to 8.6% because the drawn wiring is missing.
+Schematic figures, such as those of the recorded calibration runs, therefore read about
+0.5 dB more gain and choose a code one or two steps higher than the drawn blocks. The
+signed-off figures are those of the extracted blocks.
 
 Linearity after the detector change
 -----------------------------------
@@ -234,12 +262,6 @@ tank, and the retuned gate coil lowers the voltage gain from the source to the g
 its favour. The two were not separated. The intercept is not a floor of the simulator's
 accuracy: on the schematic blocks at -20 dBm a tone, the third-order products rise by 35 dB
 and give +1.5 dBm.
-
-The KLU solver was tried on the same transient (60 ns at tt, extracted blocks) and took
-2 min 7 s against 1 min 59 s for the default solver, so the time goes into the transistor
-models rather than the matrix. Fewer, wider fingers would cut it, but the core's input
-devices would carry four times the gate resistance for half the fingers. The calibration
-transient therefore still sets CI's length (``signoff/pending``, ci-time).
 
 Lose bias read from an unsettled level
 --------------------------------------

@@ -7,6 +7,7 @@ import os
 import pathlib
 import subprocess
 import sys
+from time import monotonic
 
 import numpy as np
 
@@ -173,7 +174,9 @@ def main():
 
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "holdtune_cal"), str(ROOT / "rtl/holdtune_cal.sv")],
                    check=True)
+    start = monotonic()
     ngspice(folder, "cal_tran", transient_deck(environment, release, options))
+    print(f"transient took {monotonic() - start:.0f} s")
     ngspice(folder, "cal_gain", ac_deck(environment))
 
     table = read_table(folder / "cal_tran.txt", 2 * len(WAVES))
