@@ -21,7 +21,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all cal test unit rules signoff layout model logic flow plots detector decide recorded hold-start supply-steps \
 	power-up offset-samples decide-mismatch comp-corners core-transient crossings crossings-cal stability-margin \
-	extraction clean
+	extraction core-rc clean
 
 all: test
 
@@ -92,7 +92,7 @@ doc/datasheet_rows.rst: $(wildcard build/signoff/*/spec/values.csv)
 	  echo; \
 	  $(PYTHON) scripts/datasheet_table.py \
 	    $(foreach config,holdtune lna_core cap_bank,--config signoff/$(config).toml --values build/signoff/$(config)/spec/values.csv) \
-	    --mixed "core and bank extracted, the rest schematic" --mixed extracted --mixed extracted; \
+	    --mixed "core and bank extracted, the rest schematic" --mixed "extracted with resistance" --mixed extracted; \
 	} > $@.new && mv $@.new $@
 
 # drawn blocks, each from its magic script, written to build/layout
@@ -124,7 +124,7 @@ define record
 endef
 
 recorded: extraction detector decide hold-start supply-steps power-up offset-samples decide-mismatch comp-corners \
-	core-transient crossings crossings-cal stability-margin
+	core-transient crossings crossings-cal stability-margin core-rc
 
 # the joined netlists against signoff's own extraction and the schematic: the small-signal
 # decks at every corner, the calibration at tt and ss_hot, and the supply rejection's
@@ -134,20 +134,22 @@ extraction: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	for netlists in joined stock schematic; do \
 	  case $$netlists in stock) flags="$(STOCK)";; schematic) flags=--schematic;; *) flags=;; esac; \
 	  { $(SIGNOFF) sim signoff/holdtune.toml lna bank --corner $(ALL_CORNERS) $$flags \
-	      --out build/signoff/extraction-$$netlists -j 1 \
-	    && $(SIGNOFF) sim signoff/holdtune.toml cal --corner tt,ss_hot $$flags \
-	      --out build/signoff/extraction-$$netlists-cal -j 2 \
-	    && $(SIGNOFF) sim signoff/holdtune.toml psrr --corner tt $$flags \
+	      --out build/signoff/extraction-$$netlists -j 1; \
+	    $(SIGNOFF) sim signoff/holdtune.toml cal --corner tt,ss_hot $$flags \
+	      --out build/signoff/extraction-$$netlists-cal -j 2; \
+	    $(SIGNOFF) sim signoff/holdtune.toml psrr --corner tt $$flags \
 	      --out build/signoff/extraction-$$netlists-psrr -j 2; } > build/extraction/$$netlists.txt 2>&1 & \
+	  pids="$$pids $$!"; \
 	done; \
-	for job in $$(jobs -p); do wait $$job || exit 1; done
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
 	{ date -u +'run of %Y-%m-%d %H:%M UTC'; \
 	  for netlists in joined stock schematic; do \
 	    echo "== $$netlists"; \
 	    cat build/extraction/$$netlists.txt; \
 	    grep -H 'transient took' build/signoff/extraction-$$netlists-cal/spec/cal/*/command.log; \
 	  done; \
-	} | tee runs/extraction.txt
+	} | tee runs/extraction.txt; \
+	exit $$failed
 
 detector decide: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,signoff/holdtune.toml $@ --corner $(ALL_CORNERS))
@@ -183,6 +185,31 @@ crossings: $(VENV)/installed $(LAYOUTS) $(JOINED)
 
 crossings-cal: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) cal --corner $(CROSSINGS) --schematic)
+
+# the drawn core alone extracted with capacitance only and with resistance, and at tt the
+# latter with each input and cascode finger's own gate resistance added, and with the kit's
+# rf device option on those fingers instead
+# a finger's gate: 7 ohm/sq silicided poly (the kit's rsil), 4 um by 0.13 um fed at both
+# ends, w / 12 l squares, 18 ohm, and one 15 ohm poly contact at each end (magic's value), 7.5
+GATE_OHMS := 25.4
+core-rc: $(VENV)/installed $(LAYOUTS)
+	mkdir -p runs build/extracted-rc
+	$(SIGNOFF) extract signoff/lna_core.toml lna_core --out build/extract-rc --to build/extracted-rc
+	awk -v r=$(GATE_OHMS) '/ sg13_lv_nmos / && $$3 ~ /^(vg[pn]|vcas)/ \
+	  { print "Rgate" NR, $$3, $$3 "_g" NR, r; $$3 = $$3 "_g" NR } { print }' \
+	  build/extracted-rc/lna_core.spice > build/extracted-rc/lna_core_gate.spice
+	sed -E '/ sg13_lv_nmos /{/^X[^ ]+ [^ ]+ (vg[pn]|vcas)/s/$$/ rfmode=1/}' build/extracted-rc/lna_core.spice \
+	  > build/extracted-rc/lna_core_rfmode.spice
+	{ date -u +'run of %Y-%m-%d %H:%M UTC'; \
+	  echo "capacitance only, runs/lna_core_c.toml"; \
+	  $(SIGNOFF) sim runs/lna_core_c.toml core --corner $(ALL_CORNERS) --out build/signoff/$@-c -j $(JOBS) 2>&1; \
+	  echo "with resistance, signoff/lna_core.toml"; \
+	  $(SIGNOFF) sim signoff/lna_core.toml core --corner $(ALL_CORNERS) --out build/signoff/$@-rc -j $(JOBS) 2>&1; \
+	  echo "with resistance and $(GATE_OHMS) ohm in each finger's gate, runs/lna_core_gate.toml"; \
+	  $(SIGNOFF) sim runs/lna_core_gate.toml core --corner $(ALL_CORNERS) --out build/signoff/$@-gate -j $(JOBS) 2>&1; \
+	  echo "with resistance and the rf device option, runs/lna_core_rfmode.toml"; \
+	  $(SIGNOFF) sim runs/lna_core_rfmode.toml core --corner tt --out build/signoff/$@-rfmode -j $(JOBS) 2>&1; \
+	} | tee runs/$@.txt
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-core: noise figure of the lna core alone at 2.4 GHz, bank at its highest-gain code
+core: noise figure, gain, input match and stability of the lna core alone, bank at its highest-gain code
 
 .include circuits/coil.spice
 .include circuits/lna_core.spice
@@ -31,6 +31,9 @@ xmixer outp outn vdd mixer_load
 vsp sourcep 0 dc 0 ac 0.70710678
 vsn sourcen 0 dc 0 ac -0.70710678
 
+* output port drive, open until the reverse run
+iport outn outp dc 0 ac 0
+
 .control
 set num_threads=1
 .endc
@@ -50,12 +53,35 @@ set nf_minus = vsn
 let nf_db = $nf_result
 print nf_db
 
-* gain and match at 2.4 ghz, 1 v at the unbalanced port
-ac lin 1 2.4e9 2.4e9
+* gain at 2.4 ghz and match over the channel, 1 v at the unbalanced port
+ac lin 11 2.4e9 2.5e9
 let emf = 1.41421356
 let vport = v(xgate.gp) - v(xgate.gn)
-let gain_db = db((v(outp) - v(outn)) / 0.5)
-let s11_db = db(2 * vport / emf - 1)
+let gain = db((v(outp) - v(outn)) / 0.5)
+let gain_db = gain[0]
+let s11_db = vecmax(db(2 * vport / emf - 1))
 print gain_db s11_db
+
+* two-port, forward then reverse
+ac dec 40 1e8 2e10
+set two_port_forward = $curplot
+let v1 = v(xgate.gp) - v(xgate.gn)
+let i1 = (v(sourcep) - v(xgate.gp) - v(sourcen) + v(xgate.gn)) / 100
+let v2 = v(outp) - v(outn)
+alter vsp acmag=0
+alter vsn acmag=0
+alter iport acmag=1
+ac dec 40 1e8 2e10
+let v1r = v(xgate.gp) - v(xgate.gn)
+let i1r = (v(sourcep) - v(xgate.gp) - v(sourcen) + v(xgate.gn)) / 100
+let v2r = v(outp) - v(outn)
+set two_port_ohms = 100
+.endc
+
+.include benches/two_port.ctl
+
+.control
+let mu_min = vecmin(mu)
+print mu_min
 .endc
 .end

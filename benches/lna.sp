@@ -91,7 +91,7 @@ print gain_db s11_db
 
 * two-port, forward then reverse
 ac dec 40 1e8 2e10
-set forward = $curplot
+set two_port_forward = $curplot
 let v1 = v(xss.xsource.gp) - v(xss.xsource.gn)
 let i1 = (v(sourcep) - v(xss.xsource.gp) - v(sourcen) + v(xss.xsource.gn)) / 100
 let v2 = v(outp) - v(outn)
@@ -102,23 +102,12 @@ ac dec 40 1e8 2e10
 let v1r = v(xss.xsource.gp) - v(xss.xsource.gn)
 let i1r = (v(sourcep) - v(xss.xsource.gp) - v(sourcen) + v(xss.xsource.gn)) / 100
 let v2r = v(outp) - v(outn)
+set two_port_ohms = 100
+.endc
 
-* waves at 100 ohm, s = b a^-1
-let a1 = ({$forward}.v1 + 100 * {$forward}.i1) / 2
-let b1 = ({$forward}.v1 - 100 * {$forward}.i1) / 2
-let a2 = {$forward}.v2 / 2
-let b2 = {$forward}.v2 / 2
-let a1r = (v1r + 100 * i1r) / 2
-let b1r = (v1r - 100 * i1r) / 2
-let a2r = (v2r + 100) / 2
-let b2r = (v2r - 100) / 2
-let det = a1 * a2r - a1r * a2
-let s11 = (b1 * a2r - b1r * a2) / det
-let s12 = (b1r * a1 - b1 * a1r) / det
-let s21 = (b2 * a2r - b2r * a2) / det
-let s22 = (b2r * a1 - b2 * a1r) / det
-let delta = s11 * s22 - s12 * s21
-let mu = (1 - mag(s11)^2) / (mag(s22 - delta * conj(s11)) + mag(s12 * s21))
+.include benches/two_port.ctl
+
+.control
 let mu_min = vecmin(mu)
 print mu_min
 
@@ -128,7 +117,7 @@ alter iport acmag=0
 alter vsp acmag=0.70710678
 alter vsn acmag=0.70710678
 ac dec 40 1e8 2e10
-set common = $curplot
+set two_port_forward = $curplot
 let v1 = (v(xss.xsource.gp) + v(xss.xsource.gn)) / 2
 let i1 = (v(sourcep) - v(xss.xsource.gp) + v(sourcen) - v(xss.xsource.gn)) / 50
 let v2 = (v(outp) + v(outn)) / 2
@@ -140,21 +129,12 @@ ac dec 40 1e8 2e10
 let v1r = (v(xss.xsource.gp) + v(xss.xsource.gn)) / 2
 let i1r = (v(sourcep) - v(xss.xsource.gp) + v(sourcen) - v(xss.xsource.gn)) / 50
 let v2r = (v(outp) + v(outn)) / 2
-let a1 = ({$common}.v1 + 25 * {$common}.i1) / 2
-let b1 = ({$common}.v1 - 25 * {$common}.i1) / 2
-let a2 = {$common}.v2 / 2
-let b2 = {$common}.v2 / 2
-let a1r = (v1r + 25 * i1r) / 2
-let b1r = (v1r - 25 * i1r) / 2
-let a2r = (v2r + 25) / 2
-let b2r = (v2r - 25) / 2
-let det = a1 * a2r - a1r * a2
-let s11 = (b1 * a2r - b1r * a2) / det
-let s12 = (b1r * a1 - b1 * a1r) / det
-let s21 = (b2 * a2r - b2r * a2) / det
-let s22 = (b2r * a1 - b2 * a1r) / det
-let delta = s11 * s22 - s12 * s21
-let mu = (1 - mag(s11)^2) / (mag(s22 - delta * conj(s11)) + mag(s12 * s21))
+set two_port_ohms = 25
+.endc
+
+.include benches/two_port.ctl
+
+.control
 let mu_common_min = vecmin(mu)
 print mu_common_min
 .endc

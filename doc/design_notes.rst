@@ -253,6 +253,31 @@ Schematic figures, such as those of the recorded calibration runs, therefore rea
 0.5 dB more gain and choose a code one or two steps higher than the drawn blocks. The
 signed-off figures are those of the extracted blocks.
 
+Gate feeds under resistance
+---------------------------
+
+The first drawn core fed each cascode's gate ring from one corner through 0.16 µm Metal1
+bars, and tapped the input gate bar on Metal3 only. Extracted with resistance, the core
+alone gave 1.29 dB of noise figure at tt against 1.09 dB with capacitance only, and an S11
+of -12.2 dB against -14.2 dB (doc/design_review.rst, RV11). The cascode gate ring is now fed at both ends through via
+stacks to a Metal5 bar that joins them under the decoupling capacitor, and the input gate
+bar is tapped between every two source strips onto a Metal3 to Metal5 strap along the row.
+With resistance the core now gives 0.90 to 1.44 dB against 0.83 to 1.34 dB with
+capacitance only, gain 0.13 dB lower and S11 within 0.7 dB (``runs/core-rc.txt``, run of
+2026-12-24, extracted). signoff/lna_core.toml signs the core's noise figure, gain, S11 and
+least μ off on that extraction.
+
+Magic's extraction gives poly no resistance, so each finger's own gate resistance is
+missing from it. The kit's RF option (``rfmode=1``) carries a gate resistance, but it also
+changes the model's charge geometry (``dlq``, ``dwq``) and fringe capacitance (``cfrw``),
+fitted to the kit's RF cells: on every input and cascode finger of the extraction it gave
+0.83 dB more gain and 0.06 dB less noise figure at tt, which no added resistance can do, so
+it is recorded but not used. The estimate that stands adds a resistor in series with each
+finger's gate: 7 Ω/sq of silicided poly (the kit's rsil), a 4 × 0.13 µm finger fed at both
+ends (w / 12 l squares, 18 Ω) and one 15 Ω poly contact at each end (Magic's contact
+value), 25.4 Ω a finger. It raised the noise figure by 0.014 to 0.019 dB at the four
+corners (``runs/core-rc.txt``).
+
 Linearity after the detector change
 -----------------------------------
 

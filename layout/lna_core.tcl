@@ -96,8 +96,8 @@ foreach {side half} {-1 p 1 n} {
             rect m2 [expr {$u - 0.1}] [expr {[lindex $sp_bus 1] - 0.1}] [expr {$u + 0.1}] 1.0
         } else {
             rect m2 [expr {$u - 0.1}] 3.7 [expr {$u + 0.1}] [expr {[lindex $midp_bus 0] + 0.05}]
-            rect via1 [expr {$u - 0.145}] -1.0 [expr {$u + 0.145}] -0.4
-            rect via2 [expr {$u - 0.145}] -1.0 [expr {$u + 0.145}] -0.4
+            rect via1 [expr {$u - 0.145}] -1.1 [expr {$u + 0.145}] -0.3
+            rect via2 [expr {$u - 0.145}] -1.1 [expr {$u + 0.145}] -0.3
         }
     }
     rect m2 $input_inner [lindex $midp_bus 0] $input_outer [lindex $midp_bus 1]
@@ -118,28 +118,47 @@ foreach {side half} {-1 p 1 n} {
     rect via2 1.5 [lindex $outp_bus 1] 6.5 $block_top
 
     # input gate feed
-    # the wide bar under the fingers is tapped on metal3 between every two source
-    # strips, so that each finger sees about the same feed resistance
+    # the wide bar under the fingers is tapped between every two source strips onto a
+    # strap of metal3 to metal5 that runs the row's length into the dc block's bottom plate
+    # the strap keeps 1 um off the sp bus, since a wider one adds gate-source capacitance
     set cap_inner [expr {$ring_outer + 1.5}]
+    set strap {-1.25 -0.15}
     rect m1 $input_inner [lindex $gate_bar 0] $input_outer [lindex $gate_bar 1]
-    rect m3 $input_inner -1.25 [expr {$cap_inner + 3.3}] -0.15
-    rect m3 [expr {$cap_inner + 0.3}] -1.25 [expr {$cap_inner + 3.3}] 4.5
+    foreach metal {m3 m4 m5} {
+        rect $metal $input_inner [lindex $strap 0] [expr {$cap_inner + 3.3}] [lindex $strap 1]
+    }
+    foreach via {via3 via4} {
+        rect $via $input_inner [expr {[lindex $strap 0] + 0.1}] [expr {$cap_inner + 0.3}] [expr {[lindex $strap 1] - 0.1}]
+    }
+    rect m3 [expr {$cap_inner + 0.3}] [lindex $strap 0] [expr {$cap_inner + 3.3}] 4.5
     rect via3 [expr {$cap_inner + 0.5}] -1.05 [expr {$cap_inner + 3.1}] 4.3
     rect via4 [expr {$cap_inner + 0.5}] -1.05 [expr {$cap_inner + 3.1}] 4.3
 
-    # cascode gate feed from the top corner up to the decoupling cap
-    # the metal5 island sits 0.7 um below the cap's bottom plate, and topmetal1 drops to it
-    set top [expr {$y_cascode + 4.51}]
+    # cascode gate feed at both ends of the gate ring, up the full ring height
+    # the metal1 plate meets the ring at its corners only and stays 0.25 um off its side,
+    # because a wide plate there would need 0.22 um to the last source and drain strip
+    set ring_bottom [expr {$y_cascode + $bar_low}]
+    set ring_top [expr {$y_cascode + 4.51}]
     set island [expr {$y_decoupling - 0.7}]
-    rect m1 [expr {$cascode_outer - 0.1}] $top [expr {$cascode_outer + 1.3}] [expr {$top + 0.94}]
-    foreach via {via1 via2 via3} {
-        rect $via [expr {$cascode_outer + 0.35}] [expr {$top + 0.1}] [expr {$cascode_outer + 1.15}] [expr {$top + 0.9}]
+    foreach {edge outward} [list $cascode_inner -1 $cascode_outer 1] {
+        set near [expr {$edge + 0.35 * $outward}]
+        set far [expr {$edge + 1.15 * $outward}]
+        set far_m1 [expr {$edge + 1.3 * $outward}]
+        rect m1 [expr {$edge - 0.1 * $outward}] $ring_top $far_m1 [expr {$ring_top + 0.94}]
+        rect m1 [expr {$edge - 0.1 * $outward}] [expr {$ring_bottom - 0.78}] $far_m1 [expr {$ring_bottom + 0.16}]
+        rect m1 [expr {$edge + 0.25 * $outward}] [expr {$ring_bottom - 0.78}] $far_m1 [expr {$ring_top + 0.94}]
+        foreach via {via1 via2 via3} {
+            rect $via $near [expr {$ring_bottom + 0.1}] $far [expr {$ring_top + 0.9}]
+        }
+        rect m4 $near [expr {$ring_bottom + 0.1}] $far $island
+        rect via4 $near [expr {$island - 2.1}] $far [expr {$island - 0.2}]
     }
-    rect m4 [expr {$cascode_outer + 0.35}] [expr {$top + 0.1}] [expr {$cascode_outer + 1.15}] $island
-    rect m5 [expr {$cascode_outer + 0.1}] [expr {$island - 2.3}] [expr {$cascode_outer + 1.4}] $island
-    rect via4 [expr {$cascode_outer + 0.35}] [expr {$island - 2.1}] [expr {$cascode_outer + 1.15}] [expr {$island - 1.3}]
-    rect via5 [expr {$cascode_outer + 0.35}] [expr {$island - 1.0}] [expr {$cascode_outer + 1.15}] [expr {$island - 0.2}]
-    rect m6 [expr {$cascode_outer - 0.15}] [expr {$island - 1.45}] [expr {$cascode_outer + 1.65}] [expr {$y_decoupling + 1.0}]
+
+    # the metal5 bar that joins both ends sits 0.7 um below the cap's bottom plate,
+    # and topmetal1 drops to it along its length
+    rect m5 [expr {$cascode_inner - 1.4}] [expr {$island - 2.3}] [expr {$cascode_outer + 1.4}] $island
+    rect via5 [expr {$cascode_inner - 1.15}] [expr {$island - 2.0}] [expr {$cascode_outer + 1.15}] [expr {$island - 0.3}]
+    rect m6 [expr {$cascode_inner - 1.65}] [expr {$island - 2.3}] [expr {$cascode_outer + 1.65}] [expr {$y_decoupling + 1.0}]
 
     # dc block and cascode decoupling caps
     # the generator stops at 30 um, and 45 um stays inside the kit's 5625 um2 per mim

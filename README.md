@@ -122,12 +122,15 @@ module in `$PYTHON_EXE` (default /opt/eda/bin/python3), and Python 3.11. The Mak
 its own Python environment in build/venv from requirements.txt (numpy, scipy, scikit-rf,
 matplotlib and pytest) and puts it first on the path.
 
-    make cal     # whole-circuit calibration at tt on the schematic blocks: each step, the chosen code and its gain
+    make cal     # whole-circuit calibration at tt on the extracted core and bank: each step, the chosen code and its gain
     make test    # unit tests, the layout rule script on both drawn blocks, then signoff run on every configuration
 
 `make cal` leaves the transient in build/ and a plot of code, vnew, vbest and win against
-time in build/cal/cal.png. It runs on the schematic blocks, because the transient on the
-extracted core and bank takes five times as long, and `make test` judges that one. `make
+time in build/cal/cal.png. Like `make test`, it simulates the drawn core and bank from the
+project's own extraction: scripts/join_fingers.py joins the fingers of each drawn device in
+the netlist that `signoff extract` writes into one instance of the finger's width with m
+equal to the finger count, which the kit's model multiplies exactly
+(doc/design_notes.rst, "Calibration transient on the extracted blocks"). `make
 layout` writes the drawn blocks' GDS to build/layout, and `make rules` measures the kit's
 latch-up rule LU.b and the wide-metal spacing rules on them with layout/rules.py. `make
 model`, `make logic` and `make flow` run the model bench at tt, the logic's testbench and
@@ -137,7 +140,7 @@ plots in doc/ from a model bench run at tt and the drawn blocks' GDS.
 | Configuration | Kind | Blocks | Rows |
 |---|---|---|---|
 | signoff/holdtune.toml | models | whole circuit, core and bank extracted | every row of the specification |
-| signoff/lna_core.toml | analog | drawn core alone | core noise figure, DRC, LVS, layout fault |
+| signoff/lna_core.toml | analog | drawn core alone, extracted with resistance | core noise figure; the project's own core gain, input match and stability; DRC, LVS, layout fault |
 | signoff/cap_bank.toml | analog | drawn bank alone | tuning range and step, DRC, LVS |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -160,6 +163,8 @@ too, and runs/recorded.toml holds their benches and the crossings' corners.
 | core-transient | the amplifier at -25 dBm in transient against its AC gain |
 | stability-margin | least μ with output-to-input coupling added |
 | crossings, crossings-cal | each block's shortest bench and the calibration at the crossings |
+| extraction | the own extraction against signoff's and the schematic: lna and bank at every corner, cal at tt and ss_hot, psrr at tt |
+| core-rc | the drawn core alone with capacitance only, with resistance, and with each finger's gate resistance added |
 
 ## Benches
 
@@ -176,7 +181,7 @@ too, and runs/recorded.toml holds their benches and the crossings' corners.
 | model | holdtune | command, scripts/model_bench.py | gain_error_db, residual_db, and the model's noise figure, S11 and supply rejection beside the transistors' |
 | logic | holdtune | command, scripts/logic_bench.py | failures, unknown_outputs |
 | flow | holdtune | command, flow/run.py | route_violations, slow_slack_ns, fast_slack_ns |
-| core | lna_core | deck | nf_db, gain_db, s11_db |
+| core | lna_core | deck | nf_db, gain_db, s11_db (worst from 2.4 to 2.5 GHz), mu_min |
 | bank | cap_bank | deck with scripts/tank.py | range_pct, step_pct, reversals |
 
 The noise figure is referred to a source at 290 K at every corner. The 50 Ω source resistors
