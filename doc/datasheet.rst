@@ -9,12 +9,16 @@ calibration logic steps the bank through all 16 codes with a -25 dBm tone at the
 source-follower envelope detector holds the level of each code on a new branch, a
 StrongARM comparator compares it with the best level held so far, and the bank is left on
 the code of highest gain. Every comparison is biased against a win by a lose bias, set by
-a capacitor ratio in the detector, so a comparator offset cannot lower the held best.
+a capacitor ratio in the detector, so a comparator offset smaller than the lose bias in
+the search's own timing cannot lower the held best. At the specification's 4 mV offset
+limit that margin is not shown yet (``signoff/pending``, lose-bias-at-offset-limit).
 
 The IP contains the analog top level ``holdtune`` (``circuits/holdtune.spice``) and the
 calibration logic ``holdtune_cal`` (``rtl/holdtune_cal.sv``). The core and the bank are
-drawn, and every figure below that comes from transistors uses their extracted layouts
-(capacitance only). The bias, detector and comparator are schematics with estimated wire
+drawn, and every figure below that comes from transistors uses their extracted layouts:
+the whole circuit's with capacitance only, each drawn device's fingers joined by m
+(``scripts/join_fingers.py``), and the core alone's (``signoff/lna_core.toml``) with
+resistance too. The bias, detector and comparator are schematics with estimated wire
 loads.
 
 Pins
@@ -318,7 +322,7 @@ The ranges of the specification allow three more combinations, which were run on
 CI (``make crossings`` and ``make crossings-cal``, figures in ``runs/README.md``): ff at
 1.14 V and 85 °C with passives at their best case, ss at -40 °C with passives at their best
 case, and ff at 1.26 V and 85 °C with passives at their worst case. Every row holds there.
-The gain is 24.5 to 25.1 dB, the noise figure at most 1.30 dB, S11 at most -12.9 dB, the
+The gain is 24.5 to 25.0 dB, the noise figure at most 1.31 dB, S11 at most -12.6 dB, the
 least μ 1.0024, the tuning range at least 8.19% with a top step of at most 1.41%, and the
 calibration ends in 52 cycles within 0.33 dB of the best code. At ff and 85 °C the
 detector's slope falls to 11.4 mV/dB and the best hold droops by up to 1.7 mV over 640 ns,
@@ -332,7 +336,8 @@ Layout
 The drawn core (196 × 62 µm), from ``build/layout/lna_core.gds`` written by
 ``layout/lna_core.tcl``. The two halves are mirror-symmetric about the centre line, with
 dummy fingers at the ends of each row and a substrate tie ring. The DC-block and cascode
-decoupling capacitors sit above the rows.
+decoupling capacitors sit above the rows. Each cascode gate ring is fed at both ends, and
+each input gate bar is tapped between every two source strips onto a strap along its row.
 
 .. image:: cap_bank.png
 
@@ -352,7 +357,7 @@ Open points
 The items still open stand in ``signoff/pending``, which CI prints. The detector,
 comparator and bias are not drawn. The ripple on the envelope node is 0.9 to 1.6 mV against
 the detector's target of 1 mV, although the held level carries at most 0.35 mV. At ff and
-85 °C the detector's slope and the best hold's droop miss the detector's own targets. CI
-takes about an hour against the 30 minutes aimed at, because the calibration transient on
-the extracted blocks takes 25 to 27 minutes a corner and the comparator fault runs it
-again at tt.
+85 °C the detector's slope and the best hold's droop miss the detector's own targets. The
+model is not yet written as the circuit's equations with parameters from block
+simulations alone (model-equations), and the lose bias is not yet chosen and shown against
+an offset at the specification's 4 mV limit (lose-bias-at-offset-limit).

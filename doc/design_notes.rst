@@ -247,7 +247,7 @@ layout's LVS compares. The kit's model gives such a device less gate and overlap
 capacitance than its fingers drawn apart, and assumes pre-layout junctions, so the
 schematic is not the drawn circuit's small-signal twin. At tt the schematic blocks give
 25.56 dB at their best code (code 8), a noise figure of 1.04 dB and an S11 of -14.0 dB,
-against 24.98 dB (code 6), 1.09 dB and -13.3 dB on the extracted core and bank, and the
+against 24.92 dB (code 6), 1.09 dB and -13.0 dB on the extracted core and bank, and the
 bank's range reads 9.2 to 9.5% against 8.2 to 8.6% because the drawn wiring is missing.
 Schematic figures, such as those of the recorded calibration runs, therefore read about
 0.5 dB more gain and choose a code one or two steps higher than the drawn blocks. The

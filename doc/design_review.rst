@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work against the specification and its locked limits,
 and the first cut of the whole circuit was reviewed again once it stood as schematic
-transistors (rows RV1 to RV8). Each finding below was worked as a concrete failing case,
-and the plan or the circuit was changed as stated. No limit of the specification was
+transistors (rows RV1 to RV8), and the signed-off IP once more (rows RV9 to RV12). Each
+finding below was worked as a concrete failing case, and the plan or the circuit was
+changed as stated, or the finding stands open in ``signoff/pending`` under the name given. No limit of the specification was
 eased. The last column names the test or run that covers the finding. Recorded runs are
 make targets whose output is in ``runs/``, described in ``runs/README.md``. A run that is
 still missing is also listed in ``signoff/pending``.
@@ -90,7 +91,10 @@ still missing is also listed in ``signoff/pending``.
      - medium
      - The cal bench prints cycles only when done rises on a code within 1 dB of the best.
      - Planted fault ``tests/faults/comparator_inverted.patch`` against
-       calibration_typical. The logic's testbench runs the search with win stuck at 0
+       calibration_typical, which the joined extraction (RV12) makes a run of a few
+       minutes. Aimed at the comp deck instead, the inverted comparator leaves the
+       decision-time measure with nothing to find, so that run is void rather than a
+       failed row, and the fault stays on the calibration. The logic's testbench runs the search with win stuck at 0
        and at 1, and the planted fault ``tests/faults/logic_best_not_stored.patch``
        fails row logic_bench.
    * - DR10
@@ -106,9 +110,9 @@ still missing is also listed in ``signoff/pending``.
      - low
      - 30 s a mismatch sample, and faults aimed at rows that run at one corner or on
        short benches (the model bench, about 90 s a corner, and the logic's testbench).
-     - One whole signoff run with the time of each bench in the README. The calibration
-       transient on the extracted blocks, rerun by the comparator fault, keeps CI near
-       an hour (``signoff/pending``, ci-time).
+     - One whole signoff run with the time of each bench in the README, ``.ci/run`` in a
+       fresh clone. The calibration transient on the extracted blocks, rerun by the
+       comparator fault, kept CI near an hour until the joined extraction (RV12).
    * - R2-1
      - ngspice gives the 50 ohm source resistor the circuit's temperature, so at 85 C the
        noise figure is referred to 358 K and reads low. The suggested instance temperature of
@@ -196,3 +200,55 @@ still missing is also listed in ``signoff/pending``.
      - The code lines take the parameter code in ``benches/codes.inc``, and every deck
        steps it with alterparam.
      - ``duplicates`` on the tree.
+   * - RV9
+     - The model joins the amplifier's simulated two-port with the bank's, coils' and
+       loads' admittances, so its agreement with the transistors cannot fail on a wrong
+       parameter: with both source coils at 0.9 nH the model followed the transistors
+       within 0.003 dB.
+     - high
+     - Open: the model as the circuit's equations, fitted from block simulations, is not
+       built yet.
+     - ``signoff/pending``, model-equations.
+   * - RV10
+     - The lose bias in the search's own timing (3.4 to 3.9 mV) sits under the
+       specification's 4 mV offset limit, and costs more code loss than the offsets it
+       guards against.
+     - medium
+     - Open: the lose bias chosen by the model over the offset range, and the calibration
+       with ±4 mV injected at every corner and crossing, are not built yet.
+     - ``signoff/pending``, lose-bias-at-offset-limit.
+   * - RV11
+     - The extracted RF rows carried no resistance: both drawn blocks were extracted with
+       capacitance only, the cascode gates were fed from one corner through thin Metal1
+       bars, and the fingers' gate resistance was in no netlist. With resistance the core
+       read NF 1.29 against 1.09 dB and S11 -12.2 against -14.2 dB at tt.
+     - medium
+     - The cascode gate bars are fed from both ends and the input gate bar along its row
+       (``layout/lna_core.tcl``). ``signoff/lna_core.toml`` extracts the core with
+       resistance and holds, beside the locked core noise figure, its own rows for the
+       drawn core's gain, S11 and least μ. The fingers' gate resistance is a recorded
+       estimate: 25.4 Ω in each input and cascode finger's gate adds 0.014 to 0.019 dB
+       of noise figure. The kit's RF device option also changes the devices' width and
+       length offsets, so it is recorded beside them and not used
+       (``doc/design_notes.rst``, "Gate feeds under resistance").
+     - ``lna_core`` configuration on the resistive extraction at every corner (NF 0.90
+       to 1.44 dB, gain 24.28 to 25.27 dB, S11 -14.36 to -12.73 dB, least μ 1.0029).
+       ``make core-rc``: NF, gain, S11 and least μ with capacitance only and with
+       resistance at every corner, with the gate resistors, and with the RF option at tt.
+   * - RV12
+     - CI took 56 minutes against its aim of 30, because signoff's extraction simulates
+       each of the core's 276 fingers as its own transistor, and the comparator fault
+       reruns the calibration transient of 25 to 27 minutes.
+     - medium
+     - ``scripts/join_fingers.py`` joins each drawn device's parallel fingers into one
+       instance of the finger's width with m equal to the finger count, junction areas
+       and perimeters averaged, every capacitance kept, and ``signoff/holdtune.toml``
+       simulates the core and bank from it. The kit gives the m copies one draw of width
+       and length, so the supply-rejection samples on the joined netlists overstate that
+       part of the halves' mismatch; the row keeps the joined netlists because it is on
+       the safe side (worst SUPPLYJOINED dB joined against SUPPLYSTOCK dB stock, limit
+       30 dB).
+     - ``tests/test_join_fingers.py`` (a known netlist and a garbled one).
+       ``make extraction``: joined against stock and schematic on the lna and bank decks
+       at every corner, the calibration at tt and ss_hot, and the supply rejection at tt.
+       ``.ci/run`` timed in a fresh clone with an empty HOME (CITIME).

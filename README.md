@@ -6,8 +6,9 @@ from 1.2 V and drive a mixer load of 2 kΩ and 150 fF per side. A 4-bit binary c
 sits across the tank. After reset, a max-hold search in SystemVerilog steps through all 16
 codes with a -25 dBm tone at the input, compares the envelope of each code with the best
 one held so far, and leaves the bank on the code of highest gain. Every comparison is biased
-against a win by a lose bias of about 5 mV, so a comparator offset cannot lower the held
-best.
+against a win by a lose bias of about 5 mV, so a comparator offset smaller than the lose
+bias in the search's own timing cannot lower the held best. At the specification's 4 mV
+offset limit that margin is not shown yet (signoff/pending, lose-bias-at-offset-limit).
 
 ```
  balun 50 Ω ──Lg (off chip, Q 30)──┐                 tank coil (Q 10) to VDD

@@ -5,11 +5,17 @@ configuration, or take too long for CI. Each is a make target that writes what `
 prints to a file here named after the target, headed by the run's date. runs/recorded.toml
 holds their benches, the three crossings as extra corners, and two rows of the project's own
 that judge the mismatch runs. The calibration transients run on the schematic blocks
-(`--schematic`), because on the extracted core and bank each takes five times as long. The
-other runs use the extracted core and bank, as signoff/holdtune.toml does, except those of
-the detector, the comparator and the decision, which are not drawn. All figures below are
-from the runs of 2026-12-24. Every run that holds the bank was made again after its unit
-was cut to 8.7 µm. The detector, decision and comparator runs hold no bank and were not.
+(`--schematic`); they were made when a transient on signoff's own extraction took five
+times as long, and on the joined extraction it now takes about 1.05 times as long (see
+"Own extraction against signoff's"). The other runs use the extracted core and bank, as
+signoff/holdtune.toml does, except those of the detector, the comparator and the decision,
+which are not drawn. All figures below are from the runs of 2026-12-24. The core
+transient, stability margin, crossings, extraction and core-rc runs were made on the drawn
+core with its gate feeds of both ends (doc/design_notes.rst, "Gate feeds under
+resistance") and the joined extraction; the calibration runs hold the core's schematic,
+which that change did not touch. Every run that holds the bank was made again after its
+unit was cut to 8.7 µm. The detector, decision and comparator runs hold no bank and were
+not.
 
 ## Detector
 
@@ -138,10 +144,10 @@ gain at the same code.
 
 | Corner | Code | Swing per side (mV) | Transient gain (dB) | AC gain (dB) | Difference (dB) |
 |---|---|---|---|---|---|
-| tt | 6 | 158 | 24.97 | 24.98 | -0.006 |
-| ss_hot | 3 | 150 | 24.53 | 24.54 | -0.010 |
-| ss_cold | 3 | 164 | 25.30 | 25.31 | -0.012 |
-| ff_cold | 11 | 166 | 25.45 | 25.46 | -0.011 |
+| tt | 6 | 157 | 24.91 | 24.92 | -0.006 |
+| ss_hot | 3 | 149 | 24.47 | 24.48 | -0.010 |
+| ss_cold | 3 | 163 | 25.23 | 25.25 | -0.012 |
+| ff_cold | 11 | 165 | 25.38 | 25.40 | -0.011 |
 
 The swing stays under the 250 mV per side that the cascode allows, and the transient gain
 is within 0.02 dB of the AC gain, so the tone is small-signal at every corner.
@@ -154,18 +160,18 @@ them.
 
 | Corner | Added | Gain (dB) | Worst S11 (dB) | Least μ | Least μ, common mode |
 |---|---|---|---|---|---|
-| tt | none | 24.98 | -13.3 | 1.0034 | 1.0021 |
-| tt | 10 fF | 24.23 | -11.5 | 1.0033 | 1.0021 |
-| tt | 100 fF | 18.60 | -2.3 | 1.0014 | 1.0012 |
-| ss_hot | none | 24.54 | -12.9 | 1.0027 | 1.0015 |
-| ss_hot | 10 fF | 23.84 | -10.6 | 1.0021 | 1.0013 |
-| ss_hot | 100 fF | 18.39 | -2.6 | 1.0003 | 1.0008 |
-| ss_cold | none | 25.31 | -13.6 | 1.0024 | 1.0015 |
-| ss_cold | 10 fF | 24.49 | -10.9 | 1.0018 | 1.0014 |
-| ss_cold | 100 fF | 18.71 | -2.5 | 1.0002 | 1.0009 |
-| ff_cold | none | 25.46 | -14.5 | 1.0039 | 1.0036 |
-| ff_cold | 10 fF | 24.68 | -11.9 | 1.0037 | 1.0033 |
-| ff_cold | 100 fF | 18.84 | -2.3 | 1.0024 | 1.0021 |
+| tt | none | 24.92 | -13.0 | 1.0034 | 1.0021 |
+| tt | 10 fF | 24.16 | -11.2 | 1.0033 | 1.0021 |
+| tt | 100 fF | 18.53 | -2.6 | 1.0019 | 1.0013 |
+| ss_hot | none | 24.48 | -12.6 | 1.0027 | 1.0015 |
+| ss_hot | 10 fF | 23.76 | -10.3 | 1.0021 | 1.0013 |
+| ss_hot | 100 fF | 18.32 | -2.6 | 1.0003 | 1.0008 |
+| ss_cold | none | 25.25 | -13.2 | 1.0024 | 1.0015 |
+| ss_cold | 10 fF | 24.43 | -10.6 | 1.0018 | 1.0014 |
+| ss_cold | 100 fF | 18.65 | -2.5 | 1.0002 | 1.0009 |
+| ff_cold | none | 25.40 | -14.2 | 1.0039 | 1.0036 |
+| ff_cold | 10 fF | 24.61 | -11.6 | 1.0037 | 1.0033 |
+| ff_cold | 100 fF | 18.78 | -2.3 | 1.0024 | 1.0021 |
 
 μ stays above 1 in both the differential and the common-mode two-port, even where the
 coupling has already destroyed the match and taken 6 dB of gain.
@@ -185,9 +191,9 @@ comparator is run on nominal devices there.
 
 | Figure | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|
-| gain at 2.4 GHz (dB) | 24.52 | 25.04 | 25.10 |
-| noise figure (dB) | 1.30 | 0.86 | 1.24 |
-| worst S11 (dB) | -12.9 | -13.9 | -13.6 |
+| gain at 2.4 GHz (dB) | 24.46 | 24.97 | 25.03 |
+| noise figure (dB) | 1.31 | 0.87 | 1.25 |
+| worst S11 (dB) | -12.6 | -13.6 | -13.2 |
 | least μ | 1.0050 | 1.0047 | 1.0024 |
 | least μ, common mode | 1.0028 | 1.0029 | 1.0017 |
 | tuning range (%) | 8.22 | 8.19 | 8.64 |
@@ -196,7 +202,7 @@ comparator is run on nominal devices there.
 | detector settling (ns) | 6.4 | 6.7 | 7.0 |
 | droop of vbest over 640 ns (mV) | 1.15 | 0.01 | 1.71 |
 | venv at the gain floor (V) | 0.942 | 0.762 | 1.058 |
-| swing per side at -25 dBm (mV) | 150 | 159 | 160 |
+| swing per side at -25 dBm (mV) | 149 | 158 | 159 |
 | transient against AC gain (dB) | -0.008 | -0.013 | -0.012 |
 | comparator decision (ns) | 2.88 | 2.82 | 2.34 |
 | calibrated code | 11 | 12 | 3 |
@@ -208,3 +214,88 @@ are missed at ff and 85 °C: the slope falls to 11.4 mV/dB, and the best hold dr
 and 1.7 mV over 640 ns through leakage. The calibration there still ends within 0.33 dB of
 the best code, so the crossings were not added as corners of the configuration. Both
 misses stand in signoff/pending.
+
+## Own extraction against signoff's
+
+`make extraction` runs three netlists of the core and bank side by side: the joined one
+that signoff/holdtune.toml simulates (scripts/join_fingers.py: each drawn device's fingers
+as one instance of the finger's width with m equal to the finger count, junction areas
+and perimeters averaged, every capacitance kept), signoff's own extraction with each
+finger its own transistor (stock), and the schematics. Each gets the lna and bank decks at
+every corner, the calibration at tt and ss_hot, and the supply rejection's 30 samples at
+tt. The core falls from 276 transistors to 5 devices and the bank from 151 to 28.
+
+The lna and bank decks give the same figures on the joined and stock netlists at every
+corner to every printed digit, so one line stands for both.
+
+| Corner | Netlists | Code | Gain (dB) | NF (dB) | Worst S11 (dB) | Least μ | Least μ, common mode | Range (%) | Top step (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | joined, stock | 6 | 24.915 | 1.0904 | -12.979 | 1.0034 | 1.0021 | 8.439 | 1.379 |
+| tt | schematic | 8 | 25.564 | 1.0381 | -14.016 | 1.0043 | 1.0032 | 9.317 | 1.463 |
+| ss_hot | joined, stock | 3 | 24.477 | 1.3395 | -12.640 | 1.0027 | 1.0015 | 8.606 | 1.402 |
+| ss_hot | schematic | 4 | 25.163 | 1.2688 | -12.723 | 1.0036 | 1.0020 | 9.432 | 1.480 |
+| ss_cold | joined, stock | 3 | 25.246 | 0.8471 | -13.239 | 1.0024 | 1.0015 | 8.620 | 1.403 |
+| ss_cold | schematic | 5 | 25.806 | 0.8015 | -15.164 | 1.0036 | 1.0023 | 9.461 | 1.485 |
+| ff_cold | joined, stock | 11 | 25.395 | 0.8275 | -14.232 | 1.0039 | 1.0036 | 8.236 | 1.348 |
+| ff_cold | schematic | 12 | 25.976 | 0.7895 | -15.178 | 1.0044 | 1.0050 | 9.182 | 1.439 |
+
+| Calibration | Code | Gain (dB) | Best code's gain (dB) | Code loss (dB) | Cycles | Transient (s) |
+|---|---|---|---|---|---|---|
+| tt, joined | 6 | 24.915 | 24.915 | 0 | 52 | 342 |
+| tt, stock | 6 | 24.915 | 24.915 | 0 | 52 | 1493 |
+| tt, schematic | 6 | 25.066 | 25.564 | 0.498 | 52 | 325 |
+| ss_hot, joined | 1 | 23.962 | 24.478 | 0.515 | 52 | 324 |
+| ss_hot, stock | 1 | 23.962 | 24.478 | 0.515 | 52 | 1388 |
+| ss_hot, schematic | 3 | 24.805 | 25.163 | 0.358 | 52 | 306 |
+
+The joined and stock netlists agree because the kit's model multiplies an m instance
+exactly, and every wiring capacitance of the stock netlist is kept; the junction areas and
+perimeters are averaged over the fingers, and their sum, which is what the model uses, is
+unchanged. The transient on the joined netlist takes 1.05 to 1.06 times the schematic's
+and 0.23 times the stock one's (the six transients ran two at a time on a shared
+machine). The schematics give 0.56 to 0.69 dB more gain and a code one or two steps
+higher, because their devices have less gate capacitance than their drawn fingers and no
+wiring (doc/design_notes.rst, "Schematic devices against drawn fingers").
+
+| Supply rejection, 30 samples at tt | Code | Least (dB) | Greatest (dB) | Sigma (dB) |
+|---|---|---|---|---|
+| joined | 6 | 64.65 | 71.05 | 1.75 |
+| stock | STOCKPSRR |
+| schematic | 8 | 69.88 | 78.95 | 1.98 |
+
+The kit gives the m copies of a joined device one draw of width and length, where the
+stock netlist's fingers draw theirs apart and average them, so the joined netlist
+overstates the halves' mismatch and reads a lower supply rejection. The row is a least
+figure, so signoff/holdtune.toml keeps the joined netlist there, on the safe side.
+
+## Core with resistance
+
+`make core-rc` extracts the drawn core alone with resistance, as signoff/lna_core.toml
+does, and runs its core deck with capacitance only (runs/lna_core_c.toml), with
+resistance (signoff/lna_core.toml), with resistance and 25.4 Ω in series with each input
+and cascode finger's gate (runs/lna_core_gate.toml, the estimate of doc/design_notes.rst,
+"Gate feeds under resistance"), and at tt with the kit's RF device option on those fingers
+(runs/lna_core_rfmode.toml). The core deck puts the schematic bank across the drawn core
+and reads each figure at the bank's highest-gain code.
+
+| Corner | Extraction | Code | NF (dB) | Gain (dB) | Worst S11 (dB) | Least μ |
+|---|---|---|---|---|---|---|
+| tt | capacitance | 8 | 1.091 | 24.867 | -13.90 | 1.0041 |
+| tt | resistance | 8 | 1.176 | 24.732 | -13.80 | 1.0041 |
+| tt | resistance, gate resistors | 8 | 1.193 | 24.721 | -13.85 | 1.0041 |
+| tt | resistance, RF option | 8 | 1.120 | 25.565 | -12.99 | 1.0042 |
+| ss_hot | capacitance | 4 | 1.339 | 24.406 | -12.76 | 1.0033 |
+| ss_hot | resistance | 4 | 1.436 | 24.278 | -12.73 | 1.0034 |
+| ss_hot | resistance, gate resistors | 4 | 1.455 | 24.268 | -12.78 | 1.0034 |
+| ss_cold | capacitance | 5 | 0.847 | 25.152 | -14.14 | 1.0033 |
+| ss_cold | resistance | 4 | 0.916 | 25.028 | -13.47 | 1.0029 |
+| ss_cold | resistance, gate resistors | 4 | 0.930 | 25.019 | -13.51 | 1.0029 |
+| ff_cold | capacitance | 12 | 0.826 | 25.406 | -14.54 | 1.0041 |
+| ff_cold | resistance | 12 | 0.896 | 25.274 | -14.36 | 1.0042 |
+| ff_cold | resistance, gate resistors | 12 | 0.910 | 25.265 | -14.40 | 1.0042 |
+
+The wiring's resistance costs 0.07 to 0.10 dB of noise figure and 0.12 to 0.14 dB of gain, and the
+gate resistors 0.014 to 0.019 dB more. Before the gate feeds were changed, resistance cost
+0.20 dB of noise figure and 2 dB of S11 at tt (doc/design_review.rst, RV11). The RF option
+changes the model's charge geometry as well as adding gate resistance, so its 0.83 dB more
+gain is not a wiring effect, and it is recorded only.
