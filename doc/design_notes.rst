@@ -231,13 +231,15 @@ perimeters and keeping every wiring capacitance. The kit's model multiplies an m
 exactly, so the lna and bank decks give the same figures on both netlists at every corner
 to the printed digits, and the calibration at tt and ss_hot ends on the same code with the
 same gain (``runs/extraction.txt``). The core and the bank drop to 5 and 28 devices, and
-the transient takes 338 to 354 s against 316 to 326 s on the schematic blocks.
+the transient takes 342 s at tt and 324 s at ss_hot against 1493 and 1388 s on the stock
+netlist and 325 and 306 s on the schematic blocks (``runs/extraction.txt``).
 
 The joined copies of a device share one draw of the kit's width and length mismatch, where
 separate fingers average theirs, so the halves' mismatch is overstated on the joined
 netlist. The row supply_rejection is a least figure, so that error is on the safe side: its
-worst sample reads SUPPLYJOINED dB on the joined netlist against SUPPLYSTOCK dB on the
-stock one.
+worst sample reads 64.65 dB on the joined netlist against 66.01 dB on the stock one, with
+a spread of 1.75 against 0.71 dB (``runs/extraction.txt``, run of 2026-12-24 19:01 UTC,
+extracted).
 
 Schematic devices against drawn fingers
 ---------------------------------------

@@ -246,7 +246,7 @@ still missing is also listed in ``signoff/pending``.
        simulates the core and bank from it. The kit gives the m copies one draw of width
        and length, so the supply-rejection samples on the joined netlists overstate that
        part of the halves' mismatch; the row keeps the joined netlists because it is on
-       the safe side (worst SUPPLYJOINED dB joined against SUPPLYSTOCK dB stock, limit
+       the safe side (worst sample 64.65 dB joined against 66.01 dB stock, limit
        30 dB).
      - ``tests/test_join_fingers.py`` (a known netlist and a garbled one).
        ``make extraction``: joined against stock and schematic on the lna and bank decks

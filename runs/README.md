@@ -260,7 +260,7 @@ wiring (doc/design_notes.rst, "Schematic devices against drawn fingers").
 | Supply rejection, 30 samples at tt | Code | Least (dB) | Greatest (dB) | Sigma (dB) |
 |---|---|---|---|---|
 | joined | 6 | 64.65 | 71.05 | 1.75 |
-| stock | STOCKPSRR |
+| stock | 6 | 66.01 | 68.73 | 0.71 |
 | schematic | 8 | 69.88 | 78.95 | 1.98 |
 
 The kit gives the m copies of a joined device one draw of width and length, where the
