@@ -207,40 +207,40 @@ whole circuit in the same bench.
      - 3 / 3
      - 11 / 11
    * - Gain at that code (dB), model / transistors
-     - 24.98 / 24.98
-     - 24.55 / 24.54
-     - 25.31 / 25.31
-     - 25.46 / 25.46
+     - 24.92 / 24.92
+     - 24.48 / 24.48
+     - 25.25 / 25.25
+     - 25.40 / 25.40
    * - Worst gain error over the 16 codes (dB)
      - 0.003
      - 0.003
      - 0.003
      - 0.004
    * - Noise figure (dB), model / transistors
-     - 1.08 / 1.09
-     - 1.33 / 1.33
-     - 0.84 / 0.84
-     - 0.82 / 0.82
+     - 1.09 / 1.09
+     - 1.33 / 1.34
+     - 0.85 / 0.85
+     - 0.83 / 0.83
    * - Worst S11, 2.4 to 2.5 GHz (dB), model / transistors
-     - -13.3 / -13.3
-     - -12.9 / -12.9
-     - -13.6 / -13.6
-     - -14.5 / -14.5
+     - -13.0 / -13.0
+     - -12.6 / -12.6
+     - -13.2 / -13.2
+     - -14.2 / -14.2
    * - Supply to one output (dB), model / transistors
      - -5.1 / -3.8
      - -4.2 / -2.9
-     - -4.0 / -2.9
+     - -4.0 / -2.8
      - -4.7 / -3.7
    * - Supply rejection with 1% halves mismatch (dB), model
+     - 70.0
+     - 68.6
+     - 69.2
      - 70.1
-     - 68.7
-     - 69.3
-     - 70.2
    * - Detector slope at that code (mV/dB)
-     - 13.9
-     - 12.9
-     - 15.3
-     - 15.1
+     - 13.8
+     - 12.8
+     - 15.2
+     - 15.0
    * - Lose bias as built (mV)
      - 3.83
      - 3.39
@@ -252,13 +252,13 @@ whole circuit in the same bench.
      - 0.01
      - 0.01
    * - Calibration residual (dB)
-     - 0.70
-     - 0.68
-     - 0.56
+     - 0.71
+     - 0.74
+     - 0.55
      - 0.59
    * - Shift and offset of the residual
      - +7.2%, -4 mV
-     - +6.9%, -4 mV
+     - +7.1%, -4 mV
      - +3.8%, -4 mV
      - +5.0%, -4 mV
 
@@ -288,7 +288,11 @@ model, from the same run.
 Mismatch
 --------
 
-Both mismatch rows run 30 samples with fixed seeds at tt, on the extracted core and bank.
+Both mismatch rows run 30 samples with fixed seeds at tt, on the extracted core and bank
+with each drawn device's fingers joined by m. The kit gives the m copies one draw of width
+and length, so the supply rejection there overstates the halves' mismatch: its worst
+sample reads 64.7 dB, against 66.0 dB on signoff's own extraction with each finger apart
+(``make extraction``, ``runs/extraction.txt``).
 The comparator is the first instance in the top level and in the comp and decide decks, so
 a sample's comparator carries the same draws in each.
 
@@ -300,7 +304,7 @@ a sample's comparator carries the same draws in each.
      - Result
      - Run
    * - Supply rejection, worst of 30 samples at tt
-     - 66.1 dB (sample 25)
+     - 64.7 dB (sample 4)
      - row supply_rejection
    * - Comparator offset at 0.74, 0.9 and 1.06 V, worst of 30 samples at tt
      - 2.80 mV (sample 18)

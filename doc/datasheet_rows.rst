@@ -31,19 +31,19 @@
      - core and bank extracted, the rest schematic
    * - gain
      - ≥ 20 dB
-     - 24.98
-     - 24.01
-     - 25.16
-     - 25.44
-     - 4.014 dB
+     - 24.91
+     - 23.96
+     - 25.1
+     - 25.39
+     - 3.962 dB
      - core and bank extracted, the rest schematic
    * - code_loss
      - ≤ 1 dB
      - 0
-     - 0.53
-     - 0.15
-     - 0.015
-     - 0.47 dB
+     - 0.515
+     - 0.142
+     - 0.009
+     - 0.485 dB
      - core and bank extracted, the rest schematic
    * - power
      - ≤ 16 mW
@@ -51,31 +51,31 @@
      -
      -
      -
-     - 5.298 mW
+     - 5.3 mW
      - core and bank extracted, the rest schematic
    * - noise_figure
      - ≤ 4 dB
-     - 1.086
-     - 1.334
-     - 0.843
-     - 0.8238
-     - 2.666 dB
+     - 1.09
+     - 1.34
+     - 0.8471
+     - 0.8275
+     - 2.66 dB
      - core and bank extracted, the rest schematic
    * - noise_figure_typical
      - ≤ 3 dB
-     - 1.086
+     - 1.09
      -
      -
      -
-     - 1.914 dB
+     - 1.91 dB
      - core and bank extracted, the rest schematic
    * - input_match
      - ≤ -7 dB
-     - -13.25
-     - -12.92
-     - -13.64
-     - -14.54
-     - 5.922 dB
+     - -12.98
+     - -12.64
+     - -13.24
+     - -14.23
+     - 5.64 dB
      - core and bank extracted, the rest schematic
    * - stability
      - ≥ 1
@@ -83,39 +83,39 @@
      - 1.003
      - 1.002
      - 1.004
-     - 0.002357
+     - 0.002354
      - core and bank extracted, the rest schematic
    * - tuning_range
      - ≥ 8 %
-     - 8.442
-     - 8.608
-     - 8.623
-     - 8.24
-     - 0.24 %
+     - 8.439
+     - 8.606
+     - 8.62
+     - 8.236
+     - 0.236 %
      - core and bank extracted, the rest schematic
    * - tuning_step
      - ≤ 1.5 %
      - 1.379
+     - 1.402
      - 1.403
-     - 1.404
      - 1.348
-     - 0.096 %
+     - 0.097 %
      - core and bank extracted, the rest schematic
    * - iip3
      - ≥ -12 dBm
-     - 3.569
+     - 3.64
      -
      -
      -
-     - 15.57 dBm
+     - 15.64 dBm
      - core and bank extracted, the rest schematic
    * - supply_rejection
      - ≥ 30 dB
-     - 66.06
+     - 64.65
      -
      -
      -
-     - 36.06 dB
+     - 34.65 dB
      - core and bank extracted, the rest schematic
    * - comparator_offset
      - ≤ 4 mV
@@ -135,11 +135,11 @@
      - model
    * - calibration_residual
      - ≤ 1 dB
-     - 0.703
-     - 0.675
-     - 0.561
-     - 0.593
-     - 0.297 dB
+     - 0.714
+     - 0.739
+     - 0.548
+     - 0.585
+     - 0.261 dB
      - model
    * - logic_bench
      - ≤ 0
@@ -205,11 +205,35 @@
      - Source
    * - core_noise_figure
      - ≤ 4 dB
-     - 1.086
-     - 1.334
-     - 0.8433
-     - 0.823
-     - 2.666 dB
+     - 1.176
+     - 1.436
+     - 0.916
+     - 0.8959
+     - 2.564 dB
+     - extracted
+   * - core_gain
+     - ≥ 20 dB
+     - 24.73
+     - 24.28
+     - 25.03
+     - 25.27
+     - 4.278 dB
+     - extracted
+   * - core_input_match
+     - ≤ -7 dB
+     - -13.8
+     - -12.73
+     - -13.47
+     - -14.36
+     - 5.729 dB
+     - extracted
+   * - core_stability
+     - ≥ 1
+     - 1.004
+     - 1.003
+     - 1.003
+     - 1.004
+     - 0.00293
      - extracted
 
 ``signoff/cap_bank.toml``

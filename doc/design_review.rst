@@ -28,7 +28,7 @@ still missing is also listed in ``signoff/pending``.
        capacitor ratio in the detector's new branch, so a false win cannot lower the hold.
      - Row calibration_residual of the model bench: the search replayed over 200 tank
        shifts within ±8% with the offset at +4 mV and -4 mV and the lose bias as built,
-       worst loss 0.56 to 0.70 dB over the corners. Planted fault
+       worst loss 0.55 to 0.74 dB over the corners. Planted fault
        ``tests/faults/lose_capacitor_size.patch`` against the same row. ``make offset-samples``: calibration at ss_hot on mismatch samples 1 to 18,
        which hold the largest comparator offsets of each sign. Lose bias in the detector
        deck.
@@ -251,4 +251,4 @@ still missing is also listed in ``signoff/pending``.
      - ``tests/test_join_fingers.py`` (a known netlist and a garbled one).
        ``make extraction``: joined against stock and schematic on the lna and bank decks
        at every corner, the calibration at tt and ss_hot, and the supply rejection at tt.
-       ``.ci/run`` timed in a fresh clone with an empty HOME (CITIME).
+       ``.ci/run`` timed in a fresh clone with an empty HOME (24 min 41 s).

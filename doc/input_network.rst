@@ -151,8 +151,9 @@ given beside the differential one.
 Results
 -------
 
-Figures from ``make stability-margin`` (the lna deck with no added feedback) on
-2026-12-24, with the core and the bank extracted from their layouts and the bank at
+Figures from ``make stability-margin`` (the lna deck with no added feedback), run of
+2026-12-24 18:34 UTC, with the core and the bank extracted from their layouts (fingers
+joined by m) and the bank at
 its highest-gain code at each corner.
 
 .. list-table::
@@ -165,26 +166,26 @@ its highest-gain code at each corner.
      - Least μ
      - Least μ, common mode
    * - tt
-     - 25.0
+     - 24.9
      - 1.09
-     - -13.3
+     - -13.0
      - 1.0034
      - 1.0021
    * - ss_hot
      - 24.5
-     - 1.33
-     - -13.0
+     - 1.34
+     - -12.6
      - 1.0027
      - 1.0015
    * - ss_cold
-     - 25.3
-     - 0.84
-     - -13.7
+     - 25.2
+     - 0.85
+     - -13.2
      - 1.0024
      - 1.0015
    * - ff_cold
      - 25.4
-     - 0.82
-     - -14.1
-     - 1.0038
-     - 1.0034
+     - 0.83
+     - -14.2
+     - 1.0039
+     - 1.0036

@@ -24,45 +24,56 @@ offset limit that margin is not shown yet (signoff/pending, lose-bias-at-offset-
 ## Results
 
 Figures from the `signoff run` of each configuration in a fresh clone by `.ci/run` on
-2026-12-24. The core and the bank are extracted from their layouts (capacitance only),
-and the bias, detector and comparator are schematics with estimated wire loads. Each
+2026-12-24 (19:06 UTC). In the whole circuit the core and the bank are extracted from their
+layouts with capacitance only, each drawn device's fingers joined by m, and the drawn core
+alone (lna_core) is extracted with resistance too. The bias, detector and comparator are
+schematics with estimated wire loads. Each
 figure is the worst over the corners tt, ss_hot, ss_cold and ff_cold unless the row is
 stated at tt, and the Where column names the corner of the worst figure.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
 | Calibration, cycles after reset release | ≤ 64 | 52 | every corner | cal |
-| Gain at 2.4 GHz after calibration | ≥ 20 dB | 24.01 dB (24.01 to 25.44) | ss_hot | cal |
-| Code loss against the best code | ≤ 1 dB | 0.53 dB | ss_hot | cal |
+| Gain at 2.4 GHz after calibration | ≥ 20 dB | 23.96 dB (23.96 to 25.39) | ss_hot | cal |
+| Code loss against the best code | ≤ 1 dB | 0.52 dB | ss_hot | cal |
 | Supply power | ≤ 16 mW | 10.70 mW | tt | cal |
-| Noise figure, source at 290 K | ≤ 4 dB | 1.33 dB | ss_hot | lna |
+| Noise figure, source at 290 K | ≤ 4 dB | 1.34 dB | ss_hot | lna |
 | Noise figure, typical (stretch) | ≤ 3 dB | 1.09 dB | tt | lna |
-| S11, 2.4 to 2.5 GHz | ≤ -7 dB | -12.9 dB | ss_hot | lna |
+| S11, 2.4 to 2.5 GHz | ≤ -7 dB | -12.6 dB | ss_hot | lna |
 | Stability, least μ from 0.1 to 20 GHz | ≥ 1 | 1.0024 | ss_cold | lna |
 | Tuning range | ≥ 8% | 8.24% | ff_cold | bank |
 | Tuning step | ≤ 1.5% | 1.40% | ss_cold | bank |
-| Supply rejection, worst of 30 samples | ≥ 30 dB | 66.1 dB | tt | psrr |
+| Supply rejection, worst of 30 samples | ≥ 30 dB | 64.7 dB | tt | psrr |
 | Comparator offset, worst of 30 samples (schematic) | ≤ 4 mV | 2.80 mV | tt | comp |
 | IIP3 (stretch) | ≥ -12 dBm | +3.6 dBm | tt | iip3 |
-| Core noise figure, drawn core alone (lna_core) | ≤ 4 dB | 1.33 dB | ss_hot | core |
+| Core noise figure, drawn core alone with resistance (lna_core) | ≤ 4 dB | 1.44 dB | ss_hot | core |
+| Core gain, drawn core alone with resistance (lna_core, own row) | ≥ 20 dB | 24.28 dB | ss_hot | core |
+| Core S11, 2.4 to 2.5 GHz, drawn core alone with resistance (lna_core, own row) | ≤ -7 dB | -12.7 dB | ss_hot | core |
+| Core stability, least μ, drawn core alone with resistance (lna_core, own row) | ≥ 1 | 1.0029 | ss_cold | core |
 | Tuning range, drawn bank alone (cap_bank) | ≥ 8% | 8.73% | ff_cold | bank |
 | Tuning step, drawn bank alone (cap_bank, own row) | ≤ 1.5% | 1.485% | ss_cold | bank |
 | Model against transistors, gain at 2.4 GHz, every code | ≤ 1 dB | 0.004 dB | ff_cold | model |
-| Calibration residual, 200 tank shifts, model | ≤ 1 dB | 0.70 dB | tt | model |
+| Calibration residual, 200 tank shifts, model | ≤ 1 dB | 0.74 dB | ss_hot | model |
 | Logic testbench, failed checks over 191 cases | 0 | 0 | | logic |
 | Logic reset test, unknown outputs | 0 | 0 | | logic |
 | Logic flow, detailed-route violations | 0 | 0 | | flow |
 | Logic flow, worst slack at the slow Liberty corner | ≥ 0 ns | 0.336 ns (setup, from win) | slow | flow |
 | Logic flow, worst slack at the fast Liberty corner | ≥ 0 ns | 0.133 ns (hold) | fast | flow |
 
-The chosen codes were 6, 1, 2 and 10 at tt, ss_hot, ss_cold and ff_cold, within 0.53 dB of
-the best code at each. Every configuration ends SIGNOFF PASS. Both drawn blocks pass the
+The chosen codes were 6, 1, 2 and 10 at tt, ss_hot, ss_cold and ff_cold, within 0.52 dB of
+the best code at each. The supply rejection's samples run on the joined netlists, which
+give the m copies of a device one draw of width and length and so overstate the halves'
+mismatch: the stock extraction's worst sample reads 66.0 dB (runs/extraction.txt). Every configuration ends SIGNOFF PASS. Both drawn blocks pass the
 kit's DRC with no error and match their schematics in LVS, and layout/rules.py finds no
 LU.b or wide-metal spacing violation on either. The four planted faults are caught: the
-inverted comparator output fails calibration_typical, a lose-bias capacitor entered ten
+inverted comparator output fails calibration_typical (the search never ends on a code
+within 1 dB of the best, so no cycle count is printed), a lose-bias capacitor entered ten
 times too wide fails the model's calibration_residual (5.5 to 8.2 dB), a logic that stores
 no code after code 0 fails logic_bench (1914 failed checks), and a missing via on the
-core's cascode gate feed fails LVS. The comparator offset is the worst over held levels of
+core's cascode gate feed fails LVS. The inverted comparator was also tried on the comp
+deck: there it leaves the decision-time measure with nothing to find, so the run is void
+rather than a failed row, and the fault stays on the calibration, which the joined
+extraction makes a run of under 7 minutes. The comparator offset is the worst over held levels of
 0.74, 0.9 and 1.06 V, which span what the corners produce. Mu stays above 1 only narrowly
 near 20 GHz, where both ports are nearly lossless reactances, and doc/input_network.rst
 shows that feedback does not set that margin. doc/datasheet.rst gives every row at every
@@ -71,8 +82,8 @@ corner.
 ![calibration at tt](doc/cal_tt.png)
 
 Code, held levels and decision against time in the whole-circuit transient at tt on the
-schematic blocks, made by scripts/plot_cal.py from the transient of `make cal` in the same
-`.ci/run`. Both branches follow the envelope in reset. The common-mode dips at each
+extracted core and bank (fingers joined by m), made by scripts/plot_cal.py from the
+transient of `make cal` in the same `.ci/run`. Both branches follow the envelope in reset. The common-mode dips at each
 decision are the comparator's kickback on the hold capacitors, which both branches share.
 
 ## Blocks
@@ -89,7 +100,10 @@ decision are the comparator's kickback on the hold capacitors, which both branch
 | Calibration logic | rtl/holdtune_cal.sv | | clk rst_n win, code[3:0] track cmp_en sample done |
 
 The core and the bank are drawn by Magic scripts from the kit's device generators and
-simulated from their extracted layouts (capacitance only) in every configuration. The core
+simulated from their extracted layouts in every configuration: in the whole circuit with
+capacitance only and each drawn device's fingers joined by m, in the bank alone by
+signoff's own extraction with capacitance only, and in the core alone with resistance
+too. The core
 (196 × 62 µm) places its two halves mirror-symmetric about the centre line, with dummy
 fingers at the ends of each row and a substrate tie ring. The bank (145 × 129 µm) places the
 outp half's units above the differential axis and the outn half's below it, each a 5 × 3
@@ -221,20 +235,24 @@ use the flow's one nominal parasitic extraction, because the platform's extracti
 have only one corner.
 
 Wall time of each bench run (one ngspice thread each), read from the run folders of the
-same `.ci/run`, with up to 8 runs at a time on 8 cores: cal 25 to 27 min per corner on the
-extracted blocks, lna 31 to 47 s, psrr 29 to 36 s per sample and comp 22 to 30 s per
-sample (30 samples each), iip3 8.3 min, model 90 to 109 s per corner, logic 11 s and flow
-1 min 55 s. The planted faults took 25.6 min together, nearly all of it the comparator
-fault's rerun of cal at tt. In all, `.ci/run` took 58 min 36 s of wall time in a fresh clone
-with an empty HOME while recorded runs shared the machine, and 53 min 37 s to 55 min 49 s alone on the
-last two commits, with the same figures. All are over the 30 minutes that CI aims at, because
-each drawn finger is its own transistor in the calibration transient (signoff/pending,
-ci-time). The recorded calibration runs take about 5 min each on the schematic blocks.
+same `.ci/run`, with up to 8 runs at a time on 8 cores: cal 6.3 to 6.6 min per corner on
+the joined extraction, lna 8 to 10 s, psrr 7 to 11 s per sample and comp 24 to 33 s per
+sample (30 samples each), iip3 2.1 min, model 53 to 58 s per corner, logic 13 s and flow
+1 min 55 s; the core deck of lna_core on its resistive extraction 48 to 288 s per corner,
+and the bank deck of cap_bank 18 to 31 s. The planted faults of holdtune took 6.7 min
+together, nearly all of it the comparator fault's rerun of cal at tt. `make cal` took
+about 8 minutes (its transient 417 s), and `make test` 17 minutes, of which the signoff
+runs took 16.7. In all, `.ci/run` took 24 min 41 s of wall time in a fresh clone of commit
+4dfe72e with an empty HOME and the machine otherwise idle, within the 30 minutes that CI
+aims at. With each finger its own transistor, the calibration transient had taken 25 to
+27 min a corner and CI 56 min (doc/design_notes.rst, "Calibration transient on the
+extracted blocks"). The recorded calibration runs take about 5 min each on the schematic
+blocks.
 
 ## Documents
 
 - doc/datasheet.rst: pins, operating conditions, the sequence, every row at every corner, the model, mismatch, crossings and the drawn blocks
-- doc/design_review.rst: the findings of the plan's review and of the first cut's, and the test or run that covers each
+- doc/design_review.rst: the findings of the plan's review, of the first cut's and of the signed-off IP's, and the test or run that covers each
 - doc/input_network.rst: gate and source coils from the match and noise equations, and stability
 - doc/design_notes.rst: design failures met, with cause and fix
 - runs/README.md: the recorded runs and their figures
