@@ -151,8 +151,12 @@ extraction: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	} | tee runs/extraction.txt; \
 	exit $$failed
 
-detector decide: $(VENV)/installed $(LAYOUTS) $(JOINED)
+detector: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,signoff/holdtune.toml $@ --corner $(ALL_CORNERS))
+
+# the corners and the crossings, leaving the mismatch samples to decide-mismatch
+decide: $(VENV)/installed $(LAYOUTS) $(JOINED)
+	$(call record,$(RECORDED) $@ --corner $(ALL_CORNERS)$(comma)$(CROSSINGS) --samples 0)
 
 hold-start: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) cal_best_low cal_best_high --corner tt --schematic)
@@ -185,6 +189,48 @@ crossings: $(VENV)/installed $(LAYOUTS) $(JOINED)
 
 crossings-cal: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) cal --corner $(CROSSINGS) --schematic)
+
+# whole-circuit calibration with the comparator offset at the specification's 4 mV of each
+# sign, at the corners and crossings, on the extracted core and bank
+# The offset source must never reach the product, so each sign runs in its own copy of the
+# working tree's tracked files and built blocks, with runs/offset/<sign>.patch applied there.
+.PHONY: offset-limit
+OFFSET_SIGNS := plus4 minus4
+offset-limit: $(VENV)/installed $(LAYOUTS) $(JOINED)
+	rm -rf build/offset-limit
+	mkdir -p runs build/offset-limit
+	for sign in $(OFFSET_SIGNS); do \
+	  copy=build/offset-limit/$$sign; \
+	  mkdir -p $$copy/build && \
+	  git ls-files -z | rsync -a --from0 --files-from=- --ignore-missing-args ./ $$copy/ && \
+	  rsync -a build/joined build/layout $$copy/build/ && \
+	  patch -s -d $$copy -p1 < runs/offset/$$sign.patch || exit 1; \
+	done
+	{ date -u +'run of %Y-%m-%d %H:%M UTC'; \
+	  for sign in $(OFFSET_SIGNS); do \
+	    echo "== $$sign, runs/offset/$$sign.patch"; \
+	    ( cd build/offset-limit/$$sign && \
+	      $(SIGNOFF) sim $(RECORDED) cal --corner $(ALL_CORNERS),$(CROSSINGS) --out build/signoff/$@ -j $(JOBS) 2>&1 ); \
+	    echo $$? > build/offset-limit/$$sign.status; \
+	  done; \
+	} | tee runs/$@.txt
+	for sign in $(OFFSET_SIGNS); do test "$$(cat build/offset-limit/$$sign.status)" = 0 || exit 1; done
+
+# supply rejection's 30 mismatch samples at tt and the halves' mismatch for the model
+# signoff sim prints only the range of each figure, so each sample's figures are added to
+# the record from its own run log.
+.PHONY: psrr-mismatch
+psrr-mismatch: $(VENV)/installed $(LAYOUTS) $(JOINED)
+	$(call record,signoff/holdtune.toml psrr --corner tt --samples 30)
+	{ echo "per sample, from build/signoff/$@/spec/psrr/*/run.log"; \
+	  for log in build/signoff/$@/spec/psrr/*_sample_*/run.log; do \
+	    run=$${log%/run.log}; run=$${run##*/}; \
+	    printf 'psrr %s sample %s:' $${run%_sample_*} $${run##*_sample_}; \
+	    awk '$$2 == "=" && $$1 ~ /^(rejection_db|side_db|mismatch_pct)$$/ { printf "%s %s=%s", sep, $$1, $$3; sep = "," }' $$log; \
+	    echo; \
+	  done | sort -n -k4; \
+	} >> runs/$@.txt
+	$(PYTHON) scripts/halves_mismatch.py runs/$@.txt -o model/halves_mismatch.toml
 
 # the drawn core alone extracted with capacitance only and with resistance, and at tt the
 # latter with each input and cascode finger's own gate resistance added, and with the kit's

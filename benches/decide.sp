@@ -6,8 +6,8 @@ decide: threshold of the held new level against the held best through the detect
 
 vsupply vdd 0 {vdd}
 
-* antiphase tones through the tank resistance, stepped before the new branch tracks
-vamp amp 0 pwl(0 {abest} 40n {abest} 40.05n {anew})
+* antiphase tones through the tank resistance, stepped at the code change
+vamp amp 0 pwl(0 {abest} 35n {abest} 35.05n {anew})
 btonep tonep 0 v = vdd + v(amp)*sin(2*pi*tone*time)
 btonen tonen 0 v = vdd - v(amp)*sin(2*pi*tone*time)
 rtonep tonep outp 120
@@ -17,13 +17,13 @@ rtonen tonen outn 120
 vclk clksource 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 rclk clksource clk 100
 
-* both branches follow in reset, best holds at 35 ns, new holds at 55 ns
-* the comparator is qualified from 55 to 65 ns and fires at the falling edge at 60 ns
-vtrack tracksource 0 pwl(0 {vdd} 55n {vdd} 55.05n 0)
+* both branches follow in reset, best holds at 35 ns, new holds at 45 ns
+* the comparator is qualified from 45 to 55 ns and fires at the falling edge at 50 ns
+vtrack tracksource 0 pwl(0 {vdd} 45n {vdd} 45.05n 0)
 rtrack tracksource track 100
 vsample samplesource 0 pwl(0 {vdd} 35n {vdd} 35.05n 0)
 rsample samplesource sample 100
-vcmp cmpsource 0 pwl(0 0 55n 0 55.05n {vdd} 65n {vdd} 65.05n 0)
+vcmp cmpsource 0 pwl(0 0 45n 0 45.05n {vdd} 55n {vdd} 55.05n 0)
 rcmp cmpsource cmp_en 100
 
 * comparator first, as in the top level, for the same mismatch draws
@@ -48,7 +48,7 @@ let lowgap = 0
 let highgap = 0
 let checks = 0
 let step = 0
-while step < 12
+while step < 10
   if step = 0
     let ratio = low
   else
@@ -60,10 +60,13 @@ while step < 12
   end
   alterparam ratio = $&ratio
   reset
-  tran 5p 66n 0 10p
+
+  * near the threshold win settles up to 4 ns after the falling edge at ss_hot,
+  * so it is read just before the logic reads it at 55 ns
+  tran 5p 55n 0 10p
   meas tran vbestlevel find v(xdetector.venv) at=34.9n
-  meas tran vnewlevel find v(xdetector.venv) at=54.9n
-  meas tran decision find v(win) at=64.5n
+  meas tran vnewlevel find v(xdetector.venv) at=44.9n
+  meas tran decision find v(win) at=54.9n
   let gapvalue = (vnewlevel - vbestlevel) * 1e3
   let wonvalue = decision gt vsupply / 2
   set gap = "$&gapvalue"

@@ -36,5 +36,12 @@ let supply_db = db(v(outp) - v(outn))
 
 let rejection_db = {$signal}.signal_db - supply_db
 print rejection_db
+
+* one output about vdd, and the halves' difference against it
+let side = (v(outp) + v(outn))/2 - 1
+let side_db = db(side)
+let mismatch_pct = 100*mag(v(outp) - v(outn))/mag(side)
+print side_db
+print mismatch_pct
 .endc
 .end

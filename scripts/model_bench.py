@@ -5,6 +5,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 
@@ -19,8 +20,19 @@ SWEEP = (1.8e9, 3.0e9, 49)
 TONE_HZ = holdtune.TONE_HZ
 SHIFTS = 200
 SEED = 2024
-OFFSET_V = 4e-3
-MISMATCH = 0.01
+# comparator offsets within the specification's limit, and the time of a whole search
+OFFSETS_V = np.linspace(-4e-3, 4e-3, 17)
+SEARCH_TIME = 16 * holdtune.CODE_TIME
+
+# the droop deck's hold, 30 to 510 ns
+DROOP_TIME = 480e-9
+SOURCE_OHM = holdtune.SOURCE_OHM
+
+# pad and esd capacitance on each rf input, the top level's estimate
+PAD_F = 80e-15
+
+# wiring of each gate feed, the top level's estimate
+GATE_WIRE_F = 10e-15
 
 # tone levels for the detector's transfer, as gains from 16 to 32 dB
 DETECTOR_GAINS_DB = np.arange(16.0, 33.0, 2.0)
@@ -43,126 +55,12 @@ def header(environment):
 """
 
 
-def drive(sources, mode):
-    """alter lines for a port pair: antiphase halves of 1 V, in phase at 1 V, or off."""
-    plus, minus = sources
-    magnitude, phase = {"differential": (0.5, 180), "common": (1, 0), "off": (0, 0)}[mode]
-    return "\n".join([f"alter {plus} acmag={magnitude}", f"alter {minus} acmag={magnitude}",
-                       f"alter {minus} acphase={phase}"])
-
-
-def amplifier_deck(environment):
-    """Two-port of the amplifier block in each mode, and its current into the outputs from vdd."""
-    inputs, outputs = ("vinp", "vinn"), ("voutp", "voutn")
-    branches = "vinp#branch vinn#branch voutp#branch voutn#branch"
-    runs = []
-    for mode in ("differential", "common"):
-        runs += [drive(inputs, mode), sweep_line(), f"wrdata amplifier_{mode}_forward.txt {branches}",
-                 drive(inputs, "off"), drive(outputs, mode), sweep_line(),
-                 f"wrdata amplifier_{mode}_reverse.txt {branches}", drive(outputs, "off")]
-    runs += ["alter vdd acmag=1", f"ac lin 1 {TONE_HZ} {TONE_HZ}", "wrdata amplifier_supply.txt voutp#branch"]
-    control = "\n".join(runs)
-    return f"""model: amplifier two-port
-{header(environment)}
-vdd vdd 0 dc {{vdd}} ac 0
-iref vdd iref dc 100u
-xamplifier inp inn iref vbdet outp outn vdd 0 amplifier
-
-* ports, inputs about ground and outputs about vdd
-vinp inp 0 dc 0 ac 0
-vinn inn 0 dc 0 ac 0
-voutp outp vdd dc 0 ac 0
-voutn outn vdd dc 0 ac 0
-
-.control
-set num_threads=1
-save {branches}
-{control}
-.endc
-.end
-"""
-
-
-def noise_deck(environment, termination):
-    """Noise of the p half, referred to a source in series with the given termination."""
-    source = {"short": "vsource inp 0 dc 0 ac 1",
-              "open": "isource 0 inp dc 0 ac 1\nrbleed inp 0 1g noisy=0",
-              "resistor": "vsource drive 0 dc 0 ac 1\nrseries drive inp 50 noisy=0",
-              "inductor": "vsource drive 0 dc 0 ac 1\nlseries drive inp 3.3157n"}[termination]
-    name = "isource" if termination == "open" else "vsource"
-    return f"""model: amplifier noise, {termination} input
-{header(environment)}
-vdd vdd 0 dc {{vdd}}
-iref vdd iref dc 100u
-xamplifier inp inn iref vbdet outp outn vdd 0 amplifier
-{source}
-vinn inn 0 dc 0
-
-* noiseless loads, so the output carries the amplifier's noise alone
-rloadp outp vdd 50 noisy=0
-rloadn outn vdd 50 noisy=0
-
-.control
-set num_threads=1
-{sweep_line(f"noise v(outp) {name}")}
-setplot noise1
-wrdata noise_{termination}.txt inoise_spectrum
-.endc
-.end
-"""
-
-
-def tank_deck(environment):
-    """Bank at every code, tank coils, mixer and detector loads, and the source network, each on its own."""
-    tone = f"ac lin 1 {TONE_HZ} {TONE_HZ}"
-    pairs = {"bank": ("vbankp", "vbankn"), "coil": ("vcoilp", "vcoiln"), "load": ("vloadp", "vloadn")}
-    branches = "vcoilp#branch vcoiln#branch vloadp#branch vloadn#branch"
-    runs = [sweep_line(), "wrdata source.txt v(gatep)"]
-    for mode in ("differential", "common"):
-        runs += [drive(pairs["coil"], mode), drive(pairs["load"], mode), tone, f"wrdata parts_{mode}.txt {branches}",
-                 drive(pairs["coil"], "off"), drive(pairs["load"], "off")]
-    runs += ["alter vdd acmag=1", tone, f"wrdata parts_supply.txt {branches}", "alter vdd acmag=0"]
-    runs += ["set code = 0", "repeat 16", "alterparam code = $code", "reset"]
-    for mode in ("differential", "common"):
-        runs += [drive(pairs["bank"], mode), tone, f"wrdata bank_{mode}_{{$code}}.txt vbankp#branch vbankn#branch",
-                 drive(pairs["bank"], "off")]
-    runs += ["alter vdd acmag=1", tone, "wrdata bank_supply_{$code}.txt vbankp#branch vbankn#branch",
-             "alter vdd acmag=0", "destroy all", "let next = $code + 1", 'set code = "$&next"', "end"]
-    control = "\n".join(runs)
-    return f"""model: tank parts
-{header(environment)}
-vdd vdd 0 dc {{vdd}} ac 0
-.include "{ROOT}/benches/codes.inc"
-
-* bank, coils and loads, each driven about vdd
-xbank bankp bankn code0 code1 code2 code3 vdd 0 cap_bank
-vbankp bankp vdd dc 0 ac 0
-vbankn bankn vdd dc 0 ac 0
-xcoils coilp coiln vdd tank_coils
-vcoilp coilp vdd dc 0 ac 0
-vcoiln coiln vdd dc 0 ac 0
-
-* mixer input and detector, the detector biased as in the top level
-xmixer loadp loadn vdd mixer_load
-iref vdd iref dc 100u
-xbias iref vgp vgn vcas vbdet vdd 0 bias
-xdetector loadp loadn vbdet vdd vdd vnew vbest vdd 0 detector
-vloadp loadp vdd dc 0 ac 0
-vloadn loadn vdd dc 0 ac 0
-
-* source network, 50 ohm and the gate coil, seen from the gate
-xsource 0 0 gatep gaten gate_network
-isource 0 gatep dc 0 ac 1
-rbleed gaten 0 1g noisy=0
-
-.control
-set num_threads=1
-save vbankp#branch vbankn#branch {branches} gatep
-{control}
-.endc
-.end
-"""
-
+def block_deck(environment, name):
+    """A plain deck of benches/, with the corner's models, the cells and the bench parts after its title."""
+    path = ROOT / "benches" / name
+    title, _, body = path.read_text().partition("\n")
+    body = body.replace(".include benches/", f'.include {ROOT}/benches/')
+    return f"{title}\n{header(environment)}\n{body}"
 
 def reference_deck(environment):
     """The whole circuit on transistors at every code, gain over the sweep."""
@@ -234,7 +132,7 @@ wrdata reference_match.txt s11
 
 
 def detector_deck(environment):
-    """Lose bias of the new branch against the best at the gain floor, then the held level against gain."""
+    """Envelope level against gain on a ladder of tone levels."""
     floor = holdtune.side_amplitude(FLOOR_DB)
     points = [f"0 {floor:.6e} {DETECTOR_START - WINDOW:.4e} {floor:.6e}"]
     # the first level twice, because the step down to it is the slowest
@@ -252,12 +150,9 @@ btonen tonen 0 v = vdd - v(amp)*sin(2*pi*{TONE_HZ}*time)
 rtonep tonep outp 120
 rtonen tonen outn 120
 
-* both branches follow until the level has settled, best holds at 20 ns and new at
-* 26 ns as in a search step, then new follows the ladder of tone levels
-vtrack tracksource 0 pwl(0 {{vdd}} 26n {{vdd}} 26.05n 0 {DETECTOR_START - WINDOW:.4e} 0 {DETECTOR_START - WINDOW + 50e-12:.4e} {{vdd}})
-rtrack tracksource track 100
-vsample samplesource 0 pwl(0 {{vdd}} 20n {{vdd}} 20.05n 0)
-rsample samplesource sample 100
+* both branches follow throughout
+vtrack track 0 dc {{vdd}}
+vsample sample 0 dc {{vdd}}
 
 iref vdd iref dc 100u
 xbias iref vgp vgn vcas vbdet vdd 0 bias
@@ -276,116 +171,158 @@ wrdata detector_levels.txt vnew vbest
 """
 
 
-def comparator_deck(environment, level):
-    """Offset of the comparator alone at the held level, by bisection."""
-    return f"""model: comparator offset
-{header(environment)}
-.param vcm={level} vdiff=0
-vsupply vdd 0 dc {{vdd}}
-vclock clock 0 pulse({{vdd}} 0 5n 50p 50p 4.95n 10n)
-rclock clock clk 100
-venable enable 0 pwl(0 0 100p 0 150p {{vdd}})
-renable enable cmp_en 100
-vplus plus 0 dc {{vcm+vdiff/2}}
-vminus minus 0 dc {{vcm-vdiff/2}}
-rplus plus inp 3k
-rminus minus inm 3k
-xcomparator inp inm clk cmp_en win vdd 0 comparator
-xholdp inp vdd cap_cmim w=25.8u l=25.8u
-xholdm inm vdd cap_cmim w=25.8u l=25.8u
-cwin win 0 5f
-.ic v(xcomparator.q)=0 v(xcomparator.qb)={{vdd}}
-
-.control
-set num_threads=1
-save v(win) v(vdd)
-let low = -20m
-let high = 20m
-let step = 0
-while step < 11
-  let mid = (low + high)/2
-  alterparam vdiff = $&mid
-  reset
-  tran 10p 9.9n
-  let last = length(v(win)) - 1
-  if v(win)[last] > v(vdd)[last]/2
-    let high = mid
-  else
-    let low = mid
-  end
-  let step = step + 1
-end
-let offset = (low + high)/2
-echo "offset $&offset" > comparator_offset.txt
-.endc
-.end
-"""
-
-
-def complex_columns(path, pairs):
+def complex_columns(path, count):
     """wrdata of complex vectors: frequency, then real and imaginary parts, each vector with its own scale."""
-    table = read_table(path, 3 * pairs)
+    table = read_table(path, 3 * count)
     frequency = table[:, 0]
-    values = [table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(pairs)]
+    values = [table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(count)]
     return frequency, values
 
 
-def side_admittance(mode, plus, minus):
-    """Admittance of one side from the branch currents of its port pair's sources."""
-    if mode == "differential":
-        return -(plus - minus)
-    return -(plus + minus) / 2
+def side(mode, plus, minus):
+    """Current or voltage of one side for 1 V on each side, from the two sides' values."""
+    return plus - minus if mode == "differential" else (plus + minus) / 2
 
 
-def read_pair(path, mode):
-    frequency, (plus, minus) = complex_columns(path, 2)
-    return frequency, side_admittance(mode, plus, minus)
-
-
-def read_blocks(folder):
-    amplifier = {}
+def read_core(folder):
+    """Fitted small-signal equivalents of one side of the core, in each mode."""
+    cores = {}
     for mode in ("differential", "common"):
-        frequency, (inp, inn, outp, outn) = complex_columns(folder / f"amplifier_{mode}_forward.txt", 4)
-        forward = (side_admittance(mode, inp, inn), side_admittance(mode, outp, outn))
-        _, (inp, inn, outp, outn) = complex_columns(folder / f"amplifier_{mode}_reverse.txt", 4)
-        reverse = (side_admittance(mode, inp, inn), side_admittance(mode, outp, outn))
-        amplifier[mode] = np.array([[forward[0], reverse[0]], [forward[1], reverse[1]]]).transpose(2, 0, 1)
-    _, (amplifier_supply,) = complex_columns(folder / "amplifier_supply.txt", 1)
+        runs = []
+        for port in holdtune.PORTS[mode]:
+            if mode == "differential":
+                frequency, values = complex_columns(folder / f"core_differential_{port}.txt", 10)
+                pairs = [values[index:index + 2] for index in range(0, 10, 2)]
+                currents = {node: -side(mode, *pair) for node, pair in zip(holdtune.PORTS[mode], pairs[:4])}
+                mid = side(mode, *pairs[4])
+            else:
+                frequency, values = complex_columns(folder / f"core_common_{port}.txt", 6)
+                currents = {node: -value for node, value in zip(holdtune.PORTS[mode], values[:5])}
+                currents["cascode"] = currents["cascode"] / 2
+                mid = values[5]
+            voltages = {node: np.zeros(frequency.size, dtype=complex) for node in holdtune.PORTS[mode]}
+            voltages[port] = np.ones(frequency.size, dtype=complex)
+            voltages["mid"] = mid
+            runs.append((voltages, currents))
+        cores[mode] = holdtune.Core.fit(mode, frequency, runs)
+    return frequency, cores
 
-    noise = {}
-    for termination in ("short", "open", "resistor", "inductor"):
-        table = read_table(folder / f"noise_{termination}.txt", 2)
-        noise[termination] = table[:, 1] ** 2
 
-    _, (source,) = complex_columns(folder / "source.txt", 1)
-    coils, loads = {}, {}
+def read_core_noise(folder, frequency, core):
+    """Drain and induced gate noise of the input device from the output's noise on four gate terminations.
+
+    With the input open, the source at ground and the output on 1 ohm, each termination gives
+    |v_o|^2 = |z_d|^2 S_d + |z_g|^2 S_g + 2 Re(z_g z_d*) Re S_gd - 2 Im(z_g z_d*) Im S_gd.
+    """
+    omega = 2 * np.pi * frequency
+    terminations = {"short": 1e6, "open": 0.0, "resistor": 1 / 50, "inductor": 1 / (1j * omega * 3.3157e-9)}
+    rows, measured = [], []
+    for name, admittance in terminations.items():
+        table = read_table(folder / f"core_noise_{name}.txt", 2)
+        if not np.allclose(table[:, 0], frequency):
+            raise MeasureError(f"core_noise_{name}.txt does not match the core's sweep")
+        network = holdtune.Network(frequency, holdtune.NODES["differential"])
+        core.stamp(network)
+        network.admittance("input", None, 1e-12)
+        network.admittance("source", None, 1e6)
+        network.admittance("gate", None, admittance + 1e-12)
+        network.admittance("out", None, 1.0)
+        impedances = network.impedances()
+        out = network.index["out"]
+        drain = impedances[:, out, network.index["mid"]] - impedances[:, out, network.index["source"]]
+        gate = impedances[:, out, network.index["gate"]] - impedances[:, out, network.index["source"]]
+        cross = gate * np.conj(drain)
+        rows.append(np.stack([np.abs(drain) ** 2, np.abs(gate) ** 2, 2 * cross.real, -2 * cross.imag], axis=1))
+        measured.append(table[:, 1] ** 2)
+    rows = np.stack(rows, axis=1)
+    measured = np.stack(measured, axis=1)
+    solution = np.array([np.linalg.solve(rows[index], measured[index]) for index in range(frequency.size)])
+    return solution[:, 0], solution[:, 1], solution[:, 2] + 1j * solution[:, 3]
+
+
+def read_parts(folder):
+    """Coils, loads, bank and bias feeds of one side, in each mode."""
+    omega = 2 * np.pi * TONE_HZ
+    _, coils = complex_columns(folder / "coils.txt", 3)
+    tank, degeneration, gate = (1 / -value[0] for value in coils)
+
+    _, (feedp, feedn) = complex_columns(folder / "feed_differential.txt", 2)
+    gate_feed = {"differential": 1 / (feedp[0] - feedn[0])}
+    _, (feed,) = complex_columns(folder / "feed_common.txt", 1)
+    gate_feed["common"] = 1 / feed[0]
+    _, (cascode,) = complex_columns(folder / "feed_cascode.txt", 1)
+    cascode_feed = 1 / cascode[0]
+    _, (gate_open, cascode_open) = complex_columns(folder / "feed_supply.txt", 2)
+
+    loads = {}
     for mode in ("differential", "common"):
-        _, (coilp, coiln, loadp, loadn) = complex_columns(folder / f"parts_{mode}.txt", 4)
-        coils[mode] = side_admittance(mode, coilp, coiln)[0]
-        loads[mode] = side_admittance(mode, loadp, loadn)[0]
-    _, (coil_supply, _, load_supply, _) = complex_columns(folder / "parts_supply.txt", 4)
+        _, (mixerp, mixern, detectorp, detectorn) = complex_columns(folder / f"loads_{mode}.txt", 4)
+        loads[mode] = (-side(mode, mixerp, mixern)[0], -side(mode, detectorp, detectorn)[0])
+    _, (mixer_supply, detector_supply) = complex_columns(folder / "loads_supply.txt", 2)
 
     bank = {"differential": [], "common": []}
-    bank_supply = []
+    bank_to_ground = []
     for code in range(16):
         for mode in bank:
-            bank[mode].append(read_pair(folder / f"bank_{mode}_{code}.txt", mode)[1][0])
+            _, (plus, minus) = complex_columns(folder / f"bank_{mode}_{code}.txt", 2)
+            bank[mode].append(-side(mode, plus, minus)[0])
         _, (plus, _) = complex_columns(folder / f"bank_supply_{code}.txt", 2)
-        bank_supply.append(-plus[0])
+        bank_to_ground.append(-plus[0])
 
-    return holdtune.Blocks(
-        frequency=frequency,
-        amplifier=amplifier,
-        amplifier_supply=-amplifier_supply[0],
-        noise=noise,
-        coils=coils,
-        loads=loads,
-        bank={mode: np.array(values) for mode, values in bank.items()},
-        parts_supply=-(coil_supply[0] + load_supply[0]),
-        bank_supply=np.array(bank_supply),
-        source=source,
-        temperature=float(os.environ["SIGNOFF_TEMP"]) + 273.15,
-    )
+    parts = {}
+    for mode in ("differential", "common"):
+        mixer, detector = loads[mode]
+        parts[mode] = holdtune.Parts(
+            source_inductance=gate.imag / omega,
+            source_resistance=SOURCE_OHM + gate.real,
+            pad=PAD_F,
+            gate_wire=GATE_WIRE_F,
+            gate_feed=gate_feed[mode],
+            gate_feed_supply=gate_open[0] * gate_feed["common"],
+            degeneration_inductance=degeneration.imag / omega,
+            degeneration_resistance=degeneration.real,
+            tank_inductance=tank.imag / omega,
+            tank_resistance=tank.real,
+            bank=np.array(bank[mode]),
+            bank_to_ground=np.array(bank_to_ground),
+            mixer=holdtune.Part(mixer, -mixer_supply[0]),
+            detector=holdtune.Part(detector, -detector_supply[0]),
+            cascode_feed=cascode_feed,
+            cascode_feed_supply=cascode_open[0] * cascode_feed,
+        )
+    return parts
+
+def read_detector(folder, threshold, droop):
+    table = read_table(folder / "detector_levels.txt", 4)
+    time, vnew, vbest = table[:, 0], table[:, 1], table[:, 3]
+    levels = []
+    for index in range(len(DETECTOR_GAINS_DB)):
+        end = DETECTOR_START + (index + 1) * WINDOW
+        window = (time > end - 4e-9) & (time < end - 1e-9)
+        if not window.any():
+            raise MeasureError("detector run ends before its last level")
+        levels.append(vnew[window].mean())
+    return holdtune.Detector(gain_db=DETECTOR_GAINS_DB.copy(), level=np.array(levels), threshold=threshold,
+                             droop=droop)
+
+
+def read_printed(folder, deck, name):
+    """A figure that a deck prints as name = value."""
+    for line in (folder / f"{deck}.log").read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise MeasureError(f"the {deck} deck gave no {name}")
+
+
+def read_mismatch():
+    """Largest mismatch of the halves' supply coupling over the supply rejection's samples."""
+    path = ROOT / "model" / "halves_mismatch.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+        return data["largest_mismatch_pct"] / 100, data["samples"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
 
 
 def read_reference(folder, frequency):
@@ -399,84 +336,77 @@ def read_reference(folder, frequency):
         outn = table[:, 4] + 1j * table[:, 5]
         gains.append(20 * np.log10(np.abs(outp - outn) / 0.5))
         table = read_table(folder / f"reference_supply_{code}.txt", 6)
-        supply.append(abs(complex(table[0, 1] - 1, table[0, 2])))
+        supply.append(abs(complex((table[0, 1] + table[0, 4]) / 2 - 1, (table[0, 2] + table[0, 5]) / 2)))
     return np.array(gains), np.array(supply)
 
 
-def read_detector(folder):
-    table = read_table(folder / "detector_levels.txt", 4)
-    time, vnew, vbest = table[:, 0], table[:, 1], table[:, 3]
-    held = (time > 27e-9) & (time < 29.5e-9)
-    margin = vbest[held].mean() - vnew[held].mean()
-    levels = []
-    for index in range(len(DETECTOR_GAINS_DB)):
-        end = DETECTOR_START + (index + 1) * WINDOW
-        window = (time > end - 4e-9) & (time < end - 1e-9)
-        if not window.any():
-            raise MeasureError("detector run ends before its last level")
-        levels.append(vnew[window].mean())
-    return holdtune.Detector(gain_db=DETECTOR_GAINS_DB.copy(), level=np.array(levels), lose_bias=margin)
+def build(folder, temperature):
+    """The model from the block runs in a folder."""
+    frequency, cores = read_core(folder)
+    core = cores["differential"]
+    core.drain_noise, core.gate_noise, core.correlation = read_core_noise(folder, frequency, core)
+    parts = read_parts(folder)
+    threshold = read_printed(folder, "decide", "threshold_mv") * 1e-3
+    droop = read_printed(folder, "droop", "droop_mv") * 1e-3 / DROOP_TIME
+    detector = read_detector(folder, threshold, droop)
+    mismatch, _ = read_mismatch()
+    return holdtune.Model(frequency, cores, parts, detector, temperature, mismatch)
 
 
 def main():
     environment = os.environ
     folder = pathlib.Path(environment.get("SIGNOFF_DIR", "."))
 
-    ngspice(folder, "amplifier", amplifier_deck(environment))
-    for termination in ("short", "open", "resistor", "inductor"):
-        ngspice(folder, f"noise_{termination}", noise_deck(environment, termination))
-    ngspice(folder, "tank", tank_deck(environment))
+    # block runs
+    for name in ("core", "core_noise", "parts", "droop"):
+        ngspice(folder, name, block_deck(environment, f"model/{name}.sp"))
     ngspice(folder, "detector", detector_deck(environment))
-    blocks = read_blocks(folder)
-    detector = read_detector(folder)
-
-    # comparator at the level that the best code holds
-    model = holdtune.Model(blocks, detector, 0.0)
-    gains = model.code_gains_db()
-    held = float(detector.levels(gains.max()))
-    ngspice(folder, "comparator", comparator_deck(environment, held))
-    words = (folder / "comparator_offset.txt").read_text().split()
-    if len(words) != 2 or words[0] != "offset":
-        raise MeasureError("comparator_offset.txt is garbled")
-    model = holdtune.Model(blocks, detector, float(words[1]))
+    ngspice(folder, "decide", block_deck(environment, "decide.sp"))
+    model = build(folder, float(environment["SIGNOFF_TEMP"]) + 273.15)
 
     ngspice(folder, "reference", reference_deck(environment))
-    reference, reference_supply = read_reference(folder, blocks.frequency)
-    tone = int(np.argmin(np.abs(blocks.frequency - TONE_HZ)))
+    reference, reference_supply = read_reference(folder, model.frequency)
+    tone = int(np.argmin(np.abs(model.frequency - TONE_HZ)))
 
     # agreement at the tone, every code
-    errors = gains - reference[:, tone]
-    worst = int(np.argmax(np.abs(errors)))
+    gains = model.code_gains_db()
+    error, worst = holdtune.agreement(gains, reference[:, tone])
     best = int(np.argmax(gains))
     for code in range(16):
         print(f"code {code:2d}  model {gains[code]:7.3f} dB  transistors {reference[code, tone]:7.3f} dB")
-    print(f"gain_error_db = {abs(errors[worst]):.3f}")
+    print(f"gain_error_db = {error:.3f}")
     print(f"gain_error_code = {worst}")
     print(f"model_gain_db = {gains[best]:.3f}")
     print(f"transistor_gain_db = {reference[:, tone].max():.3f}")
     print(f"model_code = {best}")
     print(f"transistor_code = {int(np.argmax(reference[:, tone]))}")
 
-    # residual of the search over tank shifts
+    # the search at the corner's own tank, and over tank shifts and offsets within the limit
+    chosen, _, _ = model.search(0.0, 0.0)
+    print(f"model_chosen_code = {chosen}")
+    print(f"model_code_loss_db = {gains[best] - gains[chosen]:.3f}")
     shifts = np.random.default_rng(SEED).uniform(-0.08, 0.08, SHIFTS)
-    loss, shift, offset = model.residual(shifts, (OFFSET_V, -OFFSET_V))
+    loss, shift, offset = model.residual(shifts, OFFSETS_V)
     print(f"residual_db = {loss:.3f}")
     print(f"residual_shift_pct = {100 * shift:.2f}")
     print(f"residual_offset_mv = {1e3 * offset:.1f}")
 
     # block figures
-    print(f"lose_bias_mv = {1e3 * detector.lose_bias:.3f}")
-    print(f"comparator_offset_mv = {1e3 * model.offset:.3f}")
-    print(f"slope_mv_db = {1e3 * float(detector.slope(gains[best])):.3f}")
+    print(f"threshold_mv = {1e3 * model.detector.threshold:.3f}")
+    print(f"droop_mv = {1e3 * model.detector.droop * SEARCH_TIME:.3f}")
+    print(f"slope_mv_db = {1e3 * float(model.detector.slope(gains[best])):.3f}")
+    differential = model.cores["differential"]
+    print(f"input_gm_ms = {1e3 * differential.transconductance['input_gm'][0]:.2f}")
+    print(f"gate_source_ff = {1e15 * differential.capacitance['gate_source']:.1f}")
 
     # noise, match and supply at the best code
-    channel = (blocks.frequency >= 2.4e9 - 1) & (blocks.frequency <= 2.5e9 + 1)
+    channel = (model.frequency >= 2.4e9 - 1) & (model.frequency <= 2.5e9 + 1)
     print(f"model_nf_db = {model.noise_figure_db(best)[tone]:.3f}")
     print(f"model_s11_db = {model.s11_db(best)[channel].max():.3f}")
-    side = np.abs(model.supply_side(best))
-    print(f"model_supply_side_db = {20 * np.log10(side):.3f}")
+    print(f"model_supply_side_db = {20 * np.log10(np.abs(model.supply_side(best))):.3f}")
     print(f"transistor_supply_side_db = {20 * np.log10(reference_supply[best]):.3f}")
-    print(f"model_rejection_db = {model.supply_rejection_db(best, MISMATCH):.3f}")
+    print(f"halves_mismatch_pct = {100 * model.mismatch:.3f}")
+    print(f"model_rejection_db = {model.supply_rejection_db(best):.3f}")
 
     ngspice(folder, "reference_noise", reference_noise_deck(environment, best))
     noise = read_table(folder / "reference_noise.txt", 2)[:, 1]
@@ -484,7 +414,7 @@ def main():
     print(f"transistor_nf_db = {noise[tone]:.3f}")
     print(f"transistor_s11_db = {match[channel].max():.3f}")
 
-    curves = [blocks.frequency] + [model.gain_db(code) for code in range(16)] + list(reference)
+    curves = [model.frequency] + [model.gain_db(code) for code in range(16)] + list(reference)
     curves += [model.noise_figure_db(best), noise, model.s11_db(best), match]
     np.savetxt(folder / "model_curves.txt", np.array(curves).T, fmt="%.6g",
                header="frequency, model gain of codes 0 to 15, transistor gain of codes 0 to 15, "
