@@ -25,7 +25,15 @@ xnewp venv trackb vnew vdd sg13_lv_pmos w=16u l=0.13u ng=4    $ about 600 ohm at
 xnewnd vnew trackb vnew vss sg13_lv_nmos w=4u l=0.13u ng=1    $ half-size dummy
 xnewpd vnew trackd vnew vdd sg13_lv_pmos w=8u l=0.13u ng=2    $ half-size dummy
 xcnew vnew vdd cap_cmim w=26u l=26u                           $ 1 pF against comparator kickback
-xclose vnew lose cap_cmim w=1.7u l=1.7u                       $ 4.6 fF, 5 mV step from vdd
+* Lose bias: lose falls from vdd after the new branch opens and steps vnew down
+* by vdd * Cclose / (Cnew + Cclose), 2.35 mV at tt (benches/detector.sp), so a new
+* level must beat the held best by that much before the comparator calls it a win.
+* The equation model (scripts/lose_bias.py on the model bench at the four corners
+* and three crossings) gives the least worst code loss over 200 tank shifts, with
+* the comparator offset anywhere within +-4 mV and the hold's drift over a search,
+* at a threshold about 3.25 mV under the 4.6 fF build's, and a flat bottom from
+* 2.5 to 3.5 mV under it; the rules' least MIM square lands inside that bottom.
+xclose vnew lose cap_cmim w=1.14u l=1.14u                     $ 2.1 fF, the rules' least MIM (MIM.a)
 
 * sample buffers
 xsample1p sampleb sample vdd vdd sg13_lv_pmos w=4u l=0.13u
@@ -41,6 +49,6 @@ xbestp venv sampleb vbest vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xbestnd vbest sampleb vbest vss sg13_lv_nmos w=4u l=0.13u ng=1
 xbestpd vbest sampled vbest vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xcbest vbest vdd cap_cmim w=26u l=26u
-xcbal vbest vss cap_cmim w=1.7u l=1.7u                        $ twin of xclose, static plate
+xcbal vbest vss cap_cmim w=1.14u l=1.14u                      $ twin of xclose, static plate
 
 .ends detector

@@ -24,8 +24,8 @@ SEED = 2024
 OFFSETS_V = np.linspace(-4e-3, 4e-3, 17)
 SEARCH_TIME = 16 * holdtune.CODE_TIME
 
-# the droop deck's hold, 30 to 510 ns
-DROOP_TIME = 480e-9
+# the droop deck's hold, 49 to 527 ns
+DROOP_TIME = 478e-9
 SOURCE_OHM = holdtune.SOURCE_OHM
 
 # pad and esd capacitance on each rf input, the top level's estimate
@@ -308,10 +308,17 @@ def read_detector(folder, threshold, droop):
 
 def read_printed(folder, deck, name):
     """A figure that a deck prints as name = value."""
-    for line in (folder / f"{deck}.log").read_text().splitlines():
+    try:
+        text = (folder / f"{deck}.log").read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read the {deck} deck's log: {error}") from error
+    for line in text.splitlines():
         words = line.split()
         if len(words) == 3 and words[0] == name and words[1] == "=":
-            return float(words[2])
+            try:
+                return float(words[2])
+            except ValueError as error:
+                raise MeasureError(f"the {deck} deck printed {name} as {words[2]}") from error
     raise MeasureError(f"the {deck} deck gave no {name}")
 
 
