@@ -95,6 +95,12 @@ doc/datasheet_rows.rst: $(wildcard build/signoff/*/spec/values.csv)
 	    --mixed "core and bank extracted, the rest schematic" --mixed "extracted with resistance" --mixed extracted; \
 	} > $@.new && mv $@.new $@
 
+# the datasheet's model table, from the model and cal benches of the last signoff run of
+# holdtune
+doc/datasheet_model.rst: $(wildcard build/signoff/holdtune/spec/model/*/command.log)
+	$(PYTHON) scripts/model_table.py --model build/signoff/holdtune/spec/model --cal build/signoff/holdtune/spec/cal \
+	  --label "the model and cal benches of signoff run signoff/holdtune.toml, $$(date -u +%Y-%m-%d)" -o $@
+
 # drawn blocks, each from its magic script, written to build/layout
 layout: $(LAYOUTS)
 
@@ -123,7 +129,7 @@ define record
 	  | tee runs/$@.txt
 endef
 
-recorded: extraction detector decide hold-start supply-steps power-up offset-samples decide-mismatch comp-corners \
+recorded: extraction detector decide lose-bias offset-limit hold-start supply-steps power-up offset-samples decide-mismatch comp-corners \
 	core-transient crossings crossings-cal stability-margin core-rc
 
 # the joined netlists against signoff's own extraction and the schematic: the small-signal
@@ -215,6 +221,14 @@ offset-limit: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	  done; \
 	} | tee runs/$@.txt
 	for sign in $(OFFSET_SIGNS); do test "$$(cat build/offset-limit/$$sign.status)" = 0 || exit 1; done
+
+# the lose bias's scan on the equation model: the model bench at the corners and crossings,
+# then the worst code loss over its tank shifts and offsets with every corner's threshold
+# moved alike, in steps of 0.25 mV
+.PHONY: lose-bias
+lose-bias: $(VENV)/installed $(LAYOUTS) $(JOINED)
+	$(call record,$(RECORDED) model --corner $(ALL_CORNERS)$(comma)$(CROSSINGS))
+	$(PYTHON) scripts/lose_bias.py build/signoff/$@/spec/model/* | tee -a runs/$@.txt
 
 # supply rejection's 30 mismatch samples at tt and the halves' mismatch for the model
 # signoff sim prints only the range of each figure, so each sample's figures are added to

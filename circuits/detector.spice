@@ -27,12 +27,13 @@ xnewpd vnew trackd vnew vdd sg13_lv_pmos w=8u l=0.13u ng=2    $ half-size dummy
 xcnew vnew vdd cap_cmim w=26u l=26u                           $ 1 pF against comparator kickback
 * Lose bias: lose falls from vdd after the new branch opens and steps vnew down
 * by vdd * Cclose / (Cnew + Cclose), 2.35 mV at tt (benches/detector.sp), so a new
-* level must beat the held best by that much before the comparator calls it a win.
-* The equation model (scripts/lose_bias.py on the model bench at the four corners
-* and three crossings) gives the least worst code loss over 200 tank shifts, with
-* the comparator offset anywhere within +-4 mV and the hold's drift over a search,
-* at a threshold about 3.25 mV under the 4.6 fF build's, and a flat bottom from
-* 2.5 to 3.5 mV under it; the rules' least MIM square lands inside that bottom.
+* level must beat the held best by about 1.9 mV through the branches and the
+* comparator (benches/decide.sp) before it wins. The equation model's scan
+* (make lose-bias) puts the least worst code loss over 200 tank shifts, with the
+* comparator offset anywhere within +-4 mV and the hold's drift over a search, at
+* a threshold about 1 mV lower; that needs half the rules' least MIM, or holds
+* twice as large, which by estimate settle in 12 ns at ss_hot against the 10 ns
+* track (8.4 ns with these, runs/detector.txt).
 xclose vnew lose cap_cmim w=1.14u l=1.14u                     $ 2.1 fF, the rules' least MIM (MIM.a)
 
 * sample buffers

@@ -361,6 +361,43 @@ class Model:
     def code_gains_db(self, shift=0.0, frequency=TONE_HZ):
         return np.array([self.gain_db(code, shift, frequency)[0] for code in range(16)])
 
+    def input_impedance(self, code, frequency=None):
+        """Z_in of the input node towards the core, the gate coil and source apart.
+
+        With v_g the gate voltage: Z_in ~ R_ls + g_m L_s / C_gs + 1/(jw C_gs) + jw L_s in the textbook
+        form; here it is the input node's own impedance of the fitted equivalent.
+        """
+        network = self.network(code, frequency=frequency)
+        parts = self.parts["differential"]
+        network.admittance("input", None, -series_admittance(network.frequency, parts.source_inductance,
+                                                             parts.source_resistance))
+        network.admittance("input", None, -1j * network.omega * parts.pad)
+        return network.impedances()[:, network.index["input"], network.index["input"]]
+
+    def gate_ratio(self, code, frequency=None):
+        """v_g / E_side, the input network's voltage gain onto the gate."""
+        network = self.network(code, frequency=frequency)
+        parts = self.parts["differential"]
+        network.inject("input", series_admittance(network.frequency, parts.source_inductance,
+                                                  parts.source_resistance))
+        return network.solve()[:, network.index["gate"]]
+
+    def norton(self, code, frequency=None):
+        """The amplifier seen from the tank: v_out / E = G_m / (Y_out + y_tank).
+
+        G_m is the output's short-circuit current over E_side, and Y_out the core's own output
+        admittance with the source in place.
+        """
+        frequency = self.frequency if frequency is None else frequency
+        parts = self.parts["differential"]
+        network = self.network(code, frequency=frequency)
+        network.admittance("out", None, -parts.tank(frequency, code))
+        output = 1 / network.impedances()[:, network.index["out"], network.index["out"]]
+        network.inject("input", series_admittance(network.frequency, parts.source_inductance,
+                                                  parts.source_resistance))
+        open_circuit = network.solve()[:, network.index["out"]]
+        return open_circuit * output, output
+
     def s11_db(self, code):
         """Reflection at the balun's side: Z = R_g + jw L_g + Z_in, Z_in the input node's own impedance."""
         network = self.network(code)

@@ -402,9 +402,40 @@ def main():
     print(f"threshold_mv = {1e3 * model.detector.threshold:.3f}")
     print(f"droop_mv = {1e3 * model.detector.droop * SEARCH_TIME:.3f}")
     print(f"slope_mv_db = {1e3 * float(model.detector.slope(gains[best])):.3f}")
+
+    # fitted parameters of one side at the tone, differential mode
+    omega = 2 * np.pi * TONE_HZ
     differential = model.cores["differential"]
-    print(f"input_gm_ms = {1e3 * differential.transconductance['input_gm'][0]:.2f}")
+    parts = model.parts["differential"]
+    gm = differential.transconductance["input_gm"][0]
+    print(f"gate_coil_nh = {1e9 * parts.source_inductance:.3f}")
+    print(f"gate_coil_ohm = {parts.source_resistance - SOURCE_OHM:.2f}")
+    print(f"source_coil_nh = {1e9 * parts.degeneration_inductance:.3f}")
+    print(f"source_coil_ohm = {parts.degeneration_resistance:.3f}")
+    print(f"input_gm_ms = {1e3 * gm:.2f}")
     print(f"gate_source_ff = {1e15 * differential.capacitance['gate_source']:.1f}")
+    print(f"gate_mid_ff = {1e15 * differential.capacitance['gate_mid']:.1f}")
+    print(f"cascode_gm_ms = {-1e3 * differential.transconductance['cascode_mid'][0]:.2f}")
+    print(f"mid_ff = {1e15 * differential.capacitance['mid']:.1f}")
+    print(f"channel_gamma = {differential.drain_noise[tone] / (4 * holdtune.BOLTZMANN * model.temperature * gm):.3f}")
+    print(f"tank_nh = {1e9 * parts.tank_inductance:.3f}")
+    print(f"tank_ohm = {parts.tank_resistance:.3f}")
+    print(f"bank_min_ff = {1e15 * parts.bank[0].imag / omega:.1f}")
+    print(f"bank_max_ff = {1e15 * parts.bank[15].imag / omega:.1f}")
+    print(f"bank_max_q = {parts.bank[15].imag / parts.bank[15].real:.1f}")
+    print(f"mixer_ohm = {1 / parts.mixer.admittance.real:.0f}")
+    print(f"mixer_ff = {1e15 * parts.mixer.admittance.imag / omega:.1f}")
+    print(f"detector_kohm = {1e-3 / parts.detector.admittance.real:.2f}")
+    print(f"detector_ff = {1e15 * parts.detector.admittance.imag / omega:.1f}")
+    impedance = model.input_impedance(best)[tone]
+    print(f"input_ohm = {impedance.real:.2f}")
+    print(f"input_reactance_ohm = {impedance.imag:.2f}")
+    print(f"gate_gain_db = {20 * np.log10(abs(model.gate_ratio(best)[tone])):.2f}")
+    transconductance, output = model.norton(best)
+    print(f"effective_gm_ms = {1e3 * abs(transconductance[tone]):.2f}")
+    print(f"output_kohm = {1e-3 / output[tone].real:.2f}")
+    print(f"output_ff = {1e15 * output[tone].imag / omega:.1f}")
+    print(f"tank_kohm = {1e-3 / parts.tank(TONE_HZ, best).real:.3f}")
 
     # noise, match and supply at the best code
     channel = (model.frequency >= 2.4e9 - 1) & (model.frequency <= 2.5e9 + 1)

@@ -254,3 +254,14 @@ def test_input_gm_halved_fails_the_row():
     model.cores["differential"].transconductance["input_gm"] = (gain / 2, capacitance)
     error, _ = holdtune.agreement(model.code_gains_db(), transistor_gains())
     assert error > 1.0
+
+
+def test_norton_form_gives_the_gain():
+    model = saved_model()
+    for code in (0, 15):
+        transconductance, output = model.norton(code)
+        tank = model.parts["differential"].tank(model.frequency, code)
+        assert np.allclose(transconductance / (output + tank), model.transfer(code), rtol=1e-9)
+    tone = int(np.argmin(np.abs(model.frequency - holdtune.TONE_HZ)))
+    # the input device's own gm is about 51 mS at tt, and the input network passes most of it
+    assert 25e-3 < abs(model.norton(6)[0][tone]) < 100e-3
