@@ -9,9 +9,10 @@ calibration logic steps the bank through all 16 codes with a -25 dBm tone at the
 source-follower envelope detector holds the level of each code on a new branch, a
 StrongARM comparator compares it with the best level held so far, and the bank is left on
 the code of highest gain. Every comparison is biased against a win by a lose bias, set by
-a capacitor ratio in the detector, so a comparator offset smaller than the lose bias in
-the search's own timing cannot lower the held best. At the specification's 4 mV offset
-limit that margin is not shown yet (``signoff/pending``, lose-bias-at-offset-limit).
+the rules' least MIM against the 1 pF hold, so that a new level must beat the held best by
+1.8 to 2.1 mV through the branches and the comparator. A comparator offset at the
+specification's 4 mV limit can move a decision by more than that, both ways; the section
+Model says what it can do to the chosen code.
 
 The IP contains the analog top level ``holdtune`` (``circuits/holdtune.spice``) and the
 calibration logic ``holdtune_cal`` (``rtl/holdtune_cal.sv``). The core and the bank are
@@ -174,106 +175,103 @@ configuration's ``signoff run`` in ``.ci/run``, in a fresh clone on 2026-12-24.
 Model
 -----
 
-``model/holdtune.py`` describes one side of the circuit by its equations, with parameters
-from block simulations at the same corner made by the model bench
-(``scripts/model_bench.py``): the two-port of the amplifier block (bias, core, source coils
-and pads) as a scikit-rf network in differential and common mode, the capacitance and loss
-of the bank at each code, the tank coils and the loads, the source network, the input
-noise sources of the amplifier from four terminations, the detector's held level against
-gain with the lose bias as built, and the comparator's offset at the held level. The gain
-of each code follows from the tank's admittance and the two-port, the noise figure from the
-amplifier's noise sources, the loss of the gate coil and the tank's conductance, and the
-supply coupling from each block's current into the outputs in common mode.
+``model/holdtune.py`` is one side of the circuit as its nodal equations. The signal meets
+each side in differential mode and the supply reaches both sides alike, in common mode. In
+each mode a side has five nodes, the input i behind the pad, the gate g, the source s, the
+cascode's middle node m and the output o, and in common mode the cascode gate c as a sixth.
+With E the side's share of the source voltage behind the ideal balun (E = e/√2 for an
+unbalanced source of open-circuit voltage e):
+
+.. code-block:: text
+
+   input:   (v_i - E) / (R_s + R_Lg + jw L_g) + jw C_pad v_i + i_i(v) = 0
+   gate:    (Y_feed + jw C_wire) v_g + i_g(v) = 0
+   source:  v_s / (R_Ls + jw L_s) + i_s(v) = 0
+   middle:  i_m(v) = 0
+   output:  y_tank(code, f) v_o + i_o(v) = 0
+
+   y_tank = 1 / (R_Lt + jw L_t) + y_bank(code) + y_mixer + y_detector
+
+The core's currents i(v) are those of its fitted small-signal equivalent: a capacitance
+between every pair of its nodes and to ground (the DC block, C_gs and C_gd of the input
+device among them), the output conductance of each device, and the transconductances g_m1
+(v_g - v_s, input device, from m to s) and g_m2 (v_m, cascode, from o to m), each with a
+delay term jωτ. The equations are solved at each frequency and code. Read at the tone, they
+give the textbook quantities of the table below: the impedance Z_in of the input node, the
+gate voltage v_g / E, the effective transconductance G_m (the output's short-circuit current
+over E) and the core's output admittance Y_out, so that
+
+.. code-block:: text
+
+   v_o / E = G_m / (Y_out + y_tank(code)),   gain = 20 log10(2 √2 |v_o / E|)
+
+and the differential gain over the unbalanced source's available voltage follows. S11 is
+taken at the balun's side, Z = R_Lg + jωL_g + Z_in with the pad. The noise factor is
+
+.. code-block:: text
+
+   F = 1 + (sum_k |z_ok|^2 S_k + |z_od|^2 S_id + |z_og|^2 S_ig + 2 Re(z_og z_od* S_igd))
+           / (|v_o / E|^2 4 k T0 R_s)
+
+with z_ok the transfer impedance from each noise current to the output, S_k = 4kT Re(y) of
+each loss at the circuit's temperature (the gate coil, the gate feed, the source coil, the
+tank), and the input device's channel noise S_id, its induced gate noise S_ig and their
+correlation S_igd, found from the drawn core's output noise with four source terminations
+at the corner. The supply couples in common mode: each part returned to VDD injects
+(y − y_to_ground) into the output, the bias feeds inject into the gate and the cascode gate,
+and the rejection is the signal gain less the coupling of one side times the halves'
+mismatch δ, taken as the largest of the supply rejection's 30 samples at tt (1.60%,
+sample 4, ``model/halves_mismatch.toml`` written by ``make psrr-mismatch``).
+
+The search replays the logic's rule on the detector's held level L(gain), taken from the
+detector with tone levels from 16 to 32 dB of gain: code k replaces the held best b when
+
+.. code-block:: text
+
+   L_k - (L_b - D t_kb) > V_th - V_os
+
+with V_th the decision threshold through both branches and the comparator firing in the
+search's own timing (``benches/decide.sp``), D the drift of the best hold over a search,
+the comparator held in precharge (``benches/model/droop.sp``), t_kb the time since the best
+was sampled, and V_os the comparator's offset, positive in a win's favour.
+
+Every parameter comes from a block run at the same corner in the model bench
+(``scripts/model_bench.py``): the drawn core's port currents with each port driven alone
+and the middle node probed, fitted element by element to Kirchhoff's law at every node
+(``benches/model/core.sp``), its noise (``benches/model/core_noise.sp``), the bank at each
+code, the coils, the mixer and detector loads and the bias feeds (``benches/model/parts.sp``),
+the droop, the decide deck and the detector's transfer. The whole circuit on transistors is
+run only to be compared with: its AC gain at 2.4 GHz at every code against the model's
+(rows model_agreement and the project's own model_tolerance of 0.2 dB), its noise figure,
+S11 and supply coupling beside the model's. A wrong part shows: on the saved block data at
+tt in ``tests/cases/model_tt``, a source coil 30% off moves the model's gain by 0.79 dB, a
+tank coil 30% off by 6.7 dB and a halved g_m1 by 3.8 dB, against 0.05 dB with every part as
+simulated (``tests/test_model.py``).
 
 The calibration residual replays the search over 200 tank shifts drawn uniformly within
-±8% with a fixed seed, with the comparator offset at +4 mV and at -4 mV added to the
-threshold. The table gives the model bench's figures at each corner, on the extracted core
-and bank, from the model bench of the CI run (``signoff run``, the same as ``signoff sim
-signoff/holdtune.toml model``). The transistors' figures beside the model's come from the
-whole circuit in the same bench.
+±8% (seed 2024), each with the offset at 17 values from -4 to +4 mV, and gives the worst
+loss against the best code. The table gives the fitted parameters and the figures at each
+corner, on the extracted core and bank, with the chosen code and code loss of the cal
+transient at the same corner beside the model's.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
+.. include:: datasheet_model.rst
 
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - Highest-gain code, model / transistors
-     - 6 / 6
-     - 3 / 3
-     - 3 / 3
-     - 11 / 11
-   * - Gain at that code (dB), model / transistors
-     - 24.92 / 24.92
-     - 24.48 / 24.48
-     - 25.25 / 25.25
-     - 25.40 / 25.40
-   * - Worst gain error over the 16 codes (dB)
-     - 0.003
-     - 0.003
-     - 0.003
-     - 0.004
-   * - Noise figure (dB), model / transistors
-     - 1.09 / 1.09
-     - 1.33 / 1.34
-     - 0.85 / 0.85
-     - 0.83 / 0.83
-   * - Worst S11, 2.4 to 2.5 GHz (dB), model / transistors
-     - -13.0 / -13.0
-     - -12.6 / -12.6
-     - -13.2 / -13.2
-     - -14.2 / -14.2
-   * - Supply to one output (dB), model / transistors
-     - -5.1 / -3.8
-     - -4.2 / -2.9
-     - -4.0 / -2.8
-     - -4.7 / -3.7
-   * - Supply rejection with 1% halves mismatch (dB), model
-     - 70.0
-     - 68.6
-     - 69.2
-     - 70.1
-   * - Detector slope at that code (mV/dB)
-     - 13.8
-     - 12.8
-     - 15.2
-     - 15.0
-   * - Lose bias as built (mV)
-     - 3.83
-     - 3.39
-     - 3.61
-     - 3.94
-   * - Comparator offset, nominal devices (mV)
-     - 0.01
-     - 0.01
-     - 0.01
-     - 0.01
-   * - Calibration residual (dB)
-     - 0.71
-     - 0.74
-     - 0.55
-     - 0.59
-   * - Shift and offset of the residual
-     - +7.2%, -4 mV
-     - +7.1%, -4 mV
-     - +3.8%, -4 mV
-     - +5.0%, -4 mV
+The model's gain agrees with the transistors' within 0.03 to 0.06 dB at every code at the
+corners and crossings (``make lose-bias``, ``runs/lose-bias.txt``); the worst code is code 0
+or 15, at the ends of the bank. Its noise figure reads up to 0.04 dB above the
+transistors', and its S11 within 0.2 dB.
 
-The model's gain agrees with the transistors' within a few thousandths of a decibel at
-every code, because the blocks are linear at the tone and the model joins them by their
-two-ports exactly. The supply coupling of one side reads 1.1 to 1.3 dB below the
-transistors', because the common-mode loads are taken as elements at the tone. The
-supply rejection of the model is given for halves whose coupling differs by 1%, since the
-model has no mismatch of its own. The lose bias in the model bench is taken with the new
-branch held 6 ns after the best one, as in a search step, and reads 3.4 to 3.9 mV, about
-1.3 mV below the detector deck's figure, which opens both branches at the same instant.
-With the offset at +4 mV in favour of a win the threshold is then 0.05 to 0.6 mV below
-zero, so a false win can lower the held best by at most 0.6 mV (0.05 dB) a code. The worst
-residual comes with the offset at -4 mV, where a code must beat the held best by 7.4 to
-8.0 mV.
+What an offset at the limit can do: with the threshold at 1.8 to 2.1 mV, an offset of
++4 mV in a win's favour lets a code whose level is up to about 2 mV (0.15 dB at 13 to
+15 mV/dB) below the held best take its place, so past the peak a run of such wins can walk
+the held code down; an offset of -4 mV raises the threshold to about 6 mV (0.4 dB), so the
+search can stop that far below the peak. The model's worst over the shifts and offsets is
+0.58 dB, with the offset at -4 mV. On the transistors, with +4 and -4 mV injected at the
+comparator's input by a patch applied to a copy of the tree, the calibration ended within
+OFFSET_WORST dB of the best code at every corner and crossing (``make offset-limit``,
+``runs/offset-limit.txt``, extracted core and bank). The lose bias is where the model's scan
+(``make lose-bias``) puts the least worst residual within about 1 mV: the least, 0.48 dB at a
+threshold about 1 mV lower, would need a capacitor of half the rules' least MIM.
 
 .. image:: gain_codes.png
 

@@ -301,3 +301,43 @@ came first, and the step down to the floor level had not settled, which gave 56 
 branches now follow the floor level for 20 ns before they hold, and the ladder starts after
 a second window at its lowest level. The lose bias then reads 3.4 to 3.9 mV over the
 corners, against 4.8 to 5.3 mV in the detector deck, which holds the branches after 40 ns.
+
+A model that could not fail
+---------------------------
+
+The first model joined the amplifier's simulated two-port with the bank's, coils' and loads'
+admittances at the tone, which is the whole circuit's own AC solution put back together: with
+both source coils at 0.9 nH instead of 0.7 nH the transistors' best gain fell by 0.76 dB and
+the model followed within 0.003 dB, so its agreement could not show a wrong part. The model
+is now the nodal equations of one side, the core being a small-signal equivalent fitted to the
+drawn core's own port currents (benches/model/core.sp) and every other part a block run of its
+own, and the whole circuit's AC run is read only for the comparison. On the saved block data
+of tests/cases/model_tt a source coil 30% off now moves the gain by 0.79 dB against the
+model's own tolerance of 0.2 dB (``tests/test_model.py``), and the model bench's seven runs
+(``make lose-bias``) agree with the transistors within 0.03 to 0.06 dB.
+
+Lose bias set against the offset limit alone
+--------------------------------------------
+
+The lose-bias capacitor was first sized for a 5 mV step in the detector deck, so that a
+comparator offset up to the specification's 4 mV could not lower the held best. In the search's
+own timing the bias read 3.4 to 3.9 mV, and the threshold through the branches and the
+comparator 4.1 to 4.6 mV, so the margin at the limit was 0.2 to 0.4 mV; the bias itself then
+stopped the nominal search 0.5 dB below the peak, more than an offset at the limit cost. The
+equation model's scan over the lose bias, with the offset anywhere within ±4 mV, put the least
+worst residual about 3 mV lower. The capacitor is now the rules' least MIM square, 1.14 µm,
+which gives a threshold of 1.8 to 2.1 mV (``runs/decide.txt``) and a worst residual of
+0.58 dB in the model against 0.97 dB before; the scan on the new build puts the least worst a
+further 1 mV lower, at 0.48 dB, which would need half the least MIM (``runs/lose-bias.txt``).
+
+Droop read with stand-in gates
+------------------------------
+
+The detector deck hangs two 4/0.5 µm gates with source and drain at ground on the holds, the
+worst case for a falling hold, and reads a droop of 1.1 to 1.7 mV over 640 ns at ff and 85 °C.
+The comparator itself holds the drains of its 160/0.5 µm input pair at VDD between decisions,
+and with it on the holds (benches/model/droop.sp, the best hold at the gain floor and the
+envelope at its quiet level for 478 ns) the hot holds rise instead, by 0.36 to 0.50 mV at the
+hot crossings, against a win, and move by at most 0.16 mV at the corners. The model takes
+the drift of a whole search from that deck with its sign. The droop deck holds the comparator
+in its precharge, as between decisions, and does not fire it.

@@ -206,17 +206,38 @@ still missing is also listed in ``signoff/pending``.
        parameter: with both source coils at 0.9 nH the model followed the transistors
        within 0.003 dB.
      - high
-     - Open: the model as the circuit's equations, fitted from block simulations, is not
-       built yet.
-     - ``signoff/pending``, model-equations.
+     - The model is one side's nodal equations: the input network, the drawn core as a
+       small-signal equivalent fitted to its own port currents, the tank of coil, bank,
+       mixer and detector loads, the noise of every loss and of the channel, and the
+       supply coupling through the halves' mismatch from the supply rejection's samples.
+       Every parameter comes from a block run at the same corner; the decision threshold
+       and the hold's drift come from decks in the search's timing with the comparator in
+       place. The whole circuit's AC run is only compared with, and the project's own row
+       model_tolerance holds the model within 0.2 dB.
+     - Model bench at every corner (rows model_agreement and model_tolerance, the worst
+       code's error printed, 0.03 to 0.06 dB at the corners and crossings,
+       ``runs/lose-bias.txt``), with the model's chosen code beside the cal transient's
+       in the datasheet. ``tests/test_model.py`` on the saved block data of
+       ``tests/cases/model_tt``: a source coil 30% off gives 0.79 dB, over the 0.2 dB
+       tolerance, and a tank coil 30% off or a halved g_m fail the locked 1 dB.
    * - RV10
      - The lose bias in the search's own timing (3.4 to 3.9 mV) sits under the
        specification's 4 mV offset limit, and costs more code loss than the offsets it
        guards against.
      - medium
-     - Open: the lose bias chosen by the model over the offset range, and the calibration
-       with ±4 mV injected at every corner and crossing, are not built yet.
-     - ``signoff/pending``, lose-bias-at-offset-limit.
+     - The lose-bias capacitor is the rules' least MIM square (2.1 fF, 1.14 µm), which
+       puts the threshold through the branches and comparator at 1.8 to 2.1 mV. The
+       equation model's scan over the lose bias, with the offset anywhere within ±4 mV and
+       each corner's drift, gives 0.58 dB as built against 0.97 dB with the 4.6 fF
+       capacitor; its least, 0.48 dB at a threshold about 1 mV lower, would need half the
+       least MIM. An offset at the limit in a win's favour can now lower the held best by
+       up to about 2 mV a code, which the README and the datasheet state.
+     - ``make lose-bias`` (``runs/lose-bias.txt``): the scan on the model bench at the
+       corners and crossings. ``make offset-limit`` (``runs/offset-limit.txt``): the
+       calibration with +4 and -4 mV injected at the comparator's input by a patch applied
+       to a copy, at every corner and crossing on the extracted core and bank, worst loss
+       OFFSET_WORST dB. ``make decide`` and ``make decide-mismatch``: the threshold at every
+       corner and crossing and on 30 samples at ss_hot and ff_cold. ``make offset-samples``.
    * - RV11
      - The extracted RF rows carried no resistance: both drawn blocks were extracted with
        capacitance only, the cascode gates were fed from one corner through thin Metal1

@@ -6,9 +6,16 @@ from 1.2 V and drive a mixer load of 2 kΩ and 150 fF per side. A 4-bit binary c
 sits across the tank. After reset, a max-hold search in SystemVerilog steps through all 16
 codes with a -25 dBm tone at the input, compares the envelope of each code with the best
 one held so far, and leaves the bank on the code of highest gain. Every comparison is biased
-against a win by a lose bias of about 5 mV, so a comparator offset smaller than the lose
-bias in the search's own timing cannot lower the held best. At the specification's 4 mV
-offset limit that margin is not shown yet (signoff/pending, lose-bias-at-offset-limit).
+against a win by a lose bias, set by a capacitor ratio in the detector, so that a new level
+must beat the held best by 1.8 to 2.1 mV through the branches and the comparator
+(runs/decide.txt). The capacitor is the rules' least MIM, and the equation model's scan of
+the bias, over 200 tank shifts with the comparator offset anywhere within the
+specification's ±4 mV, gives a worst code loss of 0.58 dB as built, 0.1 dB above its least,
+which would need half that capacitor (runs/lose-bias.txt). An offset at the limit in a win's
+favour can let a code up to about 2 mV (0.15 dB) below the held best take its place, and one
+against a win can stop the search up to about 6 mV (0.4 dB) below the peak. On the
+transistors with ±4 mV injected the calibration ended within OFFSET_WORST dB of the best code at
+every corner and crossing (runs/offset-limit.txt).
 
 ```
  balun 50 Ω ──Lg (off chip, Q 30)──┐                 tank coil (Q 10) to VDD
@@ -168,7 +175,10 @@ too, and runs/recorded.toml holds their benches and the crossings' corners.
 
 | Target | Run |
 |---|---|
-| detector, decide | the detector's transfer and the decision threshold at every corner |
+| detector, decide | the detector's transfer at every corner, and the decision threshold at every corner and crossing |
+| lose-bias | the model bench at every corner and crossing, and the worst code loss with the lose bias moved in 0.25 mV steps |
+| offset-limit | calibration with +4 and -4 mV injected at the comparator's input, in a copy of the tree, at every corner and crossing |
+| psrr-mismatch | supply rejection's 30 samples at tt with each sample's halves' mismatch, which the model takes |
 | decide-mismatch | decision threshold on 30 mismatch samples at ss_hot and ff_cold |
 | comp-corners | comparator offset on 30 samples at ss_hot and ff_cold |
 | hold-start | calibration with the best hold started at 0 V and at VDD |
@@ -210,12 +220,18 @@ mismatch sample's comparator draws are the same in all three. The lna deck gives
 of the differential two-port (the row) and of the common-mode two-port. The bank code lines
 take the parameter code in benches/codes.inc, which every deck steps with alterparam.
 
-The model bench simulates the amplifier block (bias, core, source coils and pads), the
-bank at each code, the tank coils, the loads, the source network, the detector and the
-comparator at the corner, builds model/holdtune.py from them, and compares its gain at
-2.4 GHz with the whole circuit's on transistors at every code. It then replays the search
-over 200 tank shifts within ±8% (seed 2024) with the comparator offset at +4 mV and at
--4 mV. doc/datasheet.rst gives the model's equations and figures.
+The model bench builds model/holdtune.py, one side of the circuit as its nodal equations,
+from block runs at the corner: the drawn core's small-signal equivalent fitted to its own
+port currents and its noise, the bank at each code, the coils, the loads and bias feeds,
+the detector's held level against gain, the decision threshold in the search's own timing
+(benches/decide.sp) and the best hold's drift over a search with the comparator in place
+(benches/model/droop.sp). It then compares the model's gain at 2.4 GHz with the whole
+circuit's on transistors at every code and prints the worst code's error, and replays the
+search over 200 tank shifts within ±8% (seed 2024) with the comparator offset at 17 values
+from -4 to +4 mV. The halves' mismatch for the supply coupling is the largest of the supply
+rejection's 30 samples at tt (model/halves_mismatch.toml, written by `make psrr-mismatch`).
+doc/datasheet.rst gives the model's equations and its fitted parameters at each corner, with
+the model's chosen code beside the cal transient's.
 
 The logic's testbench (benches/logic/holdtune_cal_tb.sv, Verilator) checks every cycle of
 the search against a replay of its rule over 191 cases written by scripts/logic_cases.py:
