@@ -11,7 +11,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 CODES = 16
-LOSE_BIAS_MV = 5.0
+# the decision threshold through the branches and comparator, 1.8 to 2.1 mV (runs/decide.txt)
+LOSE_BIAS_MV = 2.0
 LEVEL_AT_0_DB_MV = 600.0
 OFFSETS_MV = (-4.0, 0.0, 4.0)
 HELD_ERRORS_MV = (-1.0, 0.0, 1.0)
@@ -43,11 +44,31 @@ def rounded(levels):
     return [float(f"{level:.4f}") for level in levels]
 
 
+# a tank of the design values alone behind the design's transconductance, so that the
+# cases need no simulation: 1 nH coil of Q 10, two 31.6 um fixed MIM squares and 8.7 um
+# units per code, the mixer's 2 kohm and 150 fF
+CMIM_F_PER_M2 = 1.5e-3
+COIL_H = 1e-9
+FIXED_F = 2 * 31.6e-6 ** 2 * CMIM_F_PER_M2
+UNIT_F = 8.7e-6 ** 2 * CMIM_F_PER_M2
+LOAD_F = 150e-15
+LOAD_S = 1 / 2e3
+DESIGN_TRANSCONDUCTANCE_S = 0.069
+
+
+def design_gains_db(holdtune, shift):
+    """Gain of each code at the tone: y = (1 + shift)^-2 / (R + jwL) + jw (C_fixed + code C_unit + C_load) + G_load."""
+    omega = 2 * np.pi * holdtune.TONE_HZ
+    coil = holdtune.series_admittance(holdtune.TONE_HZ, COIL_H, omega * COIL_H / 10) / (1 + shift) ** 2
+    codes = np.arange(CODES)
+    admittance = coil + 1j * omega * (FIXED_F + codes * UNIT_F + LOAD_F) + LOAD_S
+    return holdtune.gain_from_side(DESIGN_TRANSCONDUCTANCE_S / admittance)
+
+
 def model_cases():
     sys.path.insert(0, str(ROOT / "model"))
     import holdtune
 
-    tank = holdtune.nominal_tank()
     generator = np.random.default_rng(SEED)
     shifts = [-SHIFT_LIMIT, 0.0, SHIFT_LIMIT] + list(generator.uniform(-SHIFT_LIMIT, SHIFT_LIMIT, RANDOM_SHIFTS))
     slopes = generator.uniform(*SLOPES_MV_PER_DB, len(shifts))
@@ -55,9 +76,9 @@ def model_cases():
     cases = []
     nominal = None
     for number, (shift, slope) in enumerate(zip(shifts, slopes)):
-        gains = np.asarray(holdtune.code_gains_db(tank, shift), dtype=float)
+        gains = np.asarray(design_gains_db(holdtune, shift), dtype=float)
         if gains.shape != (CODES,) or not np.all(np.isfinite(gains)):
-            raise ValueError(f"code_gains_db gave {gains.shape} values at shift {shift:+.4f}, expected {CODES} finite")
+            raise ValueError(f"design_gains_db gave {gains.shape} values at shift {shift:+.4f}, expected {CODES} finite")
         levels = slope * gains + LEVEL_AT_0_DB_MV
         if shift == 0.0:
             nominal = levels
@@ -91,16 +112,17 @@ def hand_cases(nominal_levels):
     add("tie", "tie_three_offset+4_held+1", three, 4.0, 1.0)
 
     # steps smaller than the lose bias, and steps right at it
-    add("tie", "ramp_3mv", 900.0 + 3.0 * np.arange(CODES))
-    add("tie", "ramp_4.9mv", 900.0 + 4.9 * np.arange(CODES))
-    add("tie", "ramp_4.9mv_offset+4", 900.0 + 4.9 * np.arange(CODES), 4.0)
-    add("tie", "ramp_4.9mv_offset-4", 900.0 + 4.9 * np.arange(CODES), -4.0)
-    add("tie", "ramp_5mv", 900.0 + 5.0 * np.arange(CODES))
-    add("tie", "ramp_5.001mv", 900.0 + 5.001 * np.arange(CODES))
+    add("tie", "ramp_1.5mv", 900.0 + 1.5 * np.arange(CODES))
+    add("tie", "ramp_1.9mv", 900.0 + 1.9 * np.arange(CODES))
+    add("tie", "ramp_1.9mv_offset+4", 900.0 + 1.9 * np.arange(CODES), 4.0)
+    add("tie", "ramp_1.9mv_offset-4", 900.0 + 1.9 * np.arange(CODES), -4.0)
+    add("tie", "ramp_2mv", 900.0 + 2.0 * np.arange(CODES))
+    add("tie", "ramp_2.001mv", 900.0 + 2.001 * np.arange(CODES))
     add("tie", "ramp_1mv_offset+4", 900.0 + 1.0 * np.arange(CODES), 4.0)
     add("tie", "ramp_1mv_offset+4_held+1", 900.0 + 1.0 * np.arange(CODES), 4.0, 1.0)
     add("tie", "ramp_10mv_offset-4_held-1", 900.0 + 10.0 * np.arange(CODES), -4.0, -1.0)
-    add("tie", "within_bias_of_peak", [900, 903, 906, 909, 912, 915, 918, 921, 920, 919, 918, 917, 916, 915, 914, 913])
+    add("tie", "within_bias_of_peak", [900, 903, 906, 909, 912, 915, 918, 921, 920.5, 920, 919.5, 919, 918.5, 918,
+                                       917.5, 917])
 
     # the peak at either end of the bank
     for offset in OFFSETS_MV:
