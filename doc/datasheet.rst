@@ -268,7 +268,7 @@ the held code down; an offset of -4 mV raises the threshold to about 6 mV (0.4 d
 search can stop that far below the peak. The model's worst over the shifts and offsets is
 0.58 dB, with the offset at -4 mV. On the transistors, with +4 and -4 mV injected at the
 comparator's input by a patch applied to a copy of the tree, the calibration ended within
-OFFSET_WORST dB of the best code at every corner and crossing (``make offset-limit``,
+0.52 dB of the best code at every corner and crossing (``make offset-limit``,
 ``runs/offset-limit.txt``, extracted core and bank). The lose bias is where the model's scan
 (``make lose-bias``) puts the least worst residual within about 1 mV: the least, 0.48 dB at a
 threshold about 1 mV lower, would need a capacitor of half the rules' least MIM.

@@ -236,7 +236,7 @@ still missing is also listed in ``signoff/pending``.
        corners and crossings. ``make offset-limit`` (``runs/offset-limit.txt``): the
        calibration with +4 and -4 mV injected at the comparator's input by a patch applied
        to a copy, at every corner and crossing on the extracted core and bank, worst loss
-       OFFSET_WORST dB. ``make decide`` and ``make decide-mismatch``: the threshold at every
+       0.52 dB. ``make decide`` and ``make decide-mismatch``: the threshold at every
        corner and crossing and on 30 samples at ss_hot and ff_cold. ``make offset-samples``.
    * - RV11
      - The extracted RF rows carried no resistance: both drawn blocks were extracted with

@@ -27,46 +27,96 @@ not.
 | settling of the held level after a 20 mV step (ns) | ≤ 9 | 6.6 | 8.4 | 7.9 | 5.5 |
 | held error 10 ns after the step (mV) | < 1 | 0.21 | 0.56 | 0.45 | 0.06 |
 | ripple on venv at 4.8 GHz (mV) | < 1 | 1.17 | 0.91 | 1.10 | 1.56 |
-| ripple on vnew while tracking (mV) |  | 0.16 | 0.08 | 0.06 | 0.35 |
-| pedestal difference of the branches (mV) | < 1 | 0.001 | 0.001 | 0.002 | 0.001 |
-| droop of vbest over 640 ns (mV) | < 1 | 0.16 | 0.01 | 0.01 | 0.56 |
-| lose bias (mV) | 4 to 6 | 5.08 | 4.83 | 4.83 | 5.32 |
+| ripple on vnew while tracking (mV) |  | 0.17 | 0.08 | 0.06 | 0.35 |
+| pedestal difference of the branches (mV) | < 1 | 0.001 | 0.001 | 0.001 | 0.000 |
+| droop of vbest over 640 ns, gate stand-ins (mV) | < 1 | 0.16 | 0.01 | 0.01 | 0.56 |
+| lose bias (mV) |  | 2.35 | 2.23 | 2.24 | 2.47 |
 | venv at the gain floor (V) | 0.6 to 1.1 | 0.91 | 0.84 | 0.76 | 0.98 |
 | load on each tank side (kΩ) |  | 16.0 | 17.4 | 16.7 | 14.4 |
 
 The source followers meet every target but the ripple on venv, which is 0.91 to 1.56 mV at
 twice the tone. A 1.5 pF smoothing capacitor left it unchanged, so it does not come from
 the follower's discharge. The switch and hold capacitor filter it, and the held level
-carries at most 0.35 mV. It stands in signoff/pending.
+carries at most 0.35 mV. It stands in signoff/pending. The lose bias is the step that the
+rules' least MIM (2.1 fF) puts on the 1 pF new hold; the plan's 4 to 6 mV was the target of
+the 4.6 fF capacitor before it, which read 4.83 to 5.32 mV here, and the bias is now chosen
+by the model (section "Lose bias"). The deck's droop hangs two 4/0.5 µm gates with source
+and drain at ground on the holds; with the comparator itself on them, the model bench's
+droop deck reads the drift of a search (section "Lose bias").
 
 ## Decision threshold
 
 `make decide` gives the threshold of the held new level against the held best, as the
 difference of their venv levels, through the real detector branches and comparator, on
-nominal devices. `make decide-mismatch` repeats it on 30 mismatch samples at ss_hot and
-ff_cold. Every sample must keep the threshold above zero, so that the held best never
-falls, and under 9 mV, the code-loss budget of 0.75 dB at 12 mV/dB (row decide_mismatch of
-runs/recorded.toml).
+nominal devices, at the corners and the crossings. `make decide-mismatch` repeats it on 30
+mismatch samples at ss_hot and ff_cold. The project's row decide_mismatch of
+runs/recorded.toml asks every sample to keep the threshold above zero, so that the held
+best never falls, and under 9 mV, the code-loss budget of 0.75 dB at 12 mV/dB.
 
 | Corner | Threshold (mV) | Lose bias (mV) | Difference (mV) |
 |---|---|---|---|
-| tt | 4.34 | 5.08 | -0.74 |
-| ss_hot | 4.24 | 4.83 | -0.59 |
-| ss_cold | 4.24 | 4.83 | -0.59 |
-| ff_cold | 4.41 | 5.32 | -0.91 |
+| tt | 1.94 | 2.35 | -0.42 |
+| ss_hot | 1.94 | 2.23 | -0.29 |
+| ss_cold | 1.93 | 2.24 | -0.31 |
+| ff_cold | 1.97 | 2.47 | -0.51 |
+| ff_hot_low | 1.82 | | |
+| ss_cold_bcs | 1.88 | | |
+| ff_hot_wcs | 2.05 | | |
 
-On nominal devices the threshold sits 0.6 to 0.9 mV below the lose bias at every corner,
-inside the 1 mV that the plan allows.
+On nominal devices the threshold sits 0.3 to 0.5 mV below the lose bias at every corner,
+inside the 1 mV that the plan allows. With the 4.6 fF capacitor before it, the threshold
+was 4.24 to 4.41 mV at the corners.
 
-`make decide-mismatch`:
+DECIDE_MISMATCH
 
-| Corner | Least (mV) | Greatest (mV) | Sigma (mV) |
-|---|---|---|---|
-| ss_hot | 2.13 | 5.87 | 0.89 |
-| ff_cold | 1.93 | 6.19 | 1.02 |
+## Lose bias
 
-Every sample holds. The least threshold is on sample 18, whose comparator offset is the
-largest in favour of the new level.
+`make lose-bias` runs the model bench at the corners and crossings on the extracted core
+and bank, then scripts/lose_bias.py moves every corner's decision threshold by the same
+step, as a change of the lose-bias capacitor would, and takes the worst code loss over the
+bench's 200 tank shifts and 17 comparator offsets from -4 to +4 mV, with each corner's
+drift of the best hold over a search. The drift comes from the model bench's droop deck,
+with the comparator on the holds in its precharge: at the corners it is -0.16 to +0.15 mV,
+and at the hot crossings the hold rises, by 0.50 mV at ff_hot_low and 0.36 mV at
+ff_hot_wcs, against a win.
+
+| Threshold moved by (mV) | -3.00 | -2.00 | -1.50 | -1.00 | -0.50 | 0 (as built) | +1.00 | +2.00 | +2.50 |
+|---|---|---|---|---|---|---|---|---|---|
+| worst loss (dB) | 1.415 | 0.813 | 0.615 | 0.478 | 0.543 | 0.582 | 0.665 | 0.967 | 0.967 |
+
+The build, with the rules' least MIM as the lose-bias capacitor, gives 0.58 dB, worst at
+ff_hot_low. The least, 0.48 dB, lies 1 mV lower, where the capacitor would have to be half
+the rules' least. The 4.6 fF capacitor before it sat about 2.4 mV higher (threshold 4.08 to
+4.63 mV at the corners and crossings), where the worst is 0.97 dB. Below about 2.5 mV less
+than the build, an offset of +4 mV in a win's favour lets the held best walk down past the
+peak, and the loss grows fast.
+
+## Calibration at the offset limit
+
+`make offset-limit` copies the tree and the built blocks twice into build/offset-limit and
+applies runs/offset/plus4.patch or runs/offset/minus4.patch to each copy: a 4 mV source in
+series with the comparator's vnew input, in a win's favour (plus4) or against it (minus4).
+It then runs the whole-circuit calibration on the extracted core and bank (fingers joined
+by m) at the corners and crossings. The product's netlist holds no such source.
+
+| Corner | Best code | +4 mV: code | loss (dB) | -4 mV: code | loss (dB) |
+|---|---|---|---|---|---|
+| tt | 6 | 6 | 0 | 5 | 0.171 |
+| ss_hot | 3 | 3 | 0 | 2 | 0.084 |
+| ss_cold | 3 | 3 | 0 | 3 | 0 |
+| ff_cold | 11 | 11 | 0 | 10 | 0.009 |
+| ff_hot_low | 10 | 10 | 0 | 8 | 0.514 |
+| ss_cold_bcs | 11 | 11 | 0 | 9 | 0.264 |
+| ff_hot_wcs | 3 | 3 | 0 | 2 | 0.072 |
+
+Every run ends in 52 cycles within 0.52 dB of the best code. With +4 mV in a win's favour
+each search ends on the best code, because a code just past the peak cannot beat the held
+best by the 2 mV that is left; with -4 mV against a win the search stops one or two codes
+below the peak where the gain curve is flat, worst at ff_hot_low, where the model's
+residual is also worst. The plain run of `make cal` at tt on 2026-12-24, with no offset,
+ended on code 5 with 0.171 dB, as with -4 mV: the held best is sampled a cycle after its
+win, when the envelope has settled higher than the new branch held it, so code 6, 0.17 dB
+above code 5, is 1.7 mV above it on vnew and misses the 1.9 mV threshold.
 
 ## Comparator offset at the corners
 
