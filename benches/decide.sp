@@ -41,14 +41,15 @@ cwin win 0 10f
 set num_threads=1
 save xdetector.venv win
 
-* bisection on the new tone, 0 to 1 db above the best one
-let low = 1.0
+* bisection on the new tone, from 0.5 dB below the best one to 1 dB above it, so that a
+* threshold under zero, on a sample whose offset favours a win, is found too
+let low = 0.9441
 let high = 1.122
 let lowgap = 0
 let highgap = 0
 let checks = 0
 let step = 0
-while step < 10
+while step < 11
   if step = 0
     let ratio = low
   else
@@ -101,7 +102,7 @@ if checks = 2
   let threshold_mv = (lowgap + highgap) / 2
   print threshold_mv
 else
-  echo "the comparator did not lose at 0 dB and win at 1 dB, so no threshold is given"
+  echo "the comparator did not lose at -0.5 dB and win at 1 dB, so no threshold is given"
 end
 .endc
 .end

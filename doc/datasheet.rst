@@ -326,9 +326,12 @@ CI (``make crossings`` and ``make crossings-cal``, figures in ``runs/README.md``
 case, and ff at 1.26 V and 85 °C with passives at their worst case. Every row holds there.
 The gain is 24.5 to 25.0 dB, the noise figure at most 1.31 dB, S11 at most -12.6 dB, the
 least μ 1.0024, the tuning range at least 8.19% with a top step of at most 1.41%, and the
-calibration ends in 52 cycles within 0.33 dB of the best code. At ff and 85 °C the
-detector's slope falls to 11.4 mV/dB and the best hold droops by up to 1.7 mV over 640 ns,
-both outside the detector's own targets, without a change of code.
+calibration ends in 52 cycles within 0.15 dB of the best code on the schematic blocks, and
+within 0.52 dB with ±4 mV injected on the extracted ones (``make offset-limit``). At ff and
+85 °C the detector's slope falls to 11.4 mV/dB, outside the detector's own target. The
+detector deck's gate stand-ins read a droop of up to 1.7 mV over 640 ns there, but with the
+comparator itself on the holds the hot hold rises by at most 0.5 mV over a search, against
+a win, and the model takes that drift.
 
 Layout
 ------
@@ -359,7 +362,7 @@ Open points
 The items still open stand in ``signoff/pending``, which CI prints. The detector,
 comparator and bias are not drawn. The ripple on the envelope node is 0.9 to 1.6 mV against
 the detector's target of 1 mV, although the held level carries at most 0.35 mV. At ff and
-85 °C the detector's slope and the best hold's droop miss the detector's own targets. The
-model is not yet written as the circuit's equations with parameters from block
-simulations alone (model-equations), and the lose bias is not yet chosen and shown against
-an offset at the specification's 4 mV limit (lose-bias-at-offset-limit).
+85 °C the detector's slope misses the detector's own target of 12 mV/dB, at 11.4 mV/dB; the
+model carries that slope, and its residual there is at most 0.58 dB. The lose bias sits
+1 mV above the model's least worst residual (0.58 against 0.48 dB), because the rules'
+least MIM is twice the capacitor that the least would need.

@@ -341,3 +341,13 @@ envelope at its quiet level for 478 ns) the hot holds rise instead, by 0.36 to 0
 hot crossings, against a win, and move by at most 0.16 mV at the corners. The model takes
 the drift of a whole search from that deck with its sign. The droop deck holds the comparator
 in its precharge, as between decisions, and does not fire it.
+
+Decision threshold under zero out of the deck's range
+-----------------------------------------------------
+
+The decide deck bisected the new tone from 0 to 1 dB above the best one, which holds every
+threshold above zero, as the 4.6 fF lose bias gave on every sample. With the least-MIM bias
+the comparator on mismatch sample 18 already won at 0 dB at ss_hot and ff_cold, and the deck
+printed no threshold, so the row decide_mismatch was not measured on those samples. The
+bisection now starts 0.5 dB below the best tone (about -6 mV), with one more step so the
+resolution stays near 0.04 mV; at tt the threshold moved from 1.937 to 1.953 mV.

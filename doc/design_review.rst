@@ -24,14 +24,19 @@ still missing is also listed in ``signoff/pending``.
        each code past the peak win at ss_hot, so the held best walks down and the search
        ends 1.5 dB below the best code.
      - high
-     - Every comparison is biased against a win by a lose bias of about 5 mV, set by a
-       capacitor ratio in the detector's new branch, so a false win cannot lower the hold.
+     - Every comparison is biased against a win by a lose bias, set by a capacitor ratio
+       in the detector's new branch. It was first 5 mV, so that a false win could not lower
+       the hold; since RV10 it is the rules' least MIM, about 2 mV, so a false win at the
+       offset limit can lower the hold by up to about 2 mV a code, and the residual bounds
+       what that costs.
      - Row calibration_residual of the model bench: the search replayed over 200 tank
-       shifts within ±8% with the offset at +4 mV and -4 mV and the lose bias as built,
-       worst loss 0.55 to 0.74 dB over the corners. Planted fault
-       ``tests/faults/lose_capacitor_size.patch`` against the same row. ``make offset-samples``: calibration at ss_hot on mismatch samples 1 to 18,
-       which hold the largest comparator offsets of each sign. Lose bias in the detector
-       deck.
+       shifts within ±8% with the offset at 17 values from -4 to +4 mV and the lose bias as
+       built, worst loss 0.44 to 0.58 dB over the corners and crossings
+       (``runs/lose-bias.txt``). Planted fault ``tests/faults/lose_capacitor_size.patch``
+       against the same row. ``make offset-limit``: calibration with ±4 mV injected at every
+       corner and crossing, worst 0.52 dB. ``make offset-samples``: calibration at ss_hot
+       on mismatch samples 1 to 18, which hold the largest comparator offsets of each
+       sign. Lose bias in the detector deck.
    * - DR2
      - Two followers on one node give about 0.7 V/V on the envelope, so at 21.5 dB of gain
        the detector slope is 7 to 9 mV/dB, too low for the code-loss budget.

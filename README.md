@@ -140,7 +140,8 @@ The project needs these tools on the machine: `signoff` (the sign-off command, w
 the benches at every corner and judges each figure against the locked limits), ngspice 45
 with d_cosim, Icarus Verilog, Verilator 5, Magic, KLayout, the IHP SG13G2 PDK in
 `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys and OpenROAD, KLayout's Python
-module in `$PYTHON_EXE` (default /opt/eda/bin/python3), and Python 3.11. The Makefile makes
+module in `$PYTHON_EXE` (default /opt/eda/bin/python3), and Python 3.11; `make offset-limit`
+also needs rsync and patch. The Makefile makes
 its own Python environment in build/venv from requirements.txt (numpy, scipy, scikit-rf,
 matplotlib and pytest) and puts it first on the path.
 
@@ -203,7 +204,7 @@ too, and runs/recorded.toml holds their benches and the crossings' corners.
 | iip3 | holdtune | deck | iip3_dbm |
 | detector | holdtune | deck, recorded | slope, settling, ripple, pedestal, droop, lose bias |
 | decide | holdtune | deck, recorded | threshold of vnew against vbest |
-| model | holdtune | command, scripts/model_bench.py | gain_error_db, residual_db, and the model's noise figure, S11 and supply rejection beside the transistors' |
+| model | holdtune | command, scripts/model_bench.py | gain_error_db and its code, residual_db, the chosen code, the fitted parameters, and the model's noise figure, S11 and supply coupling beside the transistors' |
 | logic | holdtune | command, scripts/logic_bench.py | failures, unknown_outputs |
 | flow | holdtune | command, flow/run.py | route_violations, slow_slack_ns, fast_slack_ns |
 | core | lna_core | deck | nf_db, gain_db, s11_db (worst from 2.4 to 2.5 GHz), mu_min |

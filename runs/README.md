@@ -55,16 +55,17 @@ best never falls, and under 9 mV, the code-loss budget of 0.75 dB at 12 mV/dB.
 
 | Corner | Threshold (mV) | Lose bias (mV) | Difference (mV) |
 |---|---|---|---|
-| tt | 1.94 | 2.35 | -0.42 |
-| ss_hot | 1.94 | 2.23 | -0.29 |
-| ss_cold | 1.93 | 2.24 | -0.31 |
-| ff_cold | 1.97 | 2.47 | -0.51 |
-| ff_hot_low | 1.82 | | |
-| ss_cold_bcs | 1.88 | | |
-| ff_hot_wcs | 2.05 | | |
+| tt | 1.95 | 2.35 | -0.40 |
+| ss_hot | 1.92 | 2.23 | -0.31 |
+| ss_cold | 1.95 | 2.24 | -0.28 |
+| ff_cold | 1.95 | 2.47 | -0.53 |
+| ff_hot_low | 1.83 | 2.24 | -0.41 |
+| ss_cold_bcs | 1.87 | 2.25 | -0.37 |
+| ff_hot_wcs | 2.07 | 2.46 | -0.39 |
 
-On nominal devices the threshold sits 0.3 to 0.5 mV below the lose bias at every corner,
-inside the 1 mV that the plan allows. With the 4.6 fF capacitor before it, the threshold
+On nominal devices the threshold sits 0.3 to 0.5 mV below the lose bias (the detector deck's,
+`make detector` and `make crossings`) at every corner and crossing, inside the 1 mV that the
+plan allows. With the 4.6 fF capacitor before it, the threshold
 was 4.24 to 4.41 mV at the corners.
 
 DECIDE_MISMATCH
@@ -114,9 +115,9 @@ each search ends on the best code, because a code just past the peak cannot beat
 best by the 2 mV that is left; with -4 mV against a win the search stops one or two codes
 below the peak where the gain curve is flat, worst at ff_hot_low, where the model's
 residual is also worst. The plain run of `make cal` at tt on 2026-12-24, with no offset,
-ended on code 5 with 0.171 dB, as with -4 mV: the held best is sampled a cycle after its
-win, when the envelope has settled higher than the new branch held it, so code 6, 0.17 dB
-above code 5, is 1.7 mV above it on vnew and misses the 1.9 mV threshold.
+ended on code 5 with 0.171 dB, as with -4 mV: in that transient code 6 held 1.7 mV above
+code 5 on vnew, under the 1.94 mV threshold, where the model's detector transfer puts
+0.17 dB at 2.3 mV and lets code 6 win.
 
 ## Comparator offset at the corners
 
@@ -139,11 +140,12 @@ lies at a level that corner does not reach. At ff_cold the worst is 2.50 mV. Sam
 
 | Start | Code | Gain (dB) | Best (dB) | Loss (dB) | Cycles |
 |---|---|---|---|---|---|
-| 0 V | 6 | 25.07 | 25.56 | 0.50 | 52 |
-| VDD | 6 | 25.07 | 25.56 | 0.50 | 52 |
+| 0 V | 7 | 25.49 | 25.56 | 0.075 | 52 |
+| VDD | 7 | 25.49 | 25.56 | 0.075 | 52 |
 
-Both branches track the envelope in reset, so both starts end on the same code as the
-plain run of `make cal`.
+Both branches track the envelope in reset, so both starts end on the same code. The
+blocks here are schematics, whose best code at tt is 8; with the 4.6 fF lose capacitor
+both starts had ended on code 6 with 0.50 dB.
 
 ## Calibration with a disturbed supply
 
@@ -250,20 +252,26 @@ comparator is run on nominal devices there.
 | tuning step (%) | 1.35 | 1.34 | 1.41 |
 | detector slope (mV/dB) | 11.4 | 12.9 | 11.4 |
 | detector settling (ns) | 6.4 | 6.7 | 7.0 |
-| droop of vbest over 640 ns (mV) | 1.15 | 0.01 | 1.71 |
+| droop of vbest over 640 ns, gate stand-ins (mV) | 1.15 | 0.01 | 1.71 |
+| drift of vbest over a search, comparator in place (mV, + a fall) | -0.50 | +0.11 | -0.36 |
+| decision threshold (mV) | 1.83 | 1.87 | 2.07 |
 | venv at the gain floor (V) | 0.942 | 0.762 | 1.058 |
 | swing per side at -25 dBm (mV) | 149 | 158 | 159 |
 | transient against AC gain (dB) | -0.008 | -0.013 | -0.012 |
 | comparator decision (ns) | 2.88 | 2.82 | 2.34 |
-| calibrated code | 11 | 12 | 3 |
-| code loss (dB) | 0.07 | 0.00 | 0.33 |
+| calibrated code (schematic blocks) | 11 | 11 | 4 |
+| code loss (dB) | 0.069 | 0.147 | 0 |
 | calibration cycles | 52 | 52 | 52 |
 
-Every row of the specification holds at the crossings. Two of the plan's detector targets
-are missed at ff and 85 °C: the slope falls to 11.4 mV/dB, and the best hold droops by 1.1
-and 1.7 mV over 640 ns through leakage. The calibration there still ends within 0.33 dB of
-the best code, so the crossings were not added as corners of the configuration. Both
-misses stand in signoff/pending.
+Every row of the specification holds at the crossings. One of the plan's detector targets
+is missed at ff and 85 °C: the slope falls to 11.4 mV/dB. The detector deck's gate
+stand-ins, with source and drain at ground, read a droop of 1.15 and 1.71 mV over 640 ns
+there, but with the comparator itself on the holds (the model bench's droop deck, `make
+lose-bias`) the hot hold rises over a search, against a win. The calibration ends within
+0.15 dB of the best code on the schematic blocks, and within 0.52 dB with ±4 mV injected
+on the extracted ones (section "Calibration at the offset limit"), so the crossings were not
+added as corners of the configuration. The slope's miss stands in signoff/pending. The
+drift and threshold rows come from the runs of `make lose-bias` and `make decide`.
 
 ## Own extraction against signoff's
 
