@@ -311,10 +311,11 @@ a sample's comparator carries the same draws in each.
      - 2.12 and 2.50 mV
      - ``make comp-corners``
    * - Decision threshold through the detector and comparator, 30 samples
-     - 2.13 to 5.87 mV at ss_hot, 1.93 to 6.19 mV at ff_cold
+     - -0.20 to 3.59 mV at ss_hot, -0.52 to 3.71 mV at ff_cold; three samples under the
+       project's floor of zero (``signoff/pending``, decide-mismatch-floor)
      - ``make decide-mismatch``
    * - Calibration at ss_hot on samples 1 to 18, which hold the largest offsets
-     - code 3 in 52 cycles, loss 0.35 to 0.37 dB
+     - code 3 or 4 in 52 cycles, loss 0 to 0.365 dB
      - ``make offset-samples``, schematic blocks
 
 Crossings

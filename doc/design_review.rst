@@ -185,10 +185,13 @@ still missing is also listed in ``signoff/pending``.
        lowers the held best.
      - medium
      - The comparator change of RV3 narrowed the offset. Each sample must keep the
-       threshold above zero and under 9 mV (0.75 dB at 12 mV/dB).
-     - ``make decide-mismatch``: 30 samples at ss_hot (2.1 to 5.9 mV) and ff_cold (1.9 to
-       6.2 mV). ``make offset-samples``: calibration at ss_hot on samples 1 to 18, which
-       hold the largest offsets of each sign.
+       threshold above zero and under 9 mV (0.75 dB at 12 mV/dB). With the 4.6 fF lose
+       capacitor every sample held (2.1 to 5.9 mV at ss_hot, 1.9 to 6.2 mV at ff_cold).
+       Since RV10 the floor is missed on three samples and stands open.
+     - ``make decide-mismatch``: 30 samples at ss_hot (-0.20 to 3.59 mV) and ff_cold
+       (-0.52 to 3.71 mV), ``signoff/pending``, decide-mismatch-floor. ``make
+       offset-samples``: calibration at ss_hot on samples 1 to 18, which hold the largest
+       offsets of each sign, code 3 or 4 within 0.365 dB.
    * - RV7
      - The tuning range was 8.47% at ff_cold, and the drawn bank adds fixed capacitance.
      - medium

@@ -68,7 +68,23 @@ On nominal devices the threshold sits 0.3 to 0.5 mV below the lose bias (the det
 plan allows. With the 4.6 fF capacitor before it, the threshold
 was 4.24 to 4.41 mV at the corners.
 
-DECIDE_MISMATCH
+`make decide-mismatch`:
+
+| Corner | Least (mV) | Greatest (mV) | Sigma (mV) |
+|---|---|---|---|
+| ss_hot | -0.20 | 3.59 | 0.90 |
+| ff_cold | -0.52 | 3.71 | 1.02 |
+
+Three samples fall under the row's floor of zero: sample 18 at both corners (-0.20 and
+-0.52 mV), whose comparator offset is the largest in a win's favour, and sample 19 at
+ff_cold (-0.06 mV). The row decide_mismatch is missed and stands in signoff/pending
+(decide-mismatch-floor). Its floor belonged to the 4.6 fF lose capacitor, under which every
+sample held (2.13 to 5.87 mV at ss_hot, 1.93 to 6.19 mV at ff_cold) and no false win could
+lower the held best. The least-MIM capacitor was chosen for the least code loss with the
+offset anywhere within ±4 mV, which puts the threshold anywhere from about -2.1 to
++5.9 mV; every sample lies inside that range, the calibration on samples 1 to 18 at
+ss_hot ends within 0.365 dB (section "Calibration on mismatch samples"), and sample 18
+ends there on its best code.
 
 ## Lose bias
 
@@ -170,10 +186,10 @@ beside it starts from the operating point.
 
 | Corner | Run | Code | Gain (dB) | Loss (dB) | Cycles |
 |---|---|---|---|---|---|
-| ss_cold | plain | 3 | 25.35 | 0.46 | 52 |
-| ss_cold | from power-up | 3 | 25.35 | 0.46 | 52 |
-| ss_hot | plain | 3 | 24.81 | 0.36 | 52 |
-| ss_hot | from power-up | 3 | 24.81 | 0.36 | 52 |
+| ss_cold | plain | 4 | 25.77 | 0.038 | 52 |
+| ss_cold | from power-up | 4 | 25.77 | 0.038 | 52 |
+| ss_hot | plain | 3 | 24.81 | 0.358 | 52 |
+| ss_hot | from power-up | 3 | 24.81 | 0.358 | 52 |
 
 The gate feeds have settled by the release, and both runs end on the same code.
 
@@ -185,8 +201,12 @@ sample's comparator has the offsets that `make comp-corners` found for it, and s
 and 18 hold the largest of each sign (2.82 and -3.40 mV at 1.06 V). Every device of the
 circuit carries its own mismatch draw.
 
-Every sample chose code 3 in 52 cycles, with a code loss of 0.347 to 0.367 dB and a gain of
-24.53 to 25.06 dB (row calibration_mismatch of runs/recorded.toml, at most 1 dB).
+Every sample ended in 52 cycles, on code 3 with a code loss of 0.347 to 0.365 dB, or on
+code 4, its best, with none (samples 6, 11, 14, 17 and 18), and a gain of 24.53 to
+25.35 dB (row calibration_mismatch of runs/recorded.toml, at most 1 dB). Sample 18, whose
+comparator offset is the largest in a win's favour and whose decision threshold is under
+zero, ends on its best code. With the 4.6 fF lose capacitor every sample had chosen code 3,
+with 0.347 to 0.367 dB.
 
 ## Core transient
 
