@@ -276,12 +276,13 @@ threshold about 1 mV lower, would need a capacitor of half the rules' least MIM.
 .. image:: gain_codes.png
 
 Gain against frequency of the 16 codes at tt, transistors (solid) and model (dotted),
-from the model bench of ``make plots`` on 2026-12-24 (extracted core and bank).
+from the model bench of ``make plots`` on 2026-12-25 (extracted core and bank).
 
 .. image:: noise_match.png
 
 Noise figure and S11 against frequency at the highest-gain code at tt, transistors and
-model, from the same run.
+model, from the same run. The model's noise figure reads 0.04 dB above the transistors' at
+the tone and up to 0.1 dB at 1.8 GHz.
 
 Mismatch
 --------

@@ -9,13 +9,18 @@ that judge the mismatch runs. The calibration transients run on the schematic bl
 times as long, and on the joined extraction it now takes about 1.05 times as long (see
 "Own extraction against signoff's"). The other runs use the extracted core and bank, as
 signoff/holdtune.toml does, except those of the detector, the comparator and the decision,
-which are not drawn. All figures below are from the runs of 2026-12-24. The core
-transient, stability margin, crossings, extraction and core-rc runs were made on the drawn
-core with its gate feeds of both ends (doc/design_notes.rst, "Gate feeds under
-resistance") and the joined extraction; the calibration runs hold the core's schematic,
-which that change did not touch. Every run that holds the bank was made again after its
-unit was cut to 8.7 µm. The detector, decision and comparator runs hold no bank and were
-not.
+which are not drawn. The runs of detector, decide, decide-mismatch, lose-bias, offset-limit, crossings,
+crossings-cal, hold-start, supply-steps, power-up, offset-samples and psrr-mismatch were made
+on 2026-12-24 and 2026-12-25 with the lose-bias capacitor at the rules' least MIM (2.1 fF),
+as built; each file gives its date. The comp-corners, core-transient, stability-margin,
+extraction and core-rc runs were made on 2026-12-24 with the 4.6 fF capacitor before it,
+and were not made again: the comparator, the amplifier and the bank that they measure do
+not hold it, and the calibrations of the extraction run (tt and ss_hot on three netlists)
+compare the netlists with one another, each with the same detector. The core transient,
+stability margin, crossings, extraction and core-rc runs were made on the drawn core with
+its gate feeds of both ends (doc/design_notes.rst, "Gate feeds under resistance") and the
+joined extraction; the calibration runs hold the core's schematic, which that change did
+not touch.
 
 ## Detector
 
@@ -99,7 +104,7 @@ ff_hot_wcs, against a win.
 
 | Threshold moved by (mV) | -3.00 | -2.00 | -1.50 | -1.00 | -0.50 | 0 (as built) | +1.00 | +2.00 | +2.50 |
 |---|---|---|---|---|---|---|---|---|---|
-| worst loss (dB) | 1.415 | 0.813 | 0.615 | 0.478 | 0.543 | 0.582 | 0.665 | 0.967 | 0.967 |
+| worst loss (dB) | 1.514 | 0.789 | 0.615 | 0.478 | 0.543 | 0.582 | 0.665 | 0.967 | 0.967 |
 
 The build, with the rules' least MIM as the lose-bias capacitor, gives 0.58 dB, worst at
 ff_hot_low. The least, 0.48 dB, lies 1 mV lower, where the capacitor would have to be half
@@ -316,6 +321,8 @@ corner to every printed digit, so one line stands for both.
 | ss_cold | schematic | 5 | 25.806 | 0.8015 | -15.164 | 1.0036 | 1.0023 | 9.461 | 1.485 |
 | ff_cold | joined, stock | 11 | 25.395 | 0.8275 | -14.232 | 1.0039 | 1.0036 | 8.236 | 1.348 |
 | ff_cold | schematic | 12 | 25.976 | 0.7895 | -15.178 | 1.0044 | 1.0050 | 9.182 | 1.439 |
+
+The calibrations below were made with the 4.6 fF lose capacitor before the least MIM.
 
 | Calibration | Code | Gain (dB) | Best code's gain (dB) | Code loss (dB) | Cycles | Transient (s) |
 |---|---|---|---|---|---|---|
