@@ -175,13 +175,14 @@ after code 7's sample closes and before code 8 is compared, at tt.
 
 | Disturbance | Code | Loss (dB) | Cycles |
 |---|---|---|---|
-| +10 mV step | 6 | 0.50 | 52 |
-| -10 mV step | 6 | 0.50 | 52 |
-| +20 mV ramp | 6 | 0.50 | 52 |
-| -20 mV ramp | 6 | 0.50 | 52 |
+| +10 mV step | 7 | 0.075 | 52 |
+| -10 mV step | 7 | 0.075 | 52 |
+| +20 mV ramp | 7 | 0.075 | 52 |
+| -20 mV ramp | 7 | 0.075 | 52 |
 
 The hold capacitors return to VDD, so both held levels move with venv, and no decision
-changes.
+changes: every run ends on code 7, as the undisturbed runs of `make hold-start` on the same
+schematic blocks.
 
 ## Calibration from power-up
 
@@ -212,6 +213,16 @@ code 4, its best, with none (samples 6, 11, 14, 17 and 18), and a gain of 24.53 
 comparator offset is the largest in a win's favour and whose decision threshold is under
 zero, ends on its best code. With the 4.6 fF lose capacitor every sample had chosen code 3,
 with 0.347 to 0.367 dB.
+
+## Halves' mismatch for the model
+
+`make psrr-mismatch` runs the supply rejection's 30 mismatch samples at tt on the extracted
+core and bank, as the row supply_rejection does, and adds each sample's figures from its
+run log: the rejection, the supply's coupling into one side, and the halves' mismatch,
+100 |v(outp) - v(outn)| / |(v(outp) + v(outn))/2 - 1| for 1 V on VDD. scripts/halves_mismatch.py
+writes the largest, 1.60% on sample 4, with the mean (1.15%) and sigma (0.22%), to
+model/halves_mismatch.toml, which the model bench reads. Sample 4 is also the worst
+rejection, 64.65 dB; the model with that mismatch gives 64.7 dB at tt.
 
 ## Core transient
 
