@@ -329,6 +329,10 @@ worst residual about 3 mV lower. The capacitor is now the rules' least MIM squar
 which gives a threshold of 1.8 to 2.1 mV (``runs/decide.txt``) and a worst residual of
 0.58 dB in the model against 0.97 dB before; the scan on the new build puts the least worst a
 further 1 mV lower, at 0.48 dB, which would need half the least MIM (``runs/lose-bias.txt``).
+A second, smaller MIM on the best hold driven by the same lose edge cannot take the
+difference: the best hold samples in the cycle after a win, while lose is already low, so
+its step is undone at every comparison (``rtl/holdtune_cal.sv``). Larger holds would halve
+the step but, by estimate, settle in 12 ns at ss_hot against the 10 ns track.
 
 Droop read with stand-in gates
 ------------------------------
