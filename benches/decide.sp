@@ -43,12 +43,15 @@ save xdetector.venv win
 
 * bisection on the new tone, from 0.5 dB below the best one to 1 dB above it, so that a
 * threshold under zero, on a sample whose offset favours a win, is found too
+* If the comparator still loses 1 dB above, the bracket moves up by 6 dB, at most three
+* times, so that a lose bias far beyond the design's is measured as well.
 let low = 0.9441
 let high = 1.122
 let lowgap = 0
 let highgap = 0
 let checks = 0
 let step = 0
+let moves = 0
 while step < 11
   if step = 0
     let ratio = low
@@ -82,8 +85,18 @@ while step < 11
     let lowgap = gap
   else
     if step = 1
-      let checks = checks + won
-      let highgap = gap
+      if won
+        let checks = checks + 1
+        let highgap = gap
+      else
+        if moves < 3
+          let low = high
+          let lowgap = gap
+          let high = 2 * high
+          let moves = moves + 1
+          let step = 0
+        end
+      end
     else
       if won
         let high = ratio
@@ -102,7 +115,7 @@ if checks = 2
   let threshold_mv = (lowgap + highgap) / 2
   print threshold_mv
 else
-  echo "the comparator did not lose at -0.5 dB and win at 1 dB, so no threshold is given"
+  echo "the comparator did not lose at -0.5 dB and win at 19 dB or below, so no threshold is given"
 end
 .endc
 .end

@@ -354,4 +354,9 @@ threshold above zero, as the 4.6 fF lose bias gave on every sample. With the lea
 the comparator on mismatch sample 18 already won at 0 dB at ss_hot and ff_cold, and the deck
 printed no threshold, so the row decide_mismatch was not measured on those samples. The
 bisection now starts 0.5 dB below the best tone (about -6 mV), with one more step so the
-resolution stays near 0.04 mV; at tt the threshold moved from 1.937 to 1.953 mV.
+resolution stays near 0.04 mV; at tt the threshold moved from 1.937 to 1.953 mV. The
+planted lose-bias capacitor a hundred times too large then left the model bench with no
+threshold at all, since its step of about 160 mV needs far more than 1 dB, and the bench
+stopped with an error rather than failing the residual row. When the comparator still loses
+1 dB above, the bracket now moves up by 6 dB, at most three times: the fault reads 162 mV
+at tt, and the nominal runs take the same steps as before.
