@@ -168,7 +168,7 @@ the source of the figure. Rows with samples give the worst sample. A row stated 
 has no figure at the other corners. The logic's rows are judged in digital simulation and
 the flow's by static timing at the slow and fast Liberty corners, so they stand under tt.
 The table is written by ``scripts/datasheet_table.py`` from the ``values.csv`` of each
-configuration's ``signoff run`` in ``.ci/run``, in a fresh clone on 2026-12-24.
+configuration's ``signoff run`` in ``.ci/run``, in a fresh clone on 2026-12-25.
 
 .. include:: datasheet_rows.rst
 
@@ -258,8 +258,14 @@ transient at the same corner beside the model's.
 
 The model's gain agrees with the transistors' within 0.03 to 0.06 dB at every code at the
 corners and crossings (``make lose-bias``, ``runs/lose-bias.txt``); the worst code is code 0
-or 15, at the ends of the bank. Its noise figure reads up to 0.04 dB above the
-transistors', and its S11 within 0.2 dB.
+or 15, at the ends of the bank. Its noise figure reads up to 0.05 dB above the
+transistors', and its S11 within 0.21 dB. The cal transient ends one code below the model's
+choice at tt, ss_cold and ff_cold, 0.14 to 0.24 dB from the best code where the model's
+choice is within 0.01 dB: near the peak the transient's held levels of neighbouring codes
+lie closer than the model's detector transfer puts them (at tt code 6 tracks 1.77 mV above
+code 5 in the transient, 2.3 mV in the model, against a threshold of 1.95 mV). The
+difference, about 0.5 mV, was not traced apart; it lies well inside the ±4 mV of offset
+that the residual sweeps.
 
 What an offset at the limit can do: with the threshold at 1.8 to 2.1 mV, an offset of
 +4 mV in a win's favour lets a code whose level is up to about 2 mV (0.15 dB at 13 to

@@ -1,4 +1,4 @@
-.. written by scripts/datasheet_table.py from the values.csv of each configuration's signoff run, 2026-12-24
+.. written by scripts/datasheet_table.py from the values.csv of each configuration's signoff run, 2026-12-25
 
 ``signoff/holdtune.toml``
 
@@ -31,19 +31,19 @@
      - core and bank extracted, the rest schematic
    * - gain
      - ≥ 20 dB
-     - 24.91
-     - 23.96
+     - 24.75
+     - 24.39
      - 25.1
-     - 25.39
-     - 3.962 dB
+     - 25.16
+     - 4.394 dB
      - core and bank extracted, the rest schematic
    * - code_loss
      - ≤ 1 dB
-     - 0
-     - 0.515
+     - 0.171
+     - 0.084
      - 0.142
-     - 0.009
-     - 0.485 dB
+     - 0.24
+     - 0.76 dB
      - core and bank extracted, the rest schematic
    * - power
      - ≤ 16 mW
@@ -51,7 +51,7 @@
      -
      -
      -
-     - 5.3 mW
+     - 5.297 mW
      - core and bank extracted, the rest schematic
    * - noise_figure
      - ≤ 4 dB
@@ -103,7 +103,7 @@
      - core and bank extracted, the rest schematic
    * - iip3
      - ≥ -12 dBm
-     - 3.64
+     - 3.641
      -
      -
      -
@@ -127,19 +127,19 @@
      - core and bank extracted, the rest schematic
    * - model_agreement
      - ≤ 1 dB
-     - 0.003
-     - 0.003
-     - 0.003
-     - 0.004
-     - 0.996 dB
+     - 0.046
+     - 0.055
+     - 0.049
+     - 0.032
+     - 0.945 dB
      - model
    * - calibration_residual
      - ≤ 1 dB
-     - 0.714
-     - 0.739
-     - 0.548
-     - 0.585
-     - 0.261 dB
+     - 0.516
+     - 0.543
+     - 0.441
+     - 0.497
+     - 0.457 dB
      - model
    * - logic_bench
      - ≤ 0
@@ -189,6 +189,14 @@
      - 2.762e-06
      - 0.04999 dB
      - core and bank extracted, the rest schematic
+   * - model_tolerance
+     - ≤ 0.2 dB
+     - 0.046
+     - 0.055
+     - 0.049
+     - 0.032
+     - 0.145 dB
+     - model
 
 ``signoff/lna_core.toml``
 
@@ -225,7 +233,7 @@
      - -12.73
      - -13.47
      - -14.36
-     - 5.729 dB
+     - 5.73 dB
      - extracted
    * - core_stability
      - ≥ 1

@@ -31,7 +31,7 @@ every corner and crossing (runs/offset-limit.txt).
 ## Results
 
 Figures from the `signoff run` of each configuration in a fresh clone by `.ci/run` on
-2026-12-24 (19:06 UTC). In the whole circuit the core and the bank are extracted from their
+2026-12-25 (01:28 UTC). In the whole circuit the core and the bank are extracted from their
 layouts with capacitance only, each drawn device's fingers joined by m, and the drawn core
 alone (lna_core) is extracted with resistance too. The bias, detector and comparator are
 schematics with estimated wire loads. Each
@@ -41,8 +41,8 @@ stated at tt, and the Where column names the corner of the worst figure.
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
 | Calibration, cycles after reset release | ≤ 64 | 52 | every corner | cal |
-| Gain at 2.4 GHz after calibration | ≥ 20 dB | 23.96 dB (23.96 to 25.39) | ss_hot | cal |
-| Code loss against the best code | ≤ 1 dB | 0.52 dB | ss_hot | cal |
+| Gain at 2.4 GHz after calibration | ≥ 20 dB | 24.39 dB (24.39 to 25.16) | ss_hot | cal |
+| Code loss against the best code | ≤ 1 dB | 0.24 dB | ff_cold | cal |
 | Supply power | ≤ 16 mW | 10.70 mW | tt | cal |
 | Noise figure, source at 290 K | ≤ 4 dB | 1.34 dB | ss_hot | lna |
 | Noise figure, typical (stretch) | ≤ 3 dB | 1.09 dB | tt | lna |
@@ -59,24 +59,26 @@ stated at tt, and the Where column names the corner of the worst figure.
 | Core stability, least μ, drawn core alone with resistance (lna_core, own row) | ≥ 1 | 1.0029 | ss_cold | core |
 | Tuning range, drawn bank alone (cap_bank) | ≥ 8% | 8.73% | ff_cold | bank |
 | Tuning step, drawn bank alone (cap_bank, own row) | ≤ 1.5% | 1.485% | ss_cold | bank |
-| Model against transistors, gain at 2.4 GHz, every code | ≤ 1 dB | 0.004 dB | ff_cold | model |
-| Calibration residual, 200 tank shifts, model | ≤ 1 dB | 0.74 dB | ss_hot | model |
+| Model against transistors, gain at 2.4 GHz, every code | ≤ 1 dB | 0.055 dB | ss_hot | model |
+| Model against transistors, the model's own tolerance (own row) | ≤ 0.2 dB | 0.055 dB | ss_hot | model |
+| Calibration residual, 200 tank shifts, offset within ±4 mV, model | ≤ 1 dB | 0.54 dB | ss_hot | model |
 | Logic testbench, failed checks over 191 cases | 0 | 0 | | logic |
 | Logic reset test, unknown outputs | 0 | 0 | | logic |
 | Logic flow, detailed-route violations | 0 | 0 | | flow |
 | Logic flow, worst slack at the slow Liberty corner | ≥ 0 ns | 0.336 ns (setup, from win) | slow | flow |
 | Logic flow, worst slack at the fast Liberty corner | ≥ 0 ns | 0.133 ns (hold) | fast | flow |
 
-The chosen codes were 6, 1, 2 and 10 at tt, ss_hot, ss_cold and ff_cold, within 0.52 dB of
-the best code at each. The supply rejection's samples run on the joined netlists, which
+The chosen codes were 5, 2, 2 and 9 at tt, ss_hot, ss_cold and ff_cold, within 0.24 dB of
+the best code at each; the model chose 6, 2, 3 and 10 (doc/datasheet.rst, Model). The supply rejection's samples run on the joined netlists, which
 give the m copies of a device one draw of width and length and so overstate the halves'
 mismatch: the stock extraction's worst sample reads 66.0 dB (runs/extraction.txt). Every configuration ends SIGNOFF PASS. Both drawn blocks pass the
 kit's DRC with no error and match their schematics in LVS, and layout/rules.py finds no
 LU.b or wide-metal spacing violation on either. The four planted faults are caught: the
 inverted comparator output fails calibration_typical (the search never ends on a code
 within 1 dB of the best, so no cycle count is printed), a lose-bias capacitor entered ten
-times too wide fails the model's calibration_residual (5.5 to 8.2 dB), a logic that stores
-no code after code 0 fails logic_bench (1914 failed checks), and a missing via on the
+times too wide fails the model's calibration_residual (5.5 to 8.2 dB, with a decision
+threshold of 155 to 166 mV), a logic that stores no code after code 0 fails logic_bench
+(1947 failed checks), and a missing via on the
 core's cascode gate feed fails LVS. The inverted comparator was also tried on the comp
 deck: there it leaves the decision-time measure with nothing to find, so the run is void
 rather than a failed row, and the fault stays on the calibration, which the joined
@@ -158,7 +160,10 @@ layout` writes the drawn blocks' GDS to build/layout, and `make rules` measures 
 latch-up rule LU.b and the wide-metal spacing rules on them with layout/rules.py. `make
 model`, `make logic` and `make flow` run the model bench at tt, the logic's testbench and
 reset test, and the logic's flow, each on its own. `make plots` remakes the datasheet's
-plots in doc/ from a model bench run at tt and the drawn blocks' GDS.
+plots in doc/ from a model bench run at tt and the drawn blocks' GDS, and `make
+doc/datasheet_rows.rst doc/datasheet_model.rst` rewrites the datasheet's tables of rows and
+of the model from the last `make test`'s signoff runs (scripts/datasheet_table.py and
+scripts/model_table.py).
 
 | Configuration | Kind | Blocks | Rows |
 |---|---|---|---|
@@ -252,19 +257,18 @@ use the flow's one nominal parasitic extraction, because the platform's extracti
 have only one corner.
 
 Wall time of each bench run (one ngspice thread each), read from the run folders of the
-same `.ci/run`, with up to 8 runs at a time on 8 cores: cal 6.3 to 6.6 min per corner on
-the joined extraction, lna 8 to 10 s, psrr 7 to 11 s per sample and comp 24 to 33 s per
-sample (30 samples each), iip3 2.1 min, model 53 to 58 s per corner, logic 13 s and flow
-1 min 55 s; the core deck of lna_core on its resistive extraction 48 to 288 s per corner,
-and the bank deck of cap_bank 18 to 31 s. The planted faults of holdtune took 6.7 min
+same `.ci/run`, with up to 8 runs at a time on 8 cores: cal 6.3 to 6.9 min per corner on
+the joined extraction, lna 10 to 12 s, psrr 7 to 11 s per sample and comp 25 to 30 s per
+sample (30 samples each), iip3 2.3 min, model 131 to 135 s per corner, logic 12 s and flow
+2 min; the core deck of lna_core on its resistive extraction 35 to 167 s per corner, and
+the bank deck of cap_bank 15 to 35 s. The planted faults of holdtune took 5.7 min
 together, nearly all of it the comparator fault's rerun of cal at tt. `make cal` took
-about 8 minutes (its transient 417 s), and `make test` 17 minutes, of which the signoff
-runs took 16.7. In all, `.ci/run` took 24 min 41 s of wall time in a fresh clone of commit
-4dfe72e with an empty HOME and the machine otherwise idle, within the 30 minutes that CI
-aims at. With each finger its own transistor, the calibration transient had taken 25 to
-27 min a corner and CI 56 min (doc/design_notes.rst, "Calibration transient on the
-extracted blocks"). The recorded calibration runs take about 5 min each on the schematic
-blocks.
+about 7 minutes (its transient 367 s), and `make test` 16 minutes, nearly all of it the
+signoff runs. In all, `.ci/run` took 23 min 3 s of wall time in a fresh clone with an empty
+HOME and the machine otherwise idle, within the 30 minutes that CI aims at. With each
+finger its own transistor, the calibration transient had taken 25 to 27 min a corner and CI
+56 min (doc/design_notes.rst, "Calibration transient on the extracted blocks"). The
+recorded calibration runs take about 5 to 7 min each on the schematic blocks.
 
 ## Documents
 
