@@ -208,29 +208,42 @@ def read_core(folder):
     return frequency, cores
 
 
+def noise_terminations(frequency):
+    """The core_noise deck's gate terminations, as admittances: short, open, 50 ohm and 3.3 nH."""
+    omega = 2 * np.pi * np.asarray(frequency)
+    return {"short": 1e6, "open": 0.0, "resistor": 1 / 50, "inductor": 1 / (1j * omega * 3.3157e-9)}
+
+
+def noise_transfers(core, frequency, admittance):
+    """z_d and z_g from the drain and gate noise currents to the output, for one gate termination.
+
+    The input is open, the source at ground and the output on 1 ohm, as in the core_noise deck.
+    """
+    network = holdtune.Network(frequency, holdtune.NODES["differential"])
+    core.stamp(network)
+    network.admittance("input", None, 1e-12)
+    network.admittance("source", None, 1e6)
+    network.admittance("gate", None, admittance + 1e-12)
+    network.admittance("out", None, 1.0)
+    impedances = network.impedances()
+    out, index = network.index["out"], network.index
+    drain = impedances[:, out, index["mid"]] - impedances[:, out, index["source"]]
+    gate = impedances[:, out, index["gate"]] - impedances[:, out, index["source"]]
+    return drain, gate
+
+
 def read_core_noise(folder, frequency, core):
     """Drain and induced gate noise of the input device from the output's noise on four gate terminations.
 
     With the input open, the source at ground and the output on 1 ohm, each termination gives
     |v_o|^2 = |z_d|^2 S_d + |z_g|^2 S_g + 2 Re(z_g z_d*) Re S_gd - 2 Im(z_g z_d*) Im S_gd.
     """
-    omega = 2 * np.pi * frequency
-    terminations = {"short": 1e6, "open": 0.0, "resistor": 1 / 50, "inductor": 1 / (1j * omega * 3.3157e-9)}
     rows, measured = [], []
-    for name, admittance in terminations.items():
+    for name, admittance in noise_terminations(frequency).items():
         table = read_table(folder / f"core_noise_{name}.txt", 2)
         if not np.allclose(table[:, 0], frequency):
             raise MeasureError(f"core_noise_{name}.txt does not match the core's sweep")
-        network = holdtune.Network(frequency, holdtune.NODES["differential"])
-        core.stamp(network)
-        network.admittance("input", None, 1e-12)
-        network.admittance("source", None, 1e6)
-        network.admittance("gate", None, admittance + 1e-12)
-        network.admittance("out", None, 1.0)
-        impedances = network.impedances()
-        out = network.index["out"]
-        drain = impedances[:, out, network.index["mid"]] - impedances[:, out, network.index["source"]]
-        gate = impedances[:, out, network.index["gate"]] - impedances[:, out, network.index["source"]]
+        drain, gate = noise_transfers(core, frequency, admittance)
         cross = gate * np.conj(drain)
         rows.append(np.stack([np.abs(drain) ** 2, np.abs(gate) ** 2, 2 * cross.real, -2 * cross.imag], axis=1))
         measured.append(table[:, 1] ** 2)

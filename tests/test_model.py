@@ -84,19 +84,8 @@ def test_core_noise_from_four_terminations(tmp_path):
     core = synthetic_core("differential")
     frequency = np.linspace(1.8e9, 3.0e9, 5)
     drain, gate, correlation = 1e-22, 4e-24, 5e-24 - 6e-24j
-    omega = 2 * np.pi * frequency
-    terminations = {"short": 1e6, "open": 0.0, "resistor": 1 / 50, "inductor": 1 / (1j * omega * 3.3157e-9)}
-    for name, admittance in terminations.items():
-        network = holdtune.Network(frequency, holdtune.NODES["differential"])
-        core.stamp(network)
-        network.admittance("input", None, 1e-12)
-        network.admittance("source", None, 1e6)
-        network.admittance("gate", None, admittance + 1e-12)
-        network.admittance("out", None, 1.0)
-        z = network.impedances()
-        out, index = network.index["out"], network.index
-        z_d = z[:, out, index["mid"]] - z[:, out, index["source"]]
-        z_g = z[:, out, index["gate"]] - z[:, out, index["source"]]
+    for name, admittance in model_bench.noise_terminations(frequency).items():
+        z_d, z_g = model_bench.noise_transfers(core, frequency, admittance)
         power = np.abs(z_d) ** 2 * drain + np.abs(z_g) ** 2 * gate + 2 * np.real(z_g * np.conj(z_d) * correlation)
         np.savetxt(tmp_path / f"core_noise_{name}.txt", np.column_stack([frequency, np.sqrt(power)]))
     found = model_bench.read_core_noise(tmp_path, frequency, core)
