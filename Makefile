@@ -129,7 +129,8 @@ define record
 	  | tee runs/$@.txt
 endef
 
-recorded: extraction detector decide lose-bias offset-limit hold-start supply-steps power-up offset-samples decide-mismatch comp-corners \
+recorded: extraction detector decide lose-bias offset-limit psrr-mismatch hold-start supply-steps power-up offset-samples \
+	decide-mismatch comp-corners \
 	core-transient crossings crossings-cal stability-margin core-rc
 
 # the joined netlists against signoff's own extraction and the schematic: the small-signal
