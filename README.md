@@ -31,7 +31,7 @@ every corner and crossing (runs/offset-limit.txt).
 ## Results
 
 Figures from the `signoff run` of each configuration in a fresh clone by `.ci/run` on
-2026-12-25 (01:28 UTC). In the whole circuit the core and the bank are extracted from their
+2026-12-25 (01:56 UTC). In the whole circuit the core and the bank are extracted from their
 layouts with capacitance only, each drawn device's fingers joined by m, and the drawn core
 alone (lna_core) is extracted with resistance too. The bias, detector and comparator are
 schematics with estimated wire loads. Each
@@ -257,15 +257,16 @@ use the flow's one nominal parasitic extraction, because the platform's extracti
 have only one corner.
 
 Wall time of each bench run (one ngspice thread each), read from the run folders of the
-same `.ci/run`, with up to 8 runs at a time on 8 cores: cal 6.3 to 6.9 min per corner on
-the joined extraction, lna 10 to 12 s, psrr 7 to 11 s per sample and comp 25 to 30 s per
-sample (30 samples each), iip3 2.3 min, model 131 to 135 s per corner, logic 12 s and flow
-2 min; the core deck of lna_core on its resistive extraction 35 to 167 s per corner, and
-the bank deck of cap_bank 15 to 35 s. The planted faults of holdtune took 5.7 min
+same `.ci/run`, with up to 8 runs at a time on 8 cores: cal 7.0 to 7.6 min per corner on
+the joined extraction, lna 10 to 13 s, psrr 8 to 11 s per sample and comp 27 to 35 s per
+sample (30 samples each), iip3 2.6 min, model 157 to 169 s per corner, logic 13 s and flow
+2.7 min; the core deck of lna_core on its resistive extraction 56 to 249 s per corner, and
+the bank deck of cap_bank 17 to 24 s. The planted faults of holdtune took 6.6 min
 together, nearly all of it the comparator fault's rerun of cal at tt. `make cal` took
-about 7 minutes (its transient 367 s), and `make test` 16 minutes, nearly all of it the
-signoff runs. In all, `.ci/run` took 23 min 3 s of wall time in a fresh clone with an empty
-HOME and the machine otherwise idle, within the 30 minutes that CI aims at. With each
+about 7 minutes (its transient 350 s), and `make test` 19 minutes, nearly all of it the
+signoff runs. In all, `.ci/run` took 25 min 11 s of wall time in a fresh clone of commit
+c978695 with an empty HOME and the machine otherwise idle, within the 30 minutes that CI
+aims at; the run before it, on the same circuits and benches, took 23 min 3 s. With each
 finger its own transistor, the calibration transient had taken 25 to 27 min a corner and CI
 56 min (doc/design_notes.rst, "Calibration transient on the extracted blocks"). The
 recorded calibration runs take about 5 to 7 min each on the schematic blocks.
