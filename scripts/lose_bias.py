@@ -27,6 +27,23 @@ def temperature(folder):
     return float(match.group(1)) + 273.15
 
 
+def scan(corners, shifts, steps_mv=STEPS_MV):
+    """Each step's losses at every corner, and the least of the corners' worst with its step.
+
+    corners holds (name, model, table) with each model's residual over the tank shifts and the
+    bench's offsets, the threshold moved by the step.
+    """
+    rows = []
+    for step in steps_mv:
+        losses = [model.residual(shifts, model_bench.OFFSETS_V, model.detector.threshold + step * 1e-3, table)[0]
+                  for _, model, table in corners]
+        rows.append((step, losses))
+    if not rows or not corners:
+        raise MeasureError("no corner or no step to scan")
+    least = min((max(losses), step) for step, losses in rows)
+    return rows, least
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", type=pathlib.Path, nargs="+", help="model bench run folders, one a corner")
@@ -41,15 +58,10 @@ def main():
               f"droop {1e3 * model.detector.droop * model_bench.SEARCH_TIME:.3f} mV a search")
 
     print("change (mV)  " + "  ".join(f"{name:>11}" for name, _, _ in corners) + "        worst")
-    results = []
-    for step in STEPS_MV:
-        losses = [model.residual(shifts, model_bench.OFFSETS_V, model.detector.threshold + step * 1e-3, table)[0]
-                  for _, model, table in corners]
-        results.append((max(losses), step))
-        print(f"{step:+11.2f}  " + "  ".join(f"{loss:11.3f}" for loss in losses) + f"  {max(losses):11.3f}")
-    worst, step = min(results)
+    rows, (worst, step) = scan(corners, shifts)
+    for step_mv, losses in rows:
+        print(f"{step_mv:+11.2f}  " + "  ".join(f"{loss:11.3f}" for loss in losses) + f"  {max(losses):11.3f}")
     print(f"least worst loss {worst:.3f} dB with the threshold moved by {step:+.2f} mV")
-
 
 if __name__ == "__main__":
     try:
