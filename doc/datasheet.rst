@@ -240,8 +240,9 @@ Every parameter comes from a block run at the same corner in the model bench
 and the middle node probed, fitted element by element to Kirchhoff's law at every node
 (``benches/model/core.sp``), its noise (``benches/model/core_noise.sp``), the bank at each
 code, the coils, the mixer and detector loads and the bias feeds (``benches/model/parts.sp``),
-the droop, the decide deck and the detector's transfer. The whole circuit on transistors is
-run only to be compared with: its AC gain at 2.4 GHz at every code against the model's
+the droop, the decide deck and the detector's transfer on a ladder of tone levels
+(``benches/model/detector.sp``). The whole circuit on transistors
+(``benches/model/reference.sp`` and ``reference_noise.sp``) is run only to be compared with: its AC gain at 2.4 GHz at every code against the model's
 (rows model_agreement and the project's own model_tolerance of 0.2 dB), its noise figure,
 S11 and supply coupling beside the model's. A wrong part shows: on the saved block data at
 tt in ``tests/cases/model_tt``, a source coil 30% off moves the model's gain by 0.79 dB, a

@@ -14,14 +14,9 @@ from scipy import constants
 from scipy.interpolate import PchipInterpolator
 
 TONE_HZ = 2.4e9
-TONE_DBM = -25.0
 SOURCE_OHM = 50.0
 BOLTZMANN = constants.k
 T0 = 290.0
-
-# open-circuit peak voltage of the unbalanced source, and of each side behind the ideal balun
-TONE_EMF = np.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (TONE_DBM / 10))
-SIDE_EMF = TONE_EMF / np.sqrt(2)
 
 # search timing: three 10 ns cycles a code, the comparator firing half a cycle after the new hold
 CODE_TIME = 30e-9
@@ -77,18 +72,9 @@ def elements(mode):
     return capacitors, dict(CONDUCTANCES), transconductors
 
 
-def voltage_ratio(decibels):
-    return 10 ** (np.asarray(decibels) / 20)
-
-
 def gain_from_side(ratio):
     """Differential output over the unbalanced source's available voltage, from one side's v_out / E_side."""
     return 20 * np.log10(2 * np.sqrt(2) * np.abs(ratio))
-
-
-def side_amplitude(gain_db):
-    """Peak tone on each output for a given gain at -25 dBm."""
-    return SIDE_EMF * voltage_ratio(gain_db) / (2 * np.sqrt(2))
 
 
 def series_admittance(frequency, inductance, resistance):

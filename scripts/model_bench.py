@@ -16,7 +16,6 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import holdtune  # noqa: E402
 
-SWEEP = (1.8e9, 3.0e9, 49)
 TONE_HZ = holdtune.TONE_HZ
 SHIFTS = 200
 SEED = 2024
@@ -34,16 +33,10 @@ PAD_F = 80e-15
 # wiring of each gate feed, the top level's estimate
 GATE_WIRE_F = 10e-15
 
-# tone levels for the detector's transfer, as gains from 16 to 32 dB
+# the ladder of benches/model/detector.sp: gains from 16 to 32 dB, 20 ns each from 50 ns
 DETECTOR_GAINS_DB = np.arange(16.0, 33.0, 2.0)
 WINDOW = 20e-9
 DETECTOR_START = 50e-9
-FLOOR_DB = 24.0
-
-
-def sweep_line(kind="ac"):
-    start, stop, points = SWEEP
-    return f"{kind} lin {points} {start} {stop}"
 
 
 def header(environment):
@@ -61,115 +54,6 @@ def block_deck(environment, name):
     title, _, body = path.read_text().partition("\n")
     body = body.replace(".include benches/", f'.include {ROOT}/benches/')
     return f"{title}\n{header(environment)}\n{body}"
-
-def reference_deck(environment):
-    """The whole circuit on transistors at every code, gain over the sweep."""
-    return f"""model: transistor reference
-{header(environment)}
-.include "{ROOT}/benches/codes.inc"
-vdd vdd 0 dc {{vdd}} ac 0
-xss sourcep sourcen code0 code1 code2 code3 outp outn vdd small_signal
-vsp sourcep 0 dc 0 ac 0.70710678
-vsn sourcen 0 dc 0 ac 0.70710678 180
-
-.control
-set num_threads=1
-save outp outn
-set code = 0
-repeat 16
-  alterparam code = $code
-  reset
-  {sweep_line()}
-  wrdata reference_{{$code}}.txt v(outp) v(outn)
-  alter vsp acmag=0
-  alter vsn acmag=0
-  alter vdd acmag=1
-  ac lin 1 {TONE_HZ} {TONE_HZ}
-  wrdata reference_supply_{{$code}}.txt v(outp) v(outn)
-  alter vdd acmag=0
-  alter vsp acmag=0.70710678
-  alter vsn acmag=0.70710678
-  destroy all
-  let next = $code + 1
-  set code = "$&next"
-end
-.endc
-.end
-"""
-
-
-def reference_noise_deck(environment, code):
-    """Noise figure and S11 of the whole circuit on transistors over the sweep, by the lna bench's recipe."""
-    return f"""model: transistor noise figure and match
-{header(environment)}
-.include "{ROOT}/benches/codes.inc"
-vdd vdd 0 dc {{vdd}}
-xss sourcep sourcen code0 code1 code2 code3 outp outn vdd small_signal
-vsp sourcep 0 dc 0 ac 0.70710678
-vsn sourcen 0 dc 0 ac 0.70710678 180
-
-.control
-set num_threads=1
-alterparam code = {code}
-reset
-{sweep_line("noise v(outp,outn) vsp")}
-setplot noise1
-let gain_plus = onoise_spectrum / inoise_spectrum
-let output_noise = onoise_spectrum
-{sweep_line("noise v(outp,outn) vsn")}
-setplot noise3
-let gain_minus = onoise_spectrum / inoise_spectrum
-let source_noise = 4 * 1.380649e-23 * 290 * 50 * (noise1.gain_plus^2 + gain_minus^2)
-let figure = 10 * log10(1 + noise1.output_noise^2 / source_noise)
-wrdata reference_noise.txt figure
-{sweep_line()}
-let vport = v(xss.xsource.gp) - v(xss.xsource.gn)
-let s11 = db(vport / 0.70710678 - 1)
-wrdata reference_match.txt s11
-.endc
-.end
-"""
-
-
-def detector_deck(environment):
-    """Envelope level against gain on a ladder of tone levels."""
-    floor = holdtune.side_amplitude(FLOOR_DB)
-    points = [f"0 {floor:.6e} {DETECTOR_START - WINDOW:.4e} {floor:.6e}"]
-    # the first level twice, because the step down to it is the slowest
-    for index, gain in enumerate([DETECTOR_GAINS_DB[0], *DETECTOR_GAINS_DB]):
-        start = DETECTOR_START + (index - 1) * WINDOW
-        amplitude = holdtune.side_amplitude(gain)
-        points.append(f"{start:.4e} {amplitude:.6e} {start + WINDOW - 50e-12:.4e} {amplitude:.6e}")
-    end = DETECTOR_START + len(DETECTOR_GAINS_DB) * WINDOW
-    return f"""model: detector transfer
-{header(environment)}
-vsupply vdd 0 {{vdd}}
-vamp amp 0 pwl({' '.join(points)})
-btonep tonep 0 v = vdd + v(amp)*sin(2*pi*{TONE_HZ}*time)
-btonen tonen 0 v = vdd - v(amp)*sin(2*pi*{TONE_HZ}*time)
-rtonep tonep outp 120
-rtonen tonen outn 120
-
-* both branches follow throughout
-vtrack track 0 dc {{vdd}}
-vsample sample 0 dc {{vdd}}
-
-iref vdd iref dc 100u
-xbias iref vgp vgn vcas vbdet vdd 0 bias
-xdetector outp outn vbdet track sample vnew vbest vdd 0 detector
-xcomparator vnew vbest 0 0 win vdd 0 comparator
-cwin win 0 10f
-
-.control
-set num_threads=1
-save vnew vbest
-tran 5p {end:.4e} 0 10p
-linearize
-wrdata detector_levels.txt vnew vbest
-.endc
-.end
-"""
-
 
 def complex_columns(path, count):
     """wrdata of complex vectors: frequency, then real and imaginary parts, each vector with its own scale."""
@@ -380,11 +264,11 @@ def main():
     # block runs
     for name in ("core", "core_noise", "parts", "droop"):
         ngspice(folder, name, block_deck(environment, f"model/{name}.sp"))
-    ngspice(folder, "detector", detector_deck(environment))
+    ngspice(folder, "detector", block_deck(environment, "model/detector.sp"))
     ngspice(folder, "decide", block_deck(environment, "decide.sp"))
     model = build(folder, float(environment["SIGNOFF_TEMP"]) + 273.15)
 
-    ngspice(folder, "reference", reference_deck(environment))
+    ngspice(folder, "reference", block_deck(environment, "model/reference.sp"))
     reference, reference_supply = read_reference(folder, model.frequency)
     tone = int(np.argmin(np.abs(model.frequency - TONE_HZ)))
 
@@ -450,26 +334,30 @@ def main():
     print(f"output_ff = {1e15 * output[tone].imag / omega:.1f}")
     print(f"tank_kohm = {1e-3 / parts.tank(TONE_HZ, best).real:.3f}")
 
-    # noise, match and supply at the best code
+    # supply at the model's highest-gain code, noise and match at the transistors', which the
+    # reference noise deck finds as the lna deck does
     channel = (model.frequency >= 2.4e9 - 1) & (model.frequency <= 2.5e9 + 1)
-    print(f"model_nf_db = {model.noise_figure_db(best)[tone]:.3f}")
-    print(f"model_s11_db = {model.s11_db(best)[channel].max():.3f}")
     print(f"model_supply_side_db = {20 * np.log10(np.abs(model.supply_side(best))):.3f}")
     print(f"transistor_supply_side_db = {20 * np.log10(reference_supply[best]):.3f}")
     print(f"halves_mismatch_pct = {100 * model.mismatch:.3f}")
     print(f"model_rejection_db = {model.supply_rejection_db(best):.3f}")
 
-    ngspice(folder, "reference_noise", reference_noise_deck(environment, best))
+    ngspice(folder, "reference_noise", block_deck(environment, "model/reference_noise.sp"))
+    compared = int(read_printed(folder, "reference_noise", "code"))
     noise = read_table(folder / "reference_noise.txt", 2)[:, 1]
     match = read_table(folder / "reference_match.txt", 2)[:, 1]
+    if noise.size != model.frequency.size or match.size != model.frequency.size:
+        raise MeasureError("the reference noise deck's sweep does not match the model's")
+    print(f"model_nf_db = {model.noise_figure_db(compared)[tone]:.3f}")
+    print(f"model_s11_db = {model.s11_db(compared)[channel].max():.3f}")
     print(f"transistor_nf_db = {noise[tone]:.3f}")
     print(f"transistor_s11_db = {match[channel].max():.3f}")
 
     curves = [model.frequency] + [model.gain_db(code) for code in range(16)] + list(reference)
-    curves += [model.noise_figure_db(best), noise, model.s11_db(best), match]
+    curves += [model.noise_figure_db(compared), noise, model.s11_db(compared), match]
     np.savetxt(folder / "model_curves.txt", np.array(curves).T, fmt="%.6g",
                header="frequency, model gain of codes 0 to 15, transistor gain of codes 0 to 15, "
-                      f"noise figure and s11 of model and transistors at code {best}")
+                      f"noise figure and s11 of model and transistors at code {compared}")
 
 
 if __name__ == "__main__":

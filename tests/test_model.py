@@ -20,11 +20,6 @@ def test_gain_from_side_ratio():
     assert holdtune.gain_from_side(-2.0) == pytest.approx(holdtune.gain_from_side(1.0) + 6.0206, abs=1e-3)
 
 
-def test_side_amplitude_at_the_gain_floor():
-    # 24 dB at -25 dBm puts 141 mV on each output
-    assert holdtune.side_amplitude(24.0) == pytest.approx(0.1412, abs=5e-4)
-
-
 # nodal equations
 
 def test_network_divider():
