@@ -31,7 +31,7 @@ every corner and crossing (runs/offset-limit.txt).
 ## Results
 
 Figures from the `signoff run` of each configuration in a fresh clone by `.ci/run` on
-2026-12-25 (01:56 UTC). In the whole circuit the core and the bank are extracted from their
+2026-12-25 (02:34 UTC). In the whole circuit the core and the bank are extracted from their
 layouts with capacitance only, each drawn device's fingers joined by m, and the drawn core
 alone (lna_core) is extracted with resistance too. The bias, detector and comparator are
 schematics with estimated wire loads. Each
@@ -257,18 +257,18 @@ use the flow's one nominal parasitic extraction, because the platform's extracti
 have only one corner.
 
 Wall time of each bench run (one ngspice thread each), read from the run folders of the
-same `.ci/run`, with up to 8 runs at a time on 8 cores: cal 7.0 to 7.6 min per corner on
-the joined extraction, lna 10 to 13 s, psrr 8 to 11 s per sample and comp 27 to 35 s per
-sample (30 samples each), iip3 2.6 min, model 157 to 169 s per corner, logic 13 s and flow
-2.7 min; the core deck of lna_core on its resistive extraction 56 to 249 s per corner, and
-the bank deck of cap_bank 17 to 24 s. The planted faults of holdtune took 6.6 min
+same `.ci/run`, with up to 8 runs at a time on 8 cores: cal 5.8 to 6.6 min per corner on
+the joined extraction, lna 7 to 9 s, psrr 6 to 8 s per sample and comp 26 to 43 s per
+sample (30 samples each), iip3 2.0 min, model 150 to 158 s per corner, logic 14 s and flow
+2.3 min; the core deck of lna_core on its resistive extraction 36 to 88 s per corner, and
+the bank deck of cap_bank 8 to 37 s. The planted faults of holdtune took 6.5 min
 together, nearly all of it the comparator fault's rerun of cal at tt. `make cal` took
-about 7 minutes (its transient 350 s), and `make test` 19 minutes, nearly all of it the
-signoff runs. In all, `.ci/run` took 25 min 11 s of wall time in a fresh clone of commit
-c978695 with an empty HOME and the machine otherwise idle, within the 30 minutes that CI
-aims at; the run before it, on the same circuits and benches, took 23 min 3 s. With each
-finger its own transistor, the calibration transient had taken 25 to 27 min a corner and CI
-56 min (doc/design_notes.rst, "Calibration transient on the extracted blocks"). The
+about 7 minutes (its transient 377 s), and `make test` 17 minutes, nearly all of it the
+signoff runs. In all, `.ci/run` took 24 min 12 s of wall time in a fresh clone of commit
+9ad21d6 with an empty HOME and the machine otherwise idle, within the 30 minutes that CI
+aims at; two runs before it, on the same circuits, took 23 min 3 s and 25 min 11 s. With
+each finger its own transistor, the calibration transient had taken 25 to 27 min a corner
+and CI 56 min (doc/design_notes.rst, "Calibration transient on the extracted blocks"). The
 recorded calibration runs take about 5 to 7 min each on the schematic blocks.
 
 ## Documents
