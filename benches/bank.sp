@@ -6,7 +6,7 @@ bank: tank resonance over the bank codes from the differential output impedance
 .include benches/codes.inc
 
 vdd vdd 0 dc {vdd}
-xss sourcep sourcen code0 code1 code2 code3 outp outn vdd small_signal
+xss sourcep sourcen code0 code1 code2 code3 outp outn vdd 0 small_signal
 vsp sourcep 0 dc 0
 vsn sourcen 0 dc 0
 

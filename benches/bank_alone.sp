@@ -12,7 +12,7 @@ iref vdd iref dc 100u
 
 * core at its operating point, inputs through the gate network with the sources at zero
 xbias iref vgp vgn vcas vbdet vdd 0 bias
-xcore inp inn vgp vgn vcas sp sn outp outn 0 lna_core
+xcore inp inn vgp vgn vcas sp sn outp outn vdd vdd vdd vdd 0 lna_core    $ gain 00
 xsource sourcep sourcen inp inn gate_network
 vsp sourcep 0 dc 0
 vsn sourcen 0 dc 0

@@ -10,7 +10,12 @@ core: noise figure, gain, input match and stability of the lna core alone, bank 
 vdd vdd 0 dc {vdd}
 iref vdd iref dc 100u
 
-xcore inp inn vgp vgn vcas sp sn outp outn 0 lna_core
+xcore inp inn vgp vgn vcas sp sn outp outn en1 en2 en3 vdd 0 lna_core
+
+* gain-step enables, gain 00 (gain_mode from benches/fixture.inc)
+ven1 en1 0 dc {gain_mode < 1 ? vdd : 0}
+ven2 en2 0 dc {gain_mode < 2 ? vdd : 0}
+ven3 en3 0 dc {gain_mode < 3 ? vdd : 0}
 xbias iref vgp vgn vcas vbdet vdd 0 bias
 xbank outp outn code0 code1 code2 code3 vdd 0 cap_bank
 

@@ -6,7 +6,7 @@ core_tran: the amplifier at -25 dBm in transient against its ac gain, bank at it
 .include benches/codes.inc
 
 vdd vdd 0 dc {vdd}
-xss sourcep sourcen code0 code1 code2 code3 outp outn vdd small_signal
+xss sourcep sourcen code0 code1 code2 code3 outp outn vdd 0 small_signal
 
 * balun at -25 dBm, 35.57 mV of open-circuit peak, one antiphase half per side
 vsp sourcep 0 dc 0 sin(0 25.15m 2.4g) ac 0.70710678

@@ -23,19 +23,26 @@ cn outn vdd 150f
 .ends mixer_load
 
 * whole circuit with the logic at rest, for small-signal decks
-* track and sample high as in reset, comparator not qualified
+* track and sample high as in reset, comparator not qualified, gain step in mode gain_mode
+* (0 to 3 for gain 00 to 11, thermometer enables 111, 011, 001, 000); the logic's levels
+* are the IP's, so they are returned to its ground, the port chip, which a deck ties to the
+* bench ground directly or through a package's ground inductance
 * feedback is a capacitance from each output to its input, zero but in the
 * stability margin run
 .param feedback=1e-18
-.subckt small_signal sp sn code0 code1 code2 code3 outp outn vdd
-xtop inp inn iref clk cmp_en track sample code0 code1 code2 code3 win outp outn vdd 0 holdtune
+.param gain_mode=0
+.subckt small_signal sp sn code0 code1 code2 code3 outp outn vdd chip
+xtop inp inn iref clk cmp_en track sample code0 code1 code2 code3 win en1 en2 en3 outp outn vdd chip holdtune
 xsource sp sn inp inn gate_network
 xmixer outp outn vdd mixer_load
 iref vdd iref dc 100u
-vclk clk 0 dc 0
-vcmp cmp_en 0 dc 0
-vtrack track 0 dc {vdd}
-vsample sample 0 dc {vdd}
+vclk clk chip dc 0
+vcmp cmp_en chip dc 0
+vtrack track chip dc {vdd}
+vsample sample chip dc {vdd}
+ven1 en1 chip dc {gain_mode < 1 ? vdd : 0}
+ven2 en2 chip dc {gain_mode < 2 ? vdd : 0}
+ven3 en3 chip dc {gain_mode < 3 ? vdd : 0}
 cfeedbackp outp inp {feedback}
 cfeedbackn outn inn {feedback}
 .ends small_signal

@@ -6,7 +6,7 @@ iip3: two tones at 2.400 and 2.410 GHz, -30 dBm each, bank at its highest-gain c
 .include benches/codes.inc
 
 vdd vdd 0 dc {vdd}
-xss sourcep sourcen code0 code1 code2 code3 outp outn vdd small_signal
+xss sourcep sourcen code0 code1 code2 code3 outp outn vdd 0 small_signal
 
 * balun, one antiphase half per side, two tones in series
 vspa sourcep tonep dc 0 sin(0 14.142136m 2.400g) ac 0.70710678

@@ -6,7 +6,7 @@ lna: gain, noise figure, input match and stability at 2.4 GHz, bank at its highe
 .include benches/codes.inc
 
 vdd vdd 0 dc {vdd}
-xss sourcep sourcen code0 code1 code2 code3 outp outn vdd small_signal
+xss sourcep sourcen code0 code1 code2 code3 outp outn vdd 0 small_signal
 
 * balun, one antiphase half per side
 vsp sourcep 0 dc 0 ac 0.70710678

@@ -6,7 +6,7 @@ psrr: signal gain against supply gain at 2.4 GHz, bank at its highest-gain code
 .include benches/codes.inc
 
 vdd vdd 0 dc {vdd} ac 0
-xss sourcep sourcen code0 code1 code2 code3 outp outn vdd small_signal
+xss sourcep sourcen code0 code1 code2 code3 outp outn vdd 0 small_signal
 
 * balun, one antiphase half per side
 vsp sourcep 0 dc 0 ac 0.70710678

@@ -1,12 +1,12 @@
 * holdtune top level: the five blocks, the on-chip coils and the estimated wire loads
 
-.subckt holdtune inp inn iref clk cmp_en track sample code0 code1 code2 code3 win outp outn vdd vss
+.subckt holdtune inp inn iref clk cmp_en track sample code0 code1 code2 code3 win en1 en2 en3 outp outn vdd vss
 
 * The comparator comes first, so that it takes the first mismatch draws of a
 * sample, as it does in the comp and decide decks, and a sample's offset there
 * is its offset here.
 xcomparator vnew vbest clk cmp_en win vdd vss comparator
-xamplifier inp inn iref vbdet outp outn vdd vss amplifier
+xamplifier inp inn iref vbdet en1 en2 en3 outp outn vdd vss amplifier
 xbank outp outn code0 code1 code2 code3 vdd vss cap_bank
 xdetector outp outn vbdet track sample vnew vbest vdd vss detector
 xtank outp outn vdd tank_coils
@@ -27,15 +27,19 @@ cwcode1 code1 vss 10f
 cwcode2 code2 vss 10f
 cwcode3 code3 vss 10f
 cwwin win vss 10f
+* gain-step enables from the logic
+cwen1 en1 vss 10f
+cwen2 en2 vss 10f
+cwen3 en3 vss 10f
 * detector bias feed
 cwvbdet vbdet vss 10f
 
 .ends holdtune
 
 * bias, core, source coils, pads and gate feeds, which the model takes as one two-port
-.subckt amplifier inp inn iref vbdet outp outn vdd vss
+.subckt amplifier inp inn iref vbdet en1 en2 en3 outp outn vdd vss
 xbias iref vgp vgn vcas vbdet vdd vss bias
-xcore inp inn vgp vgn vcas sp sn outp outn vss lna_core
+xcore inp inn vgp vgn vcas sp sn outp outn en1 en2 en3 vdd vss lna_core
 xlsp sp vss coil l=0.7n q=10
 xlsn sn vss coil l=0.7n q=10
 

@@ -38,7 +38,7 @@ rsn sourcedc_n 0 1.0556
 ltop outp vdd 1
 lton outn vdd 1
 ltcas vcas vdd 1
-xcore inp inn vgp vgn vcas sp sn outp outn 0 lna_core
+xcore inp inn vgp vgn vcas sp sn outp outn vdd vdd vdd vdd 0 lna_core    $ gain 00
 
 .control
 set num_threads=1

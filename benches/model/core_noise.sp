@@ -9,7 +9,7 @@ xbias iref feedp feedn feedcas vbdet vdd 0 bias
 * termination noiseless
 .subckt core_side gate out level vdd
 vcas cascode 0 dc {vdd}
-xcore input 0 gate level cascode source sourcen out outn 0 lna_core
+xcore input 0 gate level cascode source sourcen out outn vdd vdd vdd vdd 0 lna_core    $ gain 00
 linput input 0 1
 lgate gate level 1
 lsource source sourcedc 1

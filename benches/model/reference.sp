@@ -4,7 +4,7 @@ model: the whole circuit on transistors at every code, gain over the sweep and s
 .include benches/codes.inc
 
 vdd vdd 0 dc {vdd} ac 0
-xss sourcep sourcen code0 code1 code2 code3 outp outn vdd small_signal
+xss sourcep sourcen code0 code1 code2 code3 outp outn vdd 0 small_signal
 vsp sourcep 0 dc 0 ac 0.70710678
 vsn sourcen 0 dc 0 ac 0.70710678 180
 

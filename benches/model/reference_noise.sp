@@ -5,7 +5,7 @@ model: noise figure and match of the whole circuit on transistors over the sweep
 .include benches/codes.inc
 
 vdd vdd 0 dc {vdd}
-xss sourcep sourcen code0 code1 code2 code3 outp outn vdd small_signal
+xss sourcep sourcen code0 code1 code2 code3 outp outn vdd 0 small_signal
 vsp sourcep 0 dc 0 ac 0.70710678
 vsn sourcen 0 dc 0 ac 0.70710678 180
 
