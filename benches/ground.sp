@@ -28,8 +28,8 @@ set num_threads=1
 
 .control
 echo "code = $best_code"
-set mu_ground_min = 1e9
-set mu_common_ground_min = 1e9
+echo "mode ground_nh mu_differential mu_common common_hz" > ground.txt
+set gain_mode_now = 0
 .endc
 
 * gain 00, then 11: 0 to 0.5 nH in steps of 0.1 nH
@@ -63,14 +63,11 @@ set ground_nh = 0.5
 .endc
 .include benches/ground_two_ports.ctl
 .control
-let mu_ground_min_00 = $mu_ground_min
-let mu_common_ground_min_00 = $mu_common_ground_min
-print mu_ground_min_00 mu_common_ground_min_00
+set gain_mode_now = 3
 alterparam gain_mode = 3
 reset
 alter lground 1e-15
 set ground_nh = 0
-echo "gain 11"
 .endc
 .include benches/ground_two_ports.ctl
 .control
@@ -98,9 +95,4 @@ alter lground 0.5e-9
 set ground_nh = 0.5
 .endc
 .include benches/ground_two_ports.ctl
-.control
-let mu_ground_min = $mu_ground_min
-let mu_common_ground_min = $mu_common_ground_min
-print mu_ground_min mu_common_ground_min
-.endc
 .end

@@ -1,6 +1,7 @@
 * differential and common-mode two-ports of the ground deck at the present ground
-* inductance and gain mode, each folded into the least mu so far, kept in the variables
-* mu_ground_min and mu_common_ground_min, which the deck sets first with ground_nh
+* inductance and gain mode, whose least mu goes to ground.txt as a row of mode, ground
+* inductance, differential least, common-mode least and the latter's frequency; the deck
+* sets gain_mode_now and ground_nh
 .control
 alter icommonp acmag=0
 alter icommonn acmag=0
@@ -26,9 +27,7 @@ set two_port_ohms = 100
 
 .control
 let least = vecmin(mu)
-if least < $mu_ground_min
-  set mu_ground_min = "$&least"
-end
+set differential = "$&least"
 alter iport acmag=0
 alter vsp acmag=0.70710678
 alter vsn acmag=0.70710678
@@ -60,8 +59,5 @@ while k < length(mu)
   end
   let k = k + 1
 end
-echo "common-mode mu at $ground_nh nH: $&least at $&at Hz"
-if least < $mu_common_ground_min
-  set mu_common_ground_min = "$&least"
-end
+echo "$gain_mode_now $ground_nh $differential $&least $&at" >> ground.txt
 .endc

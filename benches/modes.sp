@@ -43,12 +43,12 @@ let nf_11_db = $nf_result
 print nf_11_db
 .endc
 
-* each mode at the gain-00 code: gain and phase at 2.4 GHz, worst s11 over the channel,
-* 1 v at the unbalanced port; then each mode's own best code, whose gain the gain-00 code
-* should keep
+* each mode at the gain-00 code: gain and phase at 2.4 GHz and the worst s11 over the
+* channel, 1 v at the unbalanced port, then the gain of the mode's own best code, written
+* to modes.txt; an on segment's reflected capacitance moves the best code by a third of a
+* step at most, so two codes either side of the gain-00 code are searched
 .control
-set s11_modes = -1e9
-set code_loss_modes = 0
+echo "mode gain_db phase_deg s11_db best_gain_db" > modes.txt
 set mode = 0
 repeat 4
   alterparam gain_mode = $mode
@@ -61,25 +61,30 @@ repeat 4
   let out = (v(outp) - v(outn)) / 0.5
   let gain = db(out[0])
   let phase = 180 / pi * ph(out[0])
-  set gain_$mode = "$&gain"
-  set phase_$mode = "$&phase"
-  echo "gain mode $mode: $&gain dB, phase $&phase deg, s11 $&s11 dB"
-  if s11 > $s11_modes
-    set s11_modes = "$&s11"
-  end
+  set gain_here = "$&gain"
+  set phase_here = "$&phase"
+  set s11_here = "$&s11"
   destroy all
+  set best_gain = -1e9
+  let first = $code_00 - 2
+  set code = "$&first"
+  repeat 5
+    if $code >= 0 and $code <= 15
+      alterparam code = $code
+      reset
+      ac lin 1 2.4e9 2.4e9
+      let gain = db((v(outp) - v(outn)) / 0.5)
+      if gain > $best_gain
+        set best_gain = "$&gain"
+      end
+      destroy all
+    end
+    let next = $code + 1
+    set code = "$&next"
+  end
+  echo "$mode $gain_here $phase_here $s11_here $best_gain" >> modes.txt
   let next = $mode + 1
   set mode = "$&next"
 end
-let s11_modes_db = $s11_modes
-let gain_00_db = $gain_0
-let step_01_db = $gain_1 - $gain_0
-let step_10_db = $gain_2 - $gain_0
-let step_11_db = $gain_3 - $gain_0
-let step_error_01_db = step_01_db - 20 * log10(3 / 4)
-let step_error_10_db = step_10_db - 20 * log10(2 / 4)
-let step_error_11_db = step_11_db - 20 * log10(1 / 4)
-print gain_00_db step_01_db step_10_db step_11_db
-print step_error_01_db step_error_10_db step_error_11_db s11_modes_db
 .endc
 .end

@@ -43,5 +43,22 @@ let side_db = db(side)
 let mismatch_pct = 100*mag(v(outp) - v(outn))/mag(side)
 print side_db
 print mismatch_pct
+
+* gain 11 at the same code: the gate rail's filtering of vdd and the vdd segments' drains
+* both move with the mode
+alter vdd acmag=0
+alterparam gain_mode = 3
+reset
+alter vsp acmag=0.70710678
+alter vsn acmag=-0.70710678
+ac lin 1 2.4e9 2.4e9
+set signal_11 = $curplot
+let signal_11_db = db((v(outp) - v(outn)) / 0.5)
+alter vsp acmag=0
+alter vsn acmag=0
+alter vdd acmag=1
+ac lin 1 2.4e9 2.4e9
+let rejection_11_db = {$signal_11}.signal_11_db - db(v(outp) - v(outn))
+print rejection_11_db
 .endc
 .end

@@ -58,7 +58,12 @@ def circuit(environment, tone, supply):
 .include "{ROOT}/circuits/holdtune.spice"
 .include "{ROOT}/benches/fixture.inc"
 
-xtop inp inn iref clk cmp_en track sample code0 code1 code2 code3 win outp outn vdd 0 holdtune
+xtop inp inn iref clk cmp_en track sample code0 code1 code2 code3 win en1 en2 en3 outp outn vdd 0 holdtune
+
+* gain 00, which the search needs, held at the supply as it ramps
+ven1 en1 vdd dc 0
+ven2 en2 vdd dc 0
+ven3 en3 vdd dc 0
 
 * balun and gate coils
 {tone}
