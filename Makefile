@@ -21,7 +21,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all cal test unit rules signoff layout model logic flow plots detector decide recorded hold-start supply-steps \
 	power-up offset-samples decide-mismatch comp-corners core-transient crossings crossings-cal stability-margin \
-	extraction core-rc clean
+	extraction core-rc ground-path split clean
 
 all: test
 
@@ -131,7 +131,52 @@ endef
 
 recorded: extraction detector decide lose-bias offset-limit psrr-mismatch hold-start supply-steps power-up offset-samples \
 	decide-mismatch comp-corners \
-	core-transient crossings crossings-cal stability-margin core-rc
+	core-transient crossings crossings-cal stability-margin core-rc ground-path split
+
+# the common-mode path on a package's ground: the ground deck at tt and ss_cold on the
+# schematic of the core before the cascode split, as it stood and under each condition of
+# runs/ground-path, applied to copies
+BEFORE_SPLIT := e89997d
+GROUND_PATH := base coils gates decoupling
+ground-path: $(VENV)/installed
+	rm -rf build/ground-path
+	mkdir -p runs build/ground-path
+	for condition in $(GROUND_PATH); do \
+	  copy=build/ground-path/$$condition; \
+	  mkdir -p $$copy/build && ln -s $(VENV) $$copy/build/venv && \
+	  git archive $(BEFORE_SPLIT) | tar -x -C $$copy && \
+	  patch -s -d $$copy -p1 < runs/ground-path/base.patch && \
+	  if [ $$condition != base ]; then patch -s -d $$copy -p1 < runs/ground-path/$$condition.patch; fi || exit 1; \
+	done
+	for condition in $(GROUND_PATH); do \
+	  ( cd build/ground-path/$$condition && $(SIGNOFF) sim signoff/holdtune.toml ground --corner tt,ss_cold --schematic \
+	    --out build/signoff/ground -j 2 > ../$$condition.log 2>&1; echo $$? > ../$$condition.status ) & \
+	done; wait
+	{ date -u +'run of %Y-%m-%d %H:%M UTC'; \
+	  for condition in $(GROUND_PATH); do \
+	    echo "== $$condition, runs/ground-path/$$condition.patch"; \
+	    for corner in tt ss_cold; do \
+	      echo "-- $$corner"; cat build/ground-path/$$condition/build/signoff/ground/spec/ground/$$corner/ground.txt; \
+	    done; \
+	  done; \
+	} | tee runs/$@.txt
+	for condition in $(GROUND_PATH); do test "$$(cat build/ground-path/$$condition.status)" = 0 || exit 1; done
+
+# gain 00 against the core before the cascode split, both drawn and extracted: the lna deck
+# at the corners on each
+split: $(VENV)/installed $(LAYOUTS) $(JOINED)
+	rm -rf build/split
+	mkdir -p runs build/split/before/build
+	ln -s $(VENV) build/split/before/build/venv
+	git archive $(BEFORE_SPLIT) | tar -x -C build/split/before
+	$(MAKE) -C build/split/before build/joined/lna_core.spice build/joined/cap_bank.spice
+	{ date -u +'run of %Y-%m-%d %H:%M UTC'; \
+	  echo "== before the split, $(BEFORE_SPLIT)"; \
+	  ( cd build/split/before && $(SIGNOFF) sim signoff/holdtune.toml lna --corner $(ALL_CORNERS) \
+	    --out build/signoff/lna -j $(JOBS) 2>&1 ); \
+	  echo "== as built, gain 00"; \
+	  $(SIGNOFF) sim signoff/holdtune.toml lna --corner $(ALL_CORNERS) --out build/signoff/$@ -j $(JOBS) 2>&1; \
+	} | tee runs/$@.txt
 
 # the joined netlists against signoff's own extraction and the schematic: the small-signal
 # decks at every corner, the calibration at tt and ss_hot, and the supply rejection's

@@ -65,6 +65,7 @@ let vport = v(xgate.gp) - v(xgate.gn)
 let gain = db((v(outp) - v(outn)) / 0.5)
 let gain_db = gain[0]
 let s11_db = vecmax(db(2 * vport / emf - 1))
+set gain_00 = "$&gain_db"
 print gain_db s11_db
 
 * two-port, forward then reverse
@@ -88,5 +89,19 @@ set two_port_ohms = 100
 .control
 let mu_min = vecmin(mu)
 print mu_min
+
+* gain 11 at the same code
+alterparam gain_mode = 3
+reset
+alter iport acmag=0
+alter vsp acmag=0.70710678
+alter vsn acmag=-0.70710678
+ac lin 11 2.4e9 2.5e9
+let vport = v(xgate.gp) - v(xgate.gn)
+let gain = db((v(outp) - v(outn)) / 0.5)
+let step_11_db = gain[0] - $gain_00
+let step_error_11_db = step_11_db - 20 * log10(1 / 4)
+let s11_11_db = vecmax(db(2 * vport / 1.41421356 - 1))
+print step_11_db step_error_11_db s11_11_db
 .endc
 .end
