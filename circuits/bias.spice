@@ -15,7 +15,7 @@ xrfn feedn vgn vss rppd w=1u l=58u b=0
 
 * cascode gate rail at vdd: no dc current, so nothing drops; a few hundred ohms, so that a
 * mode change, which moves up to six gate lines of the core, settles in nanoseconds
-xrcas vdd vcas vss rppd w=1u l=1.5u b=0    $ 400 ohm, 1.6 ns with the 4 pF of the rail
+xrcas vdd vcas vss rppd w=1u l=1.5u b=0    $ 455 ohm, 1.8 ns with the 4 pF of the rail
 xccas vcas vss cap_cmim w=30u l=30u        $ 1.35 pF
 
 * detector sink reference

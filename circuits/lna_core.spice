@@ -1,7 +1,7 @@
 * inductively degenerated cascode pair, pseudo-differential, with the cascode split
 * into four tank segments and three vdd segments a half for the gain step
 *
-* gain 00, 01, 10, 11 = en3 en2 en1 111, 011, 001, 000: tank segment 0 always conducts,
+* gain 00, 01, 10, 11 = en1 en2 en3 111, 011, 001, 000: tank segment 0 always conducts,
 * and en_k high turns tank segment k on and vdd segment k off, low the reverse, so that
 * four segments always conduct and the input device, the middle node and zin stay put
 
@@ -42,7 +42,7 @@ xm3n3 vdd gv3 midn vss sg13_lv_nmos w=53.1u l=0.13u ng=12
 * each line shared by both halves, does not
 xccp vcas vss cap_cmim w=30u l=30u      $ 1.35 pF, bulk decoupling of the rail
 xccn vcas vss cap_cmim w=30u l=30u
-xrdamp vcas vdrv vss rppd w=2u l=2.3u b=0    $ 300 ohm, damps the common mode with 0.5 nH of ground
+xrdamp vcas vdrv vss rppd w=2u l=2.3u b=0    $ 330 ohm, damps the common mode with 0.5 nH of ground
 
 * line drivers from the damped rail, one a line; tank line 0 is held on by a driver like
 * the others, so that every conducting line sees the same source

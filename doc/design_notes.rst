@@ -360,3 +360,41 @@ threshold at all, since its step of about 160 mV needs far more than 1 dB, and t
 stopped with an error rather than failing the residual row. When the comparator still loses
 1 dB above, the bracket now moves up by 6 dB, at most three times: the fault reads 162 mV
 at tt, and the nominal runs take the same steps as before.
+
+Common mode unstable on a package's ground
+------------------------------------------
+
+Every bench returned the IP's vss to an ideal ground, where the least common-mode μ was only
+1.0015 to 1.0036. The ground deck (``benches/ground.sp``) returns it through 0 to 0.5 nH, a
+ground bond or down-bond, and on the core before the cascode split the common-mode μ fell
+below 1 from 0.1 to 0.2 nH on and reached -0.66 at tt and -0.88 at ss_cold with 0.4 nH, a
+negative resistance at the input between 8 and 10 GHz, while the differential μ did not
+move (``make ground-path``, schematic, ``runs/ground-path.txt``). The path was found with
+one change at a time on that core. Returning the source coils to the bench ground left
+0.92 at 0.5 nH. Decoupling the cascode gate rail to the bench ground as well made it far
+worse, -0.67 at 0.1 nH. An ideal 300 Ω between the cascode gates of both halves and their
+decoupled rail held the common-mode μ at 1.0017 or more at every inductance at tt and
+ss_cold. The loop runs through the cascodes, which work as common-gate stages whose gate
+decoupling returns to the moving ground: damping that return removes the instability, and
+holding it still against the bench makes it worse. These runs do not separate it further.
+The gates of the two halves are one node, so the differential signal sees no current in
+the damping resistance.
+
+The cascode split gives the fix its form. Every gate line reaches the decoupled rail vcas
+through its driver and a 330 Ω rppd (xrdamp) in ``circuits/lna_core.spice``, and neither
+the lines nor the drivers' supply vdrv is decoupled. The ground deck on the split core's
+schematic holds the common-mode μ at 1.0020 or more with 0 to 0.5 nH at ss_cold in gain 00
+and 11 (``signoff sim signoff/holdtune.toml ground --corner ss_cold --schematic``).
+
+Gain 11 step short with vdd segments of one width
+-------------------------------------------------
+
+The vdd segments were first drawn 44.4 µm wide, 7.5% narrower than the 48 µm tank
+segments, from the split (gm + gds)/(1 + gds·R_L) with gm·ro near 13. On the schematic at
+tt gain 01 then stepped -2.57 dB, gain 10 -5.93 dB and gain 11 -11.52 dB, so gain 11 missed
+its -12.04 dB by 0.53 dB (``signoff sim signoff/holdtune.toml modes --corner tt
+--schematic``). Besides gds·R_L, an on segment's output conductance loads the tank, so a
+mode with fewer tank segments on keeps a higher tank resistance and the steps do not follow
+one ratio. Each vdd segment was sized in turn at tt, with the ones before it in place, by
+the deck's own step error: 43.14, 47.58 and 53.1 µm give -2.500, -6.023 and -12.044 dB on
+the schematic.
