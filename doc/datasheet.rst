@@ -52,6 +52,11 @@ Pins
    * - done
      - out
      - calibration finished, high until the next reset
+   * - en1, en2, en3
+     - in
+     - gain-step enables, a thermometer code: 111, 011, 001 and 000 for gain 00, 01, 10
+       and 11, nominally 0, -2.5, -6 and -12 dB. Each high enable keeps one of the
+       switched tank segments of each half on. Held at 111 through the calibration.
    * - vdd, vss
      - supply
      - 1.2 V supply and ground
@@ -119,6 +124,10 @@ Operating conditions
    * - Delay from vdd and iref to the release of rst_n
      - at least 0.55 µs
      - five time constants of the slowest gate feed (107 ns at ss_hot)
+   * - Inductance from vss to the board's ground
+     - 0 to 0.5 nH
+     - unconditionally stable, differential and common mode, in gain 00 and 11
+       (rows stability_ground and common_mode_stability_ground)
 
 Gain is the differential output over the source's available voltage, half the open-circuit
 voltage of the unbalanced port, so it is one half's gain from its own source plus 3 dB.

@@ -20,12 +20,14 @@ every corner and crossing (runs/offset-limit.txt).
 ```
  balun 50 Ω ──Lg (off chip, Q 30)──┐                 tank coil (Q 10) to VDD
                                    inp/inn ─► lna_core ─► outp/outn ──► mixer load
-                           bias ──► vg, vcas     │  ▲         │
-                                   Ls (Q 10)     │  cap_bank ◄┼── code[3:0]
+                           bias ──► vg, vcas     │  ▲  ▲      │
+                                   Ls (Q 10)     │  │  └─ en1..en3 (gain step, 0 to -12 dB)
+                                                 │  cap_bank ◄┼── code[3:0]
                                                  ▼            ▼
                                            detector (vnew, vbest) ─► comparator ─► win
                                                  ▲ track, sample     ▲ cmp_en    │
                                                  └──── holdtune_cal (SystemVerilog) ◄┘
+ vss ── 0 to 0.5 nH (bond) ── board ground
 ```
 
 ## Results
@@ -99,13 +101,13 @@ decision are the comparator's kickback on the hold capacitors, which both branch
 
 | Block | Schematic | Layout | Ports |
 |---|---|---|---|
-| LNA core | circuits/lna_core.spice | layout/lna_core.tcl | inp inn vgp vgn vcas sp sn outp outn vss |
+| LNA core | circuits/lna_core.spice | layout/lna_core.tcl | inp inn vgp vgn vcas sp sn outp outn en1 en2 en3 vdd vss |
 | Bias network | circuits/bias.spice | | iref vgp vgn vcas vbdet vdd vss |
 | Capacitor bank | circuits/cap_bank.spice | layout/cap_bank.tcl | outp outn code0 code1 code2 code3 vdd vss |
 | Envelope detector | circuits/detector.spice | | outp outn vbdet track sample vnew vbest vdd vss |
 | Comparator | circuits/comparator.spice | | inp inm clk cmp_en win vdd vss |
 | Coil | circuits/coil.spice | | a b (parameters l, q) |
-| Top level | circuits/holdtune.spice | | inp inn iref clk cmp_en track sample code0..3 win outp outn vdd vss |
+| Top level | circuits/holdtune.spice | | inp inn iref clk cmp_en track sample code0..3 win en1 en2 en3 outp outn vdd vss |
 | Calibration logic | rtl/holdtune_cal.sv | | clk rst_n win, code[3:0] track cmp_en sample done |
 
 The core and the bank are drawn by Magic scripts from the kit's device generators and
