@@ -347,10 +347,17 @@ Layout
 
 .. image:: lna_core.png
 
-The drawn core (196 × 62 µm), from ``build/layout/lna_core.gds`` written by
+The drawn core (212 × 62 µm), from ``build/layout/lna_core.gds`` written by
 ``layout/lna_core.tcl``. The two halves are mirror-symmetric about the centre line, with
-dummy fingers at the ends of each row and a substrate tie ring. The DC-block and cascode
-decoupling capacitors sit above the rows. Each cascode gate ring is fed at both ends, and
+dummy fingers at the ends of each row and a substrate tie ring. Each cascode segment is
+drawn as two cells of six fingers, and each half's row places the fourteen cells in the
+order gt0 gv1 gt1 gv2 gt2 gv3 gt3 from the centre line outward and then in reverse, so
+every segment's centroid lies at the middle of the row. The tank segments' drains go up to
+the outp or outn bus and the vdd segments' drains to the vdd bus above it. Seven Metal5
+gate lines run over both cascode rows, each tapped at the top and bottom gate bars of its
+own cells. The line drivers, the enable inverters and the damping resistor sit between
+the decoupling capacitors on the centre line, and each line meets its driver on the centre
+line, so both halves see the same line. The DC-block capacitors sit at the outer ends, and
 each input gate bar is tapped between every two source strips onto a strap along its row.
 
 .. image:: cap_bank.png

@@ -198,6 +198,15 @@ Layout rule faults met while drawing
 - After the switches' via coverage was cut, their stripe extensions left a 0.08 µm gap to
   the shortened Metal2, which opened the switch drains and left an M2.b notch. The
   extensions now start closer to the device.
+- The Metal2 pads of the via stacks on the split cascode's gate bars and on the line
+  drivers' gates were 0.084 µm², under the Metal2 minimum area (M2.d). They are now drawn
+  0.3 × 0.5 µm.
+- The damping resistor was first placed by a corner of its GDS outline, but Magic's box for
+  an rppd cell holds only its poly, so the EXTBlock hint drawn from that corner missed the
+  body and LVS found no resistor. The resistor is now placed by its centre, with the hint
+  0.18 µm around its poly.
+- The vdrv well's tap stood 0.2 µm inside the well's edge, under the 0.24 µm of NW.e. It
+  now stands 0.3 µm inside.
 
 Source noise read at 317 K
 --------------------------
@@ -261,13 +270,21 @@ Gate feeds under resistance
 The first drawn core fed each cascode's gate ring from one corner through 0.16 µm Metal1
 bars, and tapped the input gate bar on Metal3 only. Extracted with resistance, the core
 alone gave 1.29 dB of noise figure at tt against 1.09 dB with capacitance only, and an S11
-of -12.2 dB against -14.2 dB (doc/design_review.rst, RV11). The cascode gate ring is now fed at both ends through via
+of -12.2 dB against -14.2 dB (doc/design_review.rst, RV11). The cascode gate ring was then fed at both ends through via
 stacks to a Metal5 bar that joins them under the decoupling capacitor, and the input gate
 bar is tapped between every two source strips onto a Metal3 to Metal5 strap along the row.
-With resistance the core now gives 0.90 to 1.44 dB against 0.83 to 1.34 dB with
+With resistance the core then gave 0.90 to 1.44 dB against 0.83 to 1.34 dB with
 capacitance only, gain 0.13 dB lower and S11 within 0.7 dB (``runs/core-rc.txt``, run of
 2026-12-24, extracted). signoff/lna_core.toml signs the core's noise figure, gain, S11 and
 least μ off on that extraction.
+
+Since the cascode was split into segments, each of its cells is tapped at both gate bars
+onto a Metal3 spine that meets its line's Metal5 track over the row. The split cascode has
+84 fingers a half against 50, so the middle node's wiring capacitance rose from 114 to
+149 fF a half, 26 fF of it to the vdd segments' drains, and the output's from 68 to 87 fF.
+Extracted with resistance, the core gives 0.93 to 1.50 dB of noise figure, 24.12 to
+25.13 dB of gain, an S11 of -13.5 to -15.0 dB and a least μ of 1.0031 over the four
+corners (``signoff run signoff/lna_core.toml``).
 
 Magic's extraction gives poly no resistance, so each finger's own gate resistance is
 missing from it. The kit's RF option (``rfmode=1``) carries a gate resistance, but it also

@@ -78,8 +78,8 @@ inverted comparator output fails calibration_typical (the search never ends on a
 within 1 dB of the best, so no cycle count is printed), a lose-bias capacitor entered ten
 times too wide fails the model's calibration_residual (5.5 to 8.2 dB, with a decision
 threshold of 155 to 166 mV), a logic that stores no code after code 0 fails logic_bench
-(1947 failed checks), and a missing via on the
-core's cascode gate feed fails LVS. The inverted comparator was also tried on the comp
+(1947 failed checks), and a missing via between one of the
+core's cascode gate lines and its segments fails LVS. The inverted comparator was also tried on the comp
 deck: there it leaves the decision-time measure with nothing to find, so the run is void
 rather than a failed row, and the fault stays on the calibration, which the joined
 extraction makes a run of under 7 minutes. The comparator offset is the worst over held levels of
@@ -99,7 +99,7 @@ decision are the comparator's kickback on the hold capacitors, which both branch
 
 | Block | Schematic | Layout | Ports |
 |---|---|---|---|
-| LNA core | circuits/lna_core.spice | layout/lna_core.tcl | inp inn vgp vgn vcas sp sn outp outn vss |
+| LNA core | circuits/lna_core.spice | layout/lna_core.tcl | inp inn vgp vgn vcas sp sn outp outn en1 en2 en3 vdd vss |
 | Bias network | circuits/bias.spice | | iref vgp vgn vcas vbdet vdd vss |
 | Capacitor bank | circuits/cap_bank.spice | layout/cap_bank.tcl | outp outn code0 code1 code2 code3 vdd vss |
 | Envelope detector | circuits/detector.spice | | outp outn vbdet track sample vnew vbest vdd vss |
@@ -113,8 +113,10 @@ simulated from their extracted layouts in every configuration: in the whole circ
 capacitance only and each drawn device's fingers joined by m, in the bank alone by
 signoff's own extraction with capacitance only, and in the core alone with resistance
 too. The core
-(196 × 62 µm) places its two halves mirror-symmetric about the centre line, with dummy
-fingers at the ends of each row and a substrate tie ring. The bank (145 × 129 µm) places the
+(212 × 62 µm) places its two halves mirror-symmetric about the centre line, with dummy
+fingers at the ends of each row and a substrate tie ring. The cascode's seven segments of
+each half are interleaved along its row, and their gate lines are driven from the centre
+line. The bank (145 × 129 µm) places the
 outp half's units above the differential axis and the outn half's below it, each a 5 × 3
 array with every bit centred on the middle column and a ring of dummy units, and puts every
 switch with its driver on the axis. The detector, comparator and bias are not drawn and
