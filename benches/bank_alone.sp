@@ -16,12 +16,12 @@ xcore inp inn vgp vgn vcas sp sn outp outn vdd vdd vdd vdd 0 lna_core    $ gain 
 xsource sourcep sourcen inp inn gate_network
 vsp sourcep 0 dc 0
 vsn sourcen 0 dc 0
-xlsp sp 0 coil l=0.7n q=10
-xlsn sn 0 coil l=0.7n q=10
+xlsp sp tail coil l=0.7n q=10
+xlsn sn tail coil l=0.7n q=10
+xrtail tail 0 0 rsil w=12u l=3.9u b=0
 
 * tank
-xltp outp vdd coil l=1n q=10
-xltn outn vdd coil l=1n q=10
+xlt outp outn vdd tapped_coil l=1n q=10 k=0.5
 xbank outp outn code0 code1 code2 code3 vdd 0 cap_bank
 
 * differential probe current

@@ -25,10 +25,10 @@ cpadp inp 0 80f
 cpadn inn 0 80f
 
 * source and tank coils
-xlsp sp 0 coil l=0.7n q=10
-xlsn sn 0 coil l=0.7n q=10
-xltp outp vdd coil l=1n q=10
-xltn outn vdd coil l=1n q=10
+xlsp sp tail coil l=0.7n q=10
+xlsn sn tail coil l=0.7n q=10
+xrtail tail 0 0 rsil w=12u l=3.9u b=0
+xlt outp outn vdd tapped_coil l=1n q=10 k=0.5
 
 xmixer outp outn vdd mixer_load
 

@@ -3,7 +3,8 @@
 .subckt bias iref vgp vgn vcas vbdet vdd vss
 
 * input device replica
-xmref iref iref vss vss sg13_lv_nmos w=7.2u l=0.13u ng=2   $ 1/44 of the input device, 4.3 mA per half
+xmref iref iref tail vss sg13_lv_nmos w=7.2u l=0.13u ng=2   $ 1/44 of the input device, 4.3 mA per half
+xrtail tail vss vss rsil w=1u l=36u b=0    $ 262 ohm, the source coils' common 3 ohm at the replica's current
 
 * gate feeds
 xrap iref feedp vss rppd w=1u l=19u b=0    $ 5 kohm

@@ -40,8 +40,9 @@ cwvbdet vbdet vss 10f
 .subckt amplifier inp inn iref vbdet en1 en2 en3 outp outn vdd vss
 xbias iref vgp vgn vcas vbdet vdd vss bias
 xcore inp inn vgp vgn vcas sp sn outp outn en1 en2 en3 vdd vss lna_core
-xlsp sp vss coil l=0.7n q=10
-xlsn sn vss coil l=0.7n q=10
+xlsp sp tail coil l=0.7n q=10
+xlsn sn tail coil l=0.7n q=10
+xrtail tail vss vss rsil w=12u l=3.9u b=0    $ 3 ohm, common-mode damping on a package's ground
 
 * pad and esd capacitance
 cwinp inp vss 80f
@@ -54,6 +55,5 @@ cwvcas vcas vss 10f
 .ends amplifier
 
 .subckt tank_coils outp outn vdd
-xltp outp vdd coil l=1n q=10
-xltn outn vdd coil l=1n q=10
+xlt outp outn vdd tapped_coil l=1n q=10 k=0.5    $ one center-tapped coil, the common mode sees a third of its halves
 .ends tank_coils

@@ -8,7 +8,7 @@ ign 0 feedn dc 0 ac 0
 icas 0 feedcas dc 0 ac 0
 
 * ports through bias tees, so the core runs at the amplifier's own levels
-* the source returns through the source coil's resistance, 1.06 ohm
+* the source returns through the source coil's resistance, 1.06 ohm, and the coils' common 3 ohm
 vip inport 0 dc 0 ac 0
 vin inport_n 0 dc 0 ac 0
 vgp gateport 0 dc 0 ac 0
@@ -33,8 +33,9 @@ ltgp vgp feedp 1
 ltgn vgn feedn 1
 ltsp sp sourcedc 1
 ltsn sn sourcedc_n 1
-rsp sourcedc 0 1.0556
-rsn sourcedc_n 0 1.0556
+rsp sourcedc tail 1.0556
+rsn sourcedc_n tail 1.0556
+xrtail tail 0 0 rsil w=12u l=3.9u b=0
 ltop outp vdd 1
 lton outn vdd 1
 ltcas vcas vdd 1

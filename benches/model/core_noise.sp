@@ -13,7 +13,8 @@ xcore input 0 gate level cascode source sourcen out outn vdd vdd vdd vdd 0 lna_c
 linput input 0 1
 lgate gate level 1
 lsource source sourcedc 1
-rsource sourcedc 0 1.0556 noisy=0
+rsource sourcedc tail 1.0556 noisy=0
+xrtail tail 0 0 rsil w=12u l=3.9u b=0
 csource source 0 1
 lsourcen sourcen sourcedc 1
 lout out vdd 1

@@ -18,8 +18,9 @@ vdetp detp vdd dc 0 ac 0
 vdetn detn vdd dc 0 ac 0
 
 * coils of the design
-xtank tank vdd coil l=1n q=10
+xtank tank tankn vdd tapped_coil l=1n q=10 k=0.5
 vtank tank vdd dc 0 ac 0
+vtankn tankn vdd dc 0 ac 0
 xdegeneration degeneration 0 coil l=0.7n q=10
 vdegeneration degeneration 0 dc 0 ac 0
 xgate gatecoil 0 coil l=7.4n q=30
@@ -31,13 +32,17 @@ vgatecoil gatecoil 0 dc 0 ac 0
 set num_threads=1
 save vbankp#branch vbankn#branch vmixerp#branch vmixern#branch vdetp#branch vdetn#branch vtank#branch vdegeneration#branch vgatecoil#branch
 
-* coils
+* coils, the tank's halves driven in antiphase
 alter vtank acmag=1
+alter vtankn acmag=1
+alter vtankn acphase=180
 alter vdegeneration acmag=1
 alter vgatecoil acmag=1
 ac lin 1 2.4e9 2.4e9
 wrdata coils.txt vtank#branch vdegeneration#branch vgatecoil#branch
 alter vtank acmag=0
+alter vtankn acmag=0
+alter vtankn acphase=0
 alter vdegeneration acmag=0
 alter vgatecoil acmag=0
 
