@@ -1,6 +1,7 @@
 bank: tank resonance over the bank codes from the differential output impedance
 
 .include circuits/coil.spice
+.include circuits/tapped_coil.spice
 .include circuits/holdtune.spice
 .include benches/fixture.inc
 .include benches/codes.inc

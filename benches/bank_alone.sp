@@ -1,6 +1,7 @@
 bank_alone: tank resonance over the bank codes, bank alone across the tank coils and the core
 
 .include circuits/coil.spice
+.include circuits/tapped_coil.spice
 .include circuits/lna_core.spice
 .include circuits/bias.spice
 .include circuits/cap_bank.spice

@@ -1,6 +1,7 @@
 core: noise figure, gain, input match and stability of the lna core alone, bank at its highest-gain code
 
 .include circuits/coil.spice
+.include circuits/tapped_coil.spice
 .include circuits/lna_core.spice
 .include circuits/bias.spice
 .include circuits/cap_bank.spice

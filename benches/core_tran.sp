@@ -1,6 +1,7 @@
 core_tran: the amplifier at -25 dBm in transient against its ac gain, bank at its highest-gain code
 
 .include circuits/coil.spice
+.include circuits/tapped_coil.spice
 .include circuits/holdtune.spice
 .include benches/fixture.inc
 .include benches/codes.inc

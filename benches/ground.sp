@@ -1,6 +1,7 @@
 ground: stability with the IP's ground returned to the bench's through a package's ground inductance, bank at its highest-gain code
 
 .include circuits/coil.spice
+.include circuits/tapped_coil.spice
 .include circuits/holdtune.spice
 .include benches/fixture.inc
 .include benches/codes.inc

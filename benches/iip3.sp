@@ -1,6 +1,7 @@
 iip3: two tones at 2.400 and 2.410 GHz, -30 dBm each, bank at its highest-gain code
 
 .include circuits/coil.spice
+.include circuits/tapped_coil.spice
 .include circuits/holdtune.spice
 .include benches/fixture.inc
 .include benches/codes.inc

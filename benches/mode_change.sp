@@ -1,6 +1,7 @@
 mode_change: output envelope after the enables step from 111 to 000 and back, tone at the input, bank at its gain-00 code
 
 .include circuits/coil.spice
+.include circuits/tapped_coil.spice
 .include circuits/holdtune.spice
 .include benches/fixture.inc
 .include benches/codes.inc

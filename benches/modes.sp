@@ -1,6 +1,7 @@
 modes: gain step of the cascode split, the four modes at the code that is best in gain 00
 
 .include circuits/coil.spice
+.include circuits/tapped_coil.spice
 .include circuits/holdtune.spice
 .include benches/fixture.inc
 .include benches/codes.inc

@@ -1,6 +1,7 @@
 psrr: signal gain against supply gain at 2.4 GHz, bank at its highest-gain code
 
 .include circuits/coil.spice
+.include circuits/tapped_coil.spice
 .include circuits/holdtune.spice
 .include benches/fixture.inc
 .include benches/codes.inc

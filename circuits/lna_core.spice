@@ -28,13 +28,14 @@ xm2n3 outn gt3 midn vss sg13_lv_nmos w=48u l=0.13u ng=12
 * vdd segments: a tank segment's admittance at the middle node is (gm + gds)/(1 + gds rl)
 * against the tank's rl, a vdd segment's gm + gds, and an on segment loads the tank, so
 * each vdd segment is sized in turn, with the ones before it in place, for its mode's
-* step 20 log10(n/4) at tt on the schematic (doc/design_notes.rst, "Gain step")
-xm3p1 vdd gv1 midp vss sg13_lv_nmos w=43.14u l=0.13u ng=12   $ gain 01, -2.50 dB
-xm3p2 vdd gv2 midp vss sg13_lv_nmos w=47.58u l=0.13u ng=12   $ gain 10, -6.02 dB
-xm3p3 vdd gv3 midp vss sg13_lv_nmos w=53.1u l=0.13u ng=12    $ gain 11, -12.04 dB
-xm3n1 vdd gv1 midn vss sg13_lv_nmos w=43.14u l=0.13u ng=12
-xm3n2 vdd gv2 midn vss sg13_lv_nmos w=47.58u l=0.13u ng=12
-xm3n3 vdd gv3 midn vss sg13_lv_nmos w=53.1u l=0.13u ng=12
+* step 20 log10(n/4) at tt on the extracted core (doc/design_notes.rst, "Gain 11 step
+* short with vdd segments of one width")
+xm3p1 vdd gv1 midp vss sg13_lv_nmos w=44.28u l=0.13u ng=12   $ gain 01, -2.50 dB
+xm3p2 vdd gv2 midp vss sg13_lv_nmos w=48.48u l=0.13u ng=12   $ gain 10, -6.02 dB
+xm3p3 vdd gv3 midp vss sg13_lv_nmos w=54.12u l=0.13u ng=12    $ gain 11, -12.04 dB
+xm3n1 vdd gv1 midn vss sg13_lv_nmos w=44.28u l=0.13u ng=12
+xm3n2 vdd gv2 midn vss sg13_lv_nmos w=48.48u l=0.13u ng=12
+xm3n3 vdd gv3 midn vss sg13_lv_nmos w=54.12u l=0.13u ng=12
 
 * cascode gate rail: vcas is vdd through the bias block's few hundred ohms, decoupled here;
 * every gate line reaches it through rdamp and its driver, and no line is decoupled, so the

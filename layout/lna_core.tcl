@@ -77,11 +77,11 @@ set dummy_inset 0.8
 set dummy_gap 1.6
 
 # cascode segments from the centre line outward, then mirrored, so that the centroid
-# of every group sits at the middle of the row. Finger widths are the schematic's w/ng;
-# the generator rounds the vdd segments' up to 3.6, 3.97 and 4.43 um, inside LVS's 1%.
+# of every group sits at the middle of the row. Finger widths are the schematic's w/ng,
+# on the generator's 0.01 um grid.
 set order {gt0 gv1 gt1 gv2 gt2 gv3 gt3}
 set row [concat $order [lreverse $order]]
-array set finger {gt0 4 gt1 4 gt2 4 gt3 4 gv1 3.595 gv2 3.965 gv3 4.425}
+array set finger {gt0 4 gt1 4 gt2 4 gt3 4 gv1 3.69 gv2 4.04 gv3 4.51}
 
 # every segment keeps one empty strip pitch to its neighbours and the dummies 0.25 um,
 # which the wide metal1 of a shorted dummy needs

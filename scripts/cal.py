@@ -55,6 +55,7 @@ def circuit(environment, tone, supply):
 .include "{environment['SIGNOFF_HEADER']}"
 .include "{environment['SIGNOFF_NETLIST']}"
 .include "{ROOT}/circuits/coil.spice"
+.include "{ROOT}/circuits/tapped_coil.spice"
 .include "{ROOT}/circuits/holdtune.spice"
 .include "{ROOT}/benches/fixture.inc"
 
