@@ -135,10 +135,12 @@ recorded: extraction detector decide lose-bias offset-limit psrr-mismatch hold-s
 
 # the common-mode path on a package's ground: the ground deck at tt and ss_cold on the
 # schematic of the core before the cascode split, as it stood and under each condition of
-# runs/ground-path, applied to copies
+# runs/ground-path applied to copies, then on the drawn core as built with each part of
+# the damping taken out in turn, extracted
 BEFORE_SPLIT := e89997d
 GROUND_PATH := base coils gates decoupling
-ground-path: $(VENV)/installed
+GROUND_PARTS := as-built separate-coils no-tail
+ground-path: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	rm -rf build/ground-path
 	mkdir -p runs build/ground-path
 	for condition in $(GROUND_PATH); do \
@@ -148,19 +150,31 @@ ground-path: $(VENV)/installed
 	  patch -s -d $$copy -p1 < runs/ground-path/base.patch && \
 	  if [ $$condition != base ]; then patch -s -d $$copy -p1 < runs/ground-path/$$condition.patch; fi || exit 1; \
 	done
+	for condition in $(GROUND_PARTS); do \
+	  copy=build/ground-path/$$condition; \
+	  mkdir -p $$copy/build && ln -s $(VENV) $$copy/build/venv && \
+	  git ls-files -z | rsync -a --from0 --files-from=- --ignore-missing-args ./ $$copy/ && \
+	  rsync -a build/joined build/layout $$copy/build/ && \
+	  if [ $$condition != as-built ]; then patch -s -d $$copy -p1 < runs/ground-path/$$condition.patch; fi || exit 1; \
+	done
 	for condition in $(GROUND_PATH); do \
 	  ( cd build/ground-path/$$condition && $(SIGNOFF) sim signoff/holdtune.toml ground --corner tt,ss_cold --schematic \
 	    --out build/signoff/ground -j 2 > ../$$condition.log 2>&1; echo $$? > ../$$condition.status ) & \
 	done; wait
+	for condition in $(GROUND_PARTS); do \
+	  ( cd build/ground-path/$$condition && $(SIGNOFF) sim signoff/holdtune.toml ground --corner tt,ss_cold \
+	    --out build/signoff/ground -j 2 > ../$$condition.log 2>&1; echo $$? > ../$$condition.status ) & \
+	done; wait
 	{ date -u +'run of %Y-%m-%d %H:%M UTC'; \
-	  for condition in $(GROUND_PATH); do \
-	    echo "== $$condition, runs/ground-path/$$condition.patch"; \
+	  for condition in $(GROUND_PATH) $(GROUND_PARTS); do \
+	    if [ -f runs/ground-path/$$condition.patch ]; then echo "== $$condition, runs/ground-path/$$condition.patch"; \
+	    else echo "== $$condition, the working tree"; fi; \
 	    for corner in tt ss_cold; do \
 	      echo "-- $$corner"; cat build/ground-path/$$condition/build/signoff/ground/spec/ground/$$corner/ground.txt; \
 	    done; \
 	  done; \
 	} | tee runs/$@.txt
-	for condition in $(GROUND_PATH); do test "$$(cat build/ground-path/$$condition.status)" = 0 || exit 1; done
+	for condition in $(GROUND_PATH) $(GROUND_PARTS); do test "$$(cat build/ground-path/$$condition.status)" = 0 || exit 1; done
 
 # gain 00 against the core before the cascode split, both drawn and extracted: the lna deck
 # at the corners on each

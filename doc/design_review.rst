@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work against the specification and its locked limits,
 and the first cut of the whole circuit was reviewed again once it stood as schematic
-transistors (rows RV1 to RV8), and the signed-off IP once more (rows RV9 to RV12). Each
+transistors (rows RV1 to RV8), the signed-off IP once more (rows RV9 to RV12), and the
+joined extraction with the rc core (row RV13). The plan of the modes beyond the
+specification, a gain step and a second band, was reviewed before their design (rows M1 to
+M5); M4 and M5 belong to the second band, which is not built yet. Each
 finding below was worked as a concrete failing case, and the plan or the circuit was
 changed as stated, or the finding stands open in ``signoff/pending`` under the name given. No limit of the specification was
 eased. The last column names the test or run that covers the finding. Recorded runs are
