@@ -284,3 +284,73 @@ still missing is also listed in ``signoff/pending``.
        ``make extraction``: joined against stock and schematic on the lna and bank decks
        at every corner, the calibration at tt and ss_hot, and the supply rejection at tt.
        ``.ci/run`` timed in a fresh clone with an empty HOME (24 min 41 s).
+   * - RV13
+     - The pseudo-differential pair's common mode was only just stable on an ideal ground
+       (least common-mode μ 1.0015 to 1.0036), and unstable with the IP's ground returned
+       through a package's bond: 0.988 to 0.997 with 0.1 nH, -0.41 at ss_cold with 0.3 nH,
+       a negative resistance at the input near 8.4 GHz.
+     - high
+     - Three parts, none of which the differential signal sees. Every cascode gate line
+       reaches the decoupled rail through its driver and a 330 Ω rppd, and neither the
+       lines nor the drivers' supply is decoupled. The source coils return through a common
+       3 Ω rsil, and the bias replica carries the same drop, so the input devices keep
+       their current. The tank coil is one center-tapped coil with a coupling of 0.5, so
+       the common mode sees a third of each half's inductance. On the core before the
+       split, 300 Ω in the cascode gates' return alone held the common-mode μ above 1
+       (schematic), but on the drawn split core the gate lines' own capacitance to vss and
+       to the off lines bypasses it, and the rail's damping alone left 0.982 at ss_cold
+       with 0.5 nH; the tail and the tapped coil close the rest. The datasheet states
+       unconditional stability from 0 to 0.5 nH.
+     - Rows common_mode_stability_ground and stability_ground: the ground deck
+       (``benches/ground.sp``) at every corner with 0 to 0.5 nH in steps of 0.1 nH, gain
+       00 and 11, extracted, least common-mode μ 1.0021 and differential 1.0024.
+       ``make ground-path`` (``runs/ground-path.txt``): the path on the earlier core, one
+       change at a time, and the drawn core with each part of the damping taken out.
+       ``make split`` (``runs/split.txt``): noise figure, gain, S11 and μ in gain 00
+       beside the core before the split, at every corner.
+   * - M1
+     - A mode change moves up to six gate lines between vss and the cascode gate rail; on
+       the 10 kΩ feed the rail would dip to about 0.63 V and settle in 100 to 200 ns, and
+       a line of its own per half would be no RF ground.
+     - high
+     - The rail is fed from VDD through 455 Ω with 4 pF of bulk decoupling (1.8 ns).
+       Each segment group's gate line is shared by both halves and driven by an inverter
+       from the damped rail. A reset in a low mode belongs to the logic, which does not
+       drive the enables yet (``signoff/pending``, gain-step-logic).
+     - Rows mode_change_to_11 and mode_change_to_00: the enables step from 111 to 000
+       and back with the tone at the input, every corner, extracted, envelope within
+       0.1 dB of its final value after 5.4 to 6.3 ns (``scripts/envelope.py``,
+       ``tests/test_envelope.py``). Row mode_supply_rejection: gain 11 on 30 mismatch
+       samples, beside the locked row in gain 00.
+   * - M2
+     - The steps are not width ratios: a tank segment's source admittance is
+       (gm + gds)/(1 + gds·R_L), and with equal vdd segments gain 10 comes out -6.5 to
+       -6.8 dB.
+     - medium
+     - The vdd segments are sized in turn at tt on the extracted core, 44.28, 48.48 and
+       54.12 µm against the tank segments' 48 µm, which gives steps within 0.006 dB of
+       20·log10(n/4) at tt. A first cut of one width missed gain 11 by 0.53 dB
+       (``doc/design_notes.rst``). The tank's shift with the on segments is covered by
+       the row on the gain-00 code.
+     - Rows mode_step_01, mode_step_10 and mode_step_11 (limit ±0.5 dB), worst -0.064 to
+       +0.072 dB over the corners; row mode_code, each mode's best code at most 0.028 dB
+       above the gain-00 code. ``lna_core`` configuration: the drawn core alone's gain 11
+       step and S11 with resistance.
+   * - M3
+     - Splitting the current adds the cascodes' partition noise, so gain 11's noise
+       figure is about 4.4 dB at tt and 5.2 dB at ss_hot against a 4 dB target.
+     - medium
+     - The partition term is in the budget with the limit of 6 dB at every corner. The
+       4.5 dB target at tt is missed (5.09 dB); narrower segments at the same current,
+       the lever, were not taken.
+     - Row mode_noise_figure: 4.17 to 5.85 dB over the corners (ss_hot), extracted.
+   * - M4
+     - At L1 the detector's slope is too low for the search.
+     - high
+     - Second band, not built yet (``signoff/pending``, second-band).
+     - Planned: calibration at L1 at every corner, model residual at L1.
+   * - M5
+     - The band switch's off capacitance breaks rows met at 2.4 GHz.
+     - medium
+     - Second band, not built yet (``signoff/pending``, second-band).
+     - Planned: bank deck at every corner with the band switch in place.
