@@ -254,7 +254,7 @@ stability-margin: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,signoff/holdtune.toml lna --corner $(ALL_CORNERS) --at feedback=1e-18$(comma)10f$(comma)100f)
 
 crossings: $(VENV)/installed $(LAYOUTS) $(JOINED)
-	$(call record,$(RECORDED) lna bank detector core_tran comp --corner $(CROSSINGS) --samples 0)
+	$(call record,$(RECORDED) lna ground modes mode_change bank detector core_tran comp --corner $(CROSSINGS) --samples 0)
 
 crossings-cal: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) cal --corner $(CROSSINGS) --schematic)

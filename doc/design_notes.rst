@@ -397,11 +397,24 @@ holding it still against the bench makes it worse. These runs do not separate it
 The gates of the two halves are one node, so the differential signal sees no current in
 the damping resistance.
 
-The cascode split gives the fix its form. Every gate line reaches the decoupled rail vcas
-through its driver and a 330 Ω rppd (xrdamp) in ``circuits/lna_core.spice``, and neither
-the lines nor the drivers' supply vdrv is decoupled. The ground deck on the split core's
-schematic holds the common-mode μ at 1.0020 or more with 0 to 0.5 nH at ss_cold in gain 00
-and 11 (``signoff sim signoff/holdtune.toml ground --corner ss_cold --schematic``).
+The cascode split gives the first part of the fix its form. Every gate line reaches the
+decoupled rail vcas through its driver and a 330 Ω rppd (xrdamp) in
+``circuits/lna_core.spice``, and neither the lines nor the drivers' supply vdrv is
+decoupled. On the split core's schematic that held the common-mode μ at 1.0020 or more at
+ss_cold, but the drawn core read 0.982 at ss_cold with 0.5 nH in gain 00, at 6 GHz: each
+gate line carries 36 to 52 fF of wiring, a third of it to vss or to the off lines, which
+their drivers hold at vss, and that capacitance bypasses the damping. A larger xrdamp
+helped little (0.985 with about 600 Ω), and weaker drivers made it worse. Two more parts,
+neither of which the differential signal sees, close the rest. The source coils return
+through a common 3 Ω rsil (xrtail in ``circuits/holdtune.spice``), and the bias replica
+carries the same 26 mV through 262 Ω of rsil, so the input devices keep their current. The
+tank coil is one center-tapped coil (``circuits/tapped_coil.spice``) whose halves couple
+by 0.5, so the common mode sees a third of each half's inductance while the differential
+signal sees the same 1 nH and loss as before. With all three the least common-mode μ is
+1.0021 at every corner with 0 to 0.5 nH in gain 00 and 11, and without either of the last
+two it falls to 0.986 or 0.989 at ss_cold with 0.5 nH (``make ground-path``, extracted).
+In gain 00 the split and its damping cost 0.12 to 0.25 dB of gain and 0.02 to 0.04 dB of
+noise figure against the core before it (``make split``).
 
 Gain 11 step short with vdd segments of one width
 -------------------------------------------------

@@ -395,3 +395,50 @@ gate resistors 0.014 to 0.019 dB more. Before the gate feeds were changed, resis
 0.20 dB of noise figure and 2 dB of S11 at tt (doc/design_review.rst, RV11). The RF option
 changes the model's charge geometry as well as adding gate resistance, so its 0.83 dB more
 gain is not a wiring effect, and it is recorded only.
+
+## Common mode on a package's ground
+
+`make ground-path` runs the ground deck (benches/ground.sp), which returns the IP's vss to
+the bench ground through 0 to 0.5 nH, at tt and ss_cold. The first four conditions run on
+the schematic of the core before the cascode split (commit e89997d, unpacked into a copy
+with runs/ground-path/base.patch, which gives its fixture the ground port and the deck),
+each with one change. The last three run on the drawn core as built, extracted, with one
+part of the common-mode damping taken out in each. The file lists the least differential and
+common-mode μ of each inductance and mode, with the frequency of the common-mode least.
+
+| Condition | tt, 0.3 nH | tt, 0.5 nH | ss_cold, 0.3 nH | ss_cold, 0.5 nH |
+|---|---|---|---|---|
+| before the split, as it stood | 0.950 | -0.870 | 0.637 | -0.936 |
+| source coils returned to the bench ground | 0.996 | 0.951 | 0.979 | 0.923 |
+| 300 Ω between the cascode gates and their decoupled rail | 1.0023 | 1.0023 | 1.0019 | 1.0017 |
+| rail decoupled to the bench ground as well | -0.956 | -1.003 | -0.984 | -1.057 |
+| as built, least of gain 00 and 11 | 1.0026 | 1.0026 | 1.0021 | 1.0021 |
+| as built with two separate tank coils | 1.0023 | 1.0022 | 1.0018 | 0.989 |
+| as built without the source coils' common 3 Ω | 1.0026 | 1.0026 | 1.0021 | 0.986 |
+
+The differential μ does not move with the inductance in any condition. On the earlier core the
+cascode gates' return carries the loop: damping it removes the instability, and holding
+it still against the bench makes it worse. On the drawn split core the gate lines' own
+capacitance bypasses the gate damping, and each of the source coils' common resistance
+and the tank's center tap is needed at ss_cold with 0.5 nH (doc/design_notes.rst, "Common
+mode unstable on a package's ground"). The configuration's own rows hold the as-built
+figures at every corner.
+
+## Gain 00 against the core before the split
+
+`make split` runs the lna deck at every corner on the core before the cascode split (commit
+e89997d, its own layout drawn and extracted in a copy) and on the core as built in gain
+00, both extracted.
+
+| Corner | NF before (dB) | NF now (dB) | Gain before (dB) | Gain now (dB) | S11 before (dB) | S11 now (dB) | μ before | μ now | μ common mode before | μ common mode now |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.090 | 1.129 | 24.92 | 24.68 | -13.0 | -13.7 | 1.0034 | 1.0034 | 1.0021 | 1.0037 |
+| ss_hot | 1.340 | 1.380 | 24.48 | 24.25 | -12.6 | -13.5 | 1.0027 | 1.0027 | 1.0015 | 1.0028 |
+| ss_cold | 0.847 | 0.864 | 25.25 | 25.13 | -13.2 | -13.9 | 1.0024 | 1.0024 | 1.0015 | 1.0029 |
+| ff_cold | 0.827 | 0.858 | 25.40 | 25.15 | -14.2 | -14.2 | 1.0039 | 1.0038 | 1.0036 | 1.0054 |
+
+The split costs 0.12 to 0.25 dB of gain and 0.02 to 0.04 dB of noise figure in gain 00,
+within the 0.3 and 0.1 dB that the gain step may take, mostly from the off segments' and
+the longer row's capacitance on the middle node (149 fF of wiring a half against 114 fF).
+The noise figure row keeps 2.62 dB of margin at its worst corner (ss_hot) against 2.66 dB
+before, and the best code's gain 4.25 dB against 4.48 dB.
