@@ -401,10 +401,12 @@ The cascode split gives the first part of the fix its form. Every gate line reac
 decoupled rail vcas through its driver and a 330 Ω rppd (xrdamp) in
 ``circuits/lna_core.spice``, and neither the lines nor the drivers' supply vdrv is
 decoupled. On the split core's schematic that held the common-mode μ at 1.0020 or more at
-ss_cold, but the drawn core read 0.982 at ss_cold with 0.5 nH in gain 00, at 6 GHz: each
-gate line carries 36 to 52 fF of wiring, a third of it to vss or to the off lines, which
-their drivers hold at vss, and that capacitance bypasses the damping. A larger xrdamp
-helped little (0.985 with about 600 Ω), and weaker drivers made it worse. Two more parts,
+ss_cold, but the drawn core read 0.982 at ss_cold with 0.5 nH in gain 00, at 6 GHz
+(``signoff sim signoff/holdtune.toml ground --corner ss_cold`` at commit 48da68d, extracted):
+each gate line carries 36 to 52 fF of wiring, a third of it to vss or to the off lines,
+which their drivers hold at vss, and that capacitance bypasses the damping. A larger
+xrdamp and weaker drivers were tried on that netlist and did not close it (runs not kept).
+Two more parts,
 neither of which the differential signal sees, close the rest. The source coils return
 through a common 3 Ω rsil (xrtail in ``circuits/holdtune.spice``), and the bias replica
 carries the same 26 mV through 262 Ω of rsil, so the input devices keep their current. The
