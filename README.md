@@ -17,6 +17,16 @@ against a win can stop the search up to about 6 mV (0.4 dB) below the peak. On t
 transistors with ±4 mV injected the calibration ended within 0.52 dB of the best code at
 every corner and crossing (runs/offset-limit.txt).
 
+The core's cascode is split into four tank segments and three vdd segments a half, so the
+gain steps by 0, -2.5, -6 and -12 dB (gain 00 to 11) with the enables en1 to en3 while
+four segments always conduct: the input match, the power and the input devices' operating
+point stay put. The calibration runs in gain 00; the level above holds the enables at 111
+through it, and the calibration logic does not drive them yet. The IP is unconditionally
+stable, in both gain 00 and 11, with its ground returned to the board's through 0 to
+0.5 nH: the cascode gate lines reach their decoupled rail through a damping resistor, the
+source coils share a 3 Ω return, and the tank coil is center-tapped, none of which the
+differential signal sees.
+
 ```
  balun 50 Ω ──Lg (off chip, Q 30)──┐                 tank coil (Q 10) to VDD
                                    inp/inn ─► lna_core ─► outp/outn ──► mixer load
