@@ -136,7 +136,7 @@ recorded: extraction detector decide lose-bias offset-limit psrr-mismatch hold-s
 # the common-mode path on a package's ground: the ground deck at tt and ss_cold on the
 # schematic of the core before the cascode split, as it stood and under each condition of
 # runs/ground-path applied to copies, then on the drawn core as built with each part of
-# the damping taken out in turn, extracted
+# the damping taken out in turn, extracted, with its IIP3 at tt
 BEFORE_SPLIT := e89997d
 GROUND_PATH := base coils gates decoupling
 GROUND_PARTS := as-built separate-coils no-tail
@@ -163,7 +163,8 @@ ground-path: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	done; wait
 	for condition in $(GROUND_PARTS); do \
 	  ( cd build/ground-path/$$condition && $(SIGNOFF) sim signoff/holdtune.toml ground --corner tt,ss_cold \
-	    --out build/signoff/ground -j 2 > ../$$condition.log 2>&1; echo $$? > ../$$condition.status ) & \
+	    --out build/signoff/ground -j 2 > ../$$condition.log 2>&1; \
+	    $(SIGNOFF) sim signoff/holdtune.toml iip3 --corner tt --out build/signoff/iip3 > ../$$condition-iip3.log 2>&1 ) & \
 	done; wait
 	{ date -u +'run of %Y-%m-%d %H:%M UTC'; \
 	  for condition in $(GROUND_PATH) $(GROUND_PARTS); do \
@@ -172,12 +173,14 @@ ground-path: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	    for corner in tt ss_cold; do \
 	      echo "-- $$corner"; cat build/ground-path/$$condition/build/signoff/ground/spec/ground/$$corner/ground.txt; \
 	    done; \
+	    if [ -f build/ground-path/$$condition-iip3.log ]; then grep "^iip3 tt:" build/ground-path/$$condition-iip3.log; fi; \
 	  done; \
 	} | tee runs/$@.txt
 	# a condition that takes the damping out misses the rows by design, so a run counts as
 	# made when each corner printed its figures
 	for condition in $(GROUND_PATH) $(GROUND_PARTS); do for corner in tt ss_cold; do \
 	  grep -q "^ground $$corner: code=" build/ground-path/$$condition.log || exit 1; done; done
+	for condition in $(GROUND_PARTS); do grep -q "^iip3 tt: code=" build/ground-path/$$condition-iip3.log || exit 1; done
 
 # gain 00 against the core before the cascode split, both drawn and extracted: the lna deck
 # at the corners on each

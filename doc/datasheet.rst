@@ -254,7 +254,7 @@ the droop, the decide deck and the detector's transfer on a ladder of tone level
 (``benches/model/reference.sp`` and ``reference_noise.sp``) is run only to be compared with: its AC gain at 2.4 GHz at every code against the model's
 (rows model_agreement and the project's own model_tolerance of 0.2 dB), its noise figure,
 S11 and supply coupling beside the model's. A wrong part shows: on the saved block data at
-tt in ``tests/cases/model_tt``, a source coil 30% off moves the model's gain by 0.79 dB, a
+tt in ``tests/cases/model_tt``, a source coil 30% off moves the model's gain by 0.77 dB, a
 tank coil 30% off by 6.7 dB and a halved g_m1 by 3.8 dB, against 0.05 dB with every part as
 simulated (``tests/test_model.py``).
 

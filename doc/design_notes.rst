@@ -329,7 +329,7 @@ the model followed within 0.003 dB, so its agreement could not show a wrong part
 is now the nodal equations of one side, the core being a small-signal equivalent fitted to the
 drawn core's own port currents (benches/model/core.sp) and every other part a block run of its
 own, and the whole circuit's AC run is read only for the comparison. On the saved block data
-of tests/cases/model_tt a source coil 30% off now moves the gain by 0.79 dB against the
+of tests/cases/model_tt a source coil 30% off now moves the gain by 0.77 dB against the
 model's own tolerance of 0.2 dB (``tests/test_model.py``), and the model bench's seven runs
 (``make lose-bias``) agree with the transistors within 0.03 to 0.06 dB.
 

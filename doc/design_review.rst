@@ -229,7 +229,7 @@ still missing is also listed in ``signoff/pending``.
        code's error printed, 0.03 to 0.06 dB at the corners and crossings,
        ``runs/lose-bias.txt``), with the model's chosen code beside the cal transient's
        in the datasheet. ``tests/test_model.py`` on the saved block data of
-       ``tests/cases/model_tt``: a source coil 30% off gives 0.79 dB, over the 0.2 dB
+       ``tests/cases/model_tt``: a source coil 30% off gives 0.77 dB, over the 0.2 dB
        tolerance, and a tank coil 30% off or a halved g_m fail the locked 1 dB.
    * - RV10
      - The lose bias in the search's own timing (3.4 to 3.9 mV) sits under the

@@ -120,7 +120,8 @@ def read_core_noise(folder, frequency, core):
     """Drain and induced gate noise of the input device from the output's noise on four gate terminations.
 
     With the input open, the source at ground and the output on 1 ohm, each termination gives
-    |v_o|^2 = |z_d|^2 S_d + |z_g|^2 S_g + 2 Re(z_g z_d*) Re S_gd - 2 Im(z_g z_d*) Im S_gd.
+    |v_o|^2 = |z_d|^2 S_d + |z_g|^2 S_g + 2 Re(z_g z_d*) Re S_gd - 2 Im(z_g z_d*) Im S_gd
+    for one side, half the power of the deck's difference of its two like sides.
     """
     rows, measured = [], []
     for name, admittance in noise_terminations(frequency).items():
@@ -130,7 +131,7 @@ def read_core_noise(folder, frequency, core):
         drain, gate = noise_transfers(core, frequency, admittance)
         cross = gate * np.conj(drain)
         rows.append(np.stack([np.abs(drain) ** 2, np.abs(gate) ** 2, 2 * cross.real, -2 * cross.imag], axis=1))
-        measured.append(table[:, 1] ** 2)
+        measured.append(table[:, 1] ** 2 / 2)
     rows = np.stack(rows, axis=1)
     measured = np.stack(measured, axis=1)
     solution = np.array([np.linalg.solve(rows[index], measured[index]) for index in range(frequency.size)])
@@ -140,8 +141,11 @@ def read_core_noise(folder, frequency, core):
 def read_parts(folder):
     """Coils, loads, bank and bias feeds of one side, in each mode."""
     omega = 2 * np.pi * TONE_HZ
-    _, coils = complex_columns(folder / "coils.txt", 3)
-    tank, degeneration, gate = (1 / -value[0] for value in coils)
+    coils = {}
+    for mode in ("differential", "common"):
+        _, values = complex_columns(folder / f"coils_{mode}.txt", 3)
+        coils[mode] = [1 / -value[0] for value in values]
+    gate = coils["differential"][2]
 
     _, (feedp, feedn) = complex_columns(folder / "feed_differential.txt", 2)
     gate_feed = {"differential": 1 / (feedp[0] - feedn[0])}
@@ -169,6 +173,7 @@ def read_parts(folder):
     parts = {}
     for mode in ("differential", "common"):
         mixer, detector = loads[mode]
+        tank, degeneration = coils[mode][:2]
         parts[mode] = holdtune.Parts(
             source_inductance=gate.imag / omega,
             source_resistance=SOURCE_OHM + gate.real,

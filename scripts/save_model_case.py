@@ -17,7 +17,7 @@ import model_bench
 SWEPT = ([f"core_differential_{port}.txt" for port in model_bench.holdtune.PORTS["differential"]]
          + [f"core_common_{port}.txt" for port in model_bench.holdtune.PORTS["common"]]
          + [f"core_noise_{name}.txt" for name in ("short", "open", "resistor", "inductor")])
-AT_TONE = (["coils.txt", "loads_differential.txt", "loads_common.txt", "loads_supply.txt"]
+AT_TONE = (["coils_differential.txt", "coils_common.txt", "loads_differential.txt", "loads_common.txt", "loads_supply.txt"]
            + [f"feed_{name}.txt" for name in ("differential", "common", "cascode", "supply")]
            + [f"bank_{mode}_{code}.txt" for mode in ("differential", "common", "supply") for code in range(16)])
 EVERY = 4

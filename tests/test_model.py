@@ -82,7 +82,8 @@ def test_core_noise_from_four_terminations(tmp_path):
     for name, admittance in model_bench.noise_terminations(frequency).items():
         z_d, z_g = model_bench.noise_transfers(core, frequency, admittance)
         power = np.abs(z_d) ** 2 * drain + np.abs(z_g) ** 2 * gate + 2 * np.real(z_g * np.conj(z_d) * correlation)
-        np.savetxt(tmp_path / f"core_noise_{name}.txt", np.column_stack([frequency, np.sqrt(power)]))
+        # the deck reads the difference of two like sides, twice one side's power
+        np.savetxt(tmp_path / f"core_noise_{name}.txt", np.column_stack([frequency, np.sqrt(2 * power)]))
     found = model_bench.read_core_noise(tmp_path, frequency, core)
     assert found[0] == pytest.approx(np.full(5, drain), rel=1e-6)
     assert found[1] == pytest.approx(np.full(5, gate), rel=1e-6)

@@ -17,12 +17,16 @@ xdetector detp detn vbdet vdd vdd vnew vbest vdd 0 detector
 vdetp detp vdd dc 0 ac 0
 vdetn detn vdd dc 0 ac 0
 
-* coils of the design
+* coils of the design: the tank and the source coils with their common return are pairs,
+* driven in antiphase and then in phase
 xtank tank tankn vdd tapped_coil l=1n q=10 k=0.5
 vtank tank vdd dc 0 ac 0
 vtankn tankn vdd dc 0 ac 0
-xdegeneration degeneration 0 coil l=0.7n q=10
+xdegeneration degeneration tail coil l=0.7n q=10
+xdegenerationn degenerationn tail coil l=0.7n q=10
+xrtail tail 0 0 rsil w=12u l=3.9u b=0
 vdegeneration degeneration 0 dc 0 ac 0
+vdegenerationn degenerationn 0 dc 0 ac 0
 xgate gatecoil 0 coil l=7.4n q=30
 vgatecoil gatecoil 0 dc 0 ac 0
 
@@ -32,18 +36,24 @@ vgatecoil gatecoil 0 dc 0 ac 0
 set num_threads=1
 save vbankp#branch vbankn#branch vmixerp#branch vmixern#branch vdetp#branch vdetn#branch vtank#branch vdegeneration#branch vgatecoil#branch
 
-* coils, the tank's halves driven in antiphase
+* coils
 alter vtank acmag=1
 alter vtankn acmag=1
 alter vtankn acphase=180
 alter vdegeneration acmag=1
+alter vdegenerationn acmag=1
+alter vdegenerationn acphase=180
 alter vgatecoil acmag=1
 ac lin 1 2.4e9 2.4e9
-wrdata coils.txt vtank#branch vdegeneration#branch vgatecoil#branch
+wrdata coils_differential.txt vtank#branch vdegeneration#branch vgatecoil#branch
+alter vtankn acphase=0
+alter vdegenerationn acphase=0
+ac lin 1 2.4e9 2.4e9
+wrdata coils_common.txt vtank#branch vdegeneration#branch vgatecoil#branch
 alter vtank acmag=0
 alter vtankn acmag=0
-alter vtankn acphase=0
 alter vdegeneration acmag=0
+alter vdegenerationn acmag=0
 alter vgatecoil acmag=0
 
 * loads, differential then common
