@@ -430,3 +430,18 @@ mode with fewer tank segments on keeps a higher tank resistance and the steps do
 one ratio. Each vdd segment was sized in turn at tt, with the ones before it in place, by
 the deck's own step error: 43.14, 47.58 and 53.1 µm give -2.500, -6.023 and -12.044 dB on
 the schematic.
+
+Model noise with the gate lines' common noise
+---------------------------------------------
+
+The model's core noise deck drove one side of the core and read that side's output, which
+put the noise of the cascode gate lines' damping resistor and drivers on the one side in
+full. In the circuit the lines are shared by both halves, so that noise is common mode and
+cancels at the differential output: the model read 1.49 dB of noise figure at tt against
+the transistors' 1.13 dB. The deck now gives both halves the same gate termination and
+reads the difference of their outputs, and the model takes half that power as one side's
+(``benches/model/core_noise.sp``); the model then reads 1.16 dB. The tank's center tap and
+the source coils' common return left the model's common mode, and with it the supply's
+coupling into one side, 18 dB off (-0.5 against -19.1 dB at tt) until the parts deck
+measured both pairs in each mode (``benches/model/parts.sp``). Both figures are from
+``signoff sim signoff/holdtune.toml model --corner tt`` before and after the change.
