@@ -20,7 +20,8 @@ xrcas vdd vcas vss rppd w=1u l=1.5u b=0    $ 455 ohm, 1.8 ns with the 4 pF of th
 xccas vcas vss cap_cmim w=30u l=30u        $ 1.35 pF
 
 * detector sink reference
-xmsink mirror iref vss vss sg13_lv_nmos w=3.6u l=0.13u ng=1   $ half the replica, 50 uA
+xmsink mirror iref sinktail vss sg13_lv_nmos w=3.6u l=0.13u ng=1   $ half the replica, 50 uA
+xrsink sinktail vss vss rsil w=1u l=73.2u b=0    $ 524 ohm, the replica's drop at half its current
 xmpd mirror mirror vdd vdd sg13_lv_pmos w=10u l=1u ng=5       $ five units
 xmps sink mirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1          $ one unit, 10 uA
 xmdet sink sink vss vss sg13_lv_nmos w=2u l=1u ng=1            $ twin of the detector sinks

@@ -445,3 +445,14 @@ the source coils' common return left the model's common mode, and with it the su
 coupling into one side, 18 dB off (-0.5 against -19.1 dB at tt) until the parts deck
 measured both pairs in each mode (``benches/model/parts.sp``). Both figures are from
 ``signoff sim signoff/holdtune.toml model --corner tt`` before and after the change.
+
+Detector current raised by the replica's drop
+---------------------------------------------
+
+The detector's sink reference (xmsink in ``circuits/bias.spice``) takes its gate from the
+input devices' replica. Once the replica carried the source coils' 26 mV common drop, the
+reference's own source stayed at vss, so it saw 26 mV more gate drive, and the detector's
+current rose by 25 to 32% at the crossings (``make crossings``, 51.7 to 64.4 µA at
+ff_hot_low), which moved the slope, ripple and settling. The reference now returns through
+524 Ω of rsil, the replica's drop at half its current, and the detector deck reads 48.4 µA
+at tt against 48.7 µA before the drop (``signoff sim signoff/holdtune.toml detector``).

@@ -220,9 +220,12 @@ with 0.347 to 0.367 dB.
 core and bank, as the row supply_rejection does, and adds each sample's figures from its
 run log: the rejection, the supply's coupling into one side, and the halves' mismatch,
 100 |v(outp) - v(outn)| / |(v(outp) + v(outn))/2 - 1| for 1 V on VDD. scripts/halves_mismatch.py
-writes the largest, 1.60% on sample 4, with the mean (1.15%) and sigma (0.22%), to
-model/halves_mismatch.toml, which the model bench reads. Sample 4 is also the worst
-rejection, 64.65 dB; the model with that mismatch gives 64.7 dB at tt.
+writes the largest, 25.1% on sample 12, with the mean (11.0%) and sigma (5.5%), to
+model/halves_mismatch.toml, which the model bench reads. Sample 12 is also the worst
+rejection, 55.82 dB in gain 00, and the model with that mismatch gives 55.6 dB at tt. The
+center-tapped tank coil cut the supply's coupling into one side from -1 to -19 dB, so the
+same difference between the halves is now a far larger share of it (1.6% on the separate
+coils). Gain 11's rejection is 50.15 dB at its worst sample.
 
 ## Core transient
 
@@ -232,13 +235,13 @@ gain at the same code.
 
 | Corner | Code | Swing per side (mV) | Transient gain (dB) | AC gain (dB) | Difference (dB) |
 |---|---|---|---|---|---|
-| tt | 6 | 157 | 24.91 | 24.92 | -0.006 |
-| ss_hot | 3 | 149 | 24.47 | 24.48 | -0.010 |
-| ss_cold | 3 | 163 | 25.23 | 25.25 | -0.012 |
-| ff_cold | 11 | 165 | 25.38 | 25.40 | -0.011 |
+| tt | 6 | 153 | 24.65 | 24.68 | -0.023 |
+| ss_hot | 3 | 145 | 24.22 | 24.25 | -0.028 |
+| ss_cold | 3 | 161 | 25.10 | 25.13 | -0.028 |
+| ff_cold | 10 | 162 | 25.13 | 25.15 | -0.022 |
 
 The swing stays under the 250 mV per side that the cascode allows, and the transient gain
-is within 0.02 dB of the AC gain, so the tone is small-signal at every corner.
+is within 0.03 dB of the AC gain, so the tone is small-signal at every corner.
 
 ## Stability margin
 
@@ -248,18 +251,18 @@ them.
 
 | Corner | Added | Gain (dB) | Worst S11 (dB) | Least μ | Least μ, common mode |
 |---|---|---|---|---|---|
-| tt | none | 24.92 | -13.0 | 1.0034 | 1.0021 |
-| tt | 10 fF | 24.16 | -11.2 | 1.0033 | 1.0021 |
-| tt | 100 fF | 18.53 | -2.6 | 1.0019 | 1.0013 |
-| ss_hot | none | 24.48 | -12.6 | 1.0027 | 1.0015 |
-| ss_hot | 10 fF | 23.76 | -10.3 | 1.0021 | 1.0013 |
-| ss_hot | 100 fF | 18.32 | -2.6 | 1.0003 | 1.0008 |
-| ss_cold | none | 25.25 | -13.2 | 1.0024 | 1.0015 |
-| ss_cold | 10 fF | 24.43 | -10.6 | 1.0018 | 1.0014 |
-| ss_cold | 100 fF | 18.65 | -2.5 | 1.0002 | 1.0009 |
-| ff_cold | none | 25.40 | -14.2 | 1.0039 | 1.0036 |
-| ff_cold | 10 fF | 24.61 | -11.6 | 1.0037 | 1.0033 |
-| ff_cold | 100 fF | 18.78 | -2.3 | 1.0024 | 1.0021 |
+| tt | none | 24.68 | -13.7 | 1.0034 | 1.0037 |
+| tt | 10 fF | 23.92 | -11.0 | 1.0030 | 1.0035 |
+| tt | 100 fF | 18.36 | -2.8 | 1.0018 | 1.0030 |
+| ss_hot | none | 24.25 | -13.5 | 1.0027 | 1.0028 |
+| ss_hot | 10 fF | 23.58 | -11.0 | 1.0021 | 1.0027 |
+| ss_hot | 100 fF | 18.16 | -2.9 | 1.0002 | 1.0023 |
+| ss_cold | none | 25.13 | -13.9 | 1.0024 | 1.0029 |
+| ss_cold | 10 fF | 24.34 | -11.2 | 1.0018 | 1.0027 |
+| ss_cold | 100 fF | 18.55 | -2.7 | 1.0001 | 1.0024 |
+| ff_cold | none | 25.15 | -14.2 | 1.0038 | 1.0054 |
+| ff_cold | 10 fF | 24.35 | -12.1 | 1.0037 | 1.0053 |
+| ff_cold | 100 fF | 18.60 | -2.5 | 1.0023 | 1.0043 |
 
 μ stays above 1 in both the differential and the common-mode two-port, even where the
 coupling has already destroyed the match and taken 6 dB of gain.
