@@ -115,9 +115,12 @@ Operating conditions
    * - Gate coils (off chip)
      - 7.4 nH, Q 30
      -
-   * - Source coils, tank coils (on chip, lumped)
-     - 0.7 nH and 1 nH, Q 10
+   * - Source coils (on chip, lumped)
+     - 0.7 nH, Q 10, a common 3 Ω return
      - outside the drawn core
+   * - Tank coil (on chip, lumped)
+     - center-tapped, 1 nH a half, coupling 0.5, Q 10
+     - outside the drawn core; the tap at vdd
    * - Load per side
      - 2 kΩ and 150 fF to vdd
      - mixer input

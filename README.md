@@ -134,8 +134,9 @@ array with every bit centred on the middle column and a ring of dummy units, and
 switch with its driver on the axis. The detector, comparator and bias are not drawn and
 keep their estimated wire loads in the top level.
 
-The source coils (0.7 nH) and tank coils (1 nH) are lumped coil models in the top level,
-with 80 fF of pad and ESD capacitance on each RF input. The gate coils (7.4 nH, Q 30), the
+The source coils (0.7 nH, with a common 3 Ω return) and the center-tapped tank coil (1 nH a
+half, its halves coupled by 0.5, circuits/tapped_coil.spice) are lumped coil models in the
+top level, with 80 fF of pad and ESD capacitance on each RF input. The gate coils (7.4 nH, Q 30), the
 balun and the mixer load are bench parts in benches/fixture.inc. The bias runs from a bench
 reference of 100 µA into iref. The slowest gate-feed filter has a time constant of 90 ns at
 tt and 107 ns at ss_hot, so rst_n must be released at least 0.55 µs after VDD and iref are
