@@ -117,6 +117,7 @@ decision are the comparator's kickback on the hold capacitors, which both branch
 | Envelope detector | circuits/detector.spice | | outp outn vbdet track sample vnew vbest vdd vss |
 | Comparator | circuits/comparator.spice | | inp inm clk cmp_en win vdd vss |
 | Coil | circuits/coil.spice | | a b (parameters l, q) |
+| Center-tapped coil | circuits/tapped_coil.spice | | a b tap (parameters l, q, k) |
 | Top level | circuits/holdtune.spice | | inp inn iref clk cmp_en track sample code0..3 win en1 en2 en3 outp outn vdd vss |
 | Calibration logic | rtl/holdtune_cal.sv | | clk rst_n win, code[3:0] track cmp_en sample done |
 
