@@ -9,18 +9,20 @@ that judge the mismatch runs. The calibration transients run on the schematic bl
 times as long, and on the joined extraction it now takes about 1.05 times as long (see
 "Own extraction against signoff's"). The other runs use the extracted core and bank, as
 signoff/holdtune.toml does, except those of the detector, the comparator and the decision,
-which are not drawn. The runs of detector, decide, decide-mismatch, lose-bias, offset-limit, crossings,
-crossings-cal, hold-start, supply-steps, power-up, offset-samples and psrr-mismatch were made
-on 2026-12-24 and 2026-12-25 with the lose-bias capacitor at the rules' least MIM (2.1 fF),
-as built; each file gives its date. The comp-corners, core-transient, stability-margin,
-extraction and core-rc runs were made on 2026-12-24 with the 4.6 fF capacitor before it,
-and were not made again: the comparator, the amplifier and the bank that they measure do
-not hold it, and the calibrations of the extraction run (tt and ss_hot on three netlists)
-compare the netlists with one another, each with the same detector. The core transient,
-stability margin, crossings, extraction and core-rc runs were made on the drawn core with
-its gate feeds of both ends (doc/design_notes.rst, "Gate feeds under resistance") and the
-joined extraction; the calibration runs hold the core's schematic, which that change did
-not touch.
+which are not drawn. The core's cascode split, the damping of its common mode and the
+detector reference's matching drop changed the core, the bias and the tank coil on
+2026-12-25, and the runs that the core, bias or coil bear on were made again after it:
+crossings, crossings-cal, power-up, supply-steps, lose-bias, psrr-mismatch,
+stability-margin, core-transient, offset-limit, and the new ground-path and split; each
+file gives its date. The runs of detector, decide, decide-mismatch and comp-corners hold no
+core, and the detector's current with the new reference is within 1.5% of its earlier value
+at tt and ff_cold (doc/design_notes.rst, "Detector current raised by the replica's drop"), so they were
+not made again; the configuration runs the detector deck at every corner. hold-start and
+offset-samples (calibration transients on the schematic blocks, 2 and 18 runs), extraction
+(the netlists against one another) and core-rc (the lna_core configuration holds the rc
+extraction at every corner) were not made again and still describe the core before the
+split. The detector, decide, decide-mismatch, lose-bias and offset-limit runs hold the
+lose-bias capacitor at the rules' least MIM (2.1 fF), as built.
 
 ## Detector
 
