@@ -285,11 +285,11 @@ What an offset at the limit can do: with the threshold at 1.8 to 2.1 mV, an offs
 15 mV/dB) below the held best take its place, so past the peak a run of such wins can walk
 the held code down; an offset of -4 mV raises the threshold to about 6 mV (0.4 dB), so the
 search can stop that far below the peak. The model's worst over the shifts and offsets is
-0.58 dB, with the offset at -4 mV. On the transistors, with +4 and -4 mV injected at the
+0.61 dB, with the offset at -4 mV. On the transistors, with +4 and -4 mV injected at the
 comparator's input by a patch applied to a copy of the tree, the calibration ended within
 0.52 dB of the best code at every corner and crossing (``make offset-limit``,
 ``runs/offset-limit.txt``, extracted core and bank). The lose bias is where the model's scan
-(``make lose-bias``) puts the least worst residual within about 1 mV: the least, 0.48 dB at a
+(``make lose-bias``) puts the least worst residual within about 1 mV: the least, 0.49 dB at a
 threshold about 1 mV lower, would need a capacitor of half the rules' least MIM.
 
 .. image:: gain_codes.png
@@ -391,6 +391,6 @@ The items still open stand in ``signoff/pending``, which CI prints. The detector
 comparator and bias are not drawn. The ripple on the envelope node is 0.9 to 1.6 mV against
 the detector's target of 1 mV, although the held level carries at most 0.35 mV. At ff and
 85 °C the detector's slope misses the detector's own target of 12 mV/dB, at 11.4 mV/dB; the
-model carries that slope, and its residual there is at most 0.58 dB. The lose bias sits
-1 mV above the model's least worst residual (0.58 against 0.48 dB), because the rules'
+model carries that slope, and its residual there is at most 0.61 dB. The lose bias sits
+1 mV above the model's least worst residual (0.61 against 0.49 dB), because the rules'
 least MIM is twice the capacitor that the least would need.

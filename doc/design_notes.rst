@@ -344,8 +344,9 @@ stopped the nominal search 0.5 dB below the peak, more than an offset at the lim
 equation model's scan over the lose bias, with the offset anywhere within ±4 mV, put the least
 worst residual about 3 mV lower. The capacitor is now the rules' least MIM square, 1.14 µm,
 which gives a threshold of 1.8 to 2.1 mV (``runs/decide.txt``) and a worst residual of
-0.58 dB in the model against 0.97 dB before; the scan on the new build puts the least worst a
-further 1 mV lower, at 0.48 dB, which would need half the least MIM (``runs/lose-bias.txt``).
+0.58 dB in the model against 0.97 dB before, on the core of that time; the scan puts the least
+worst a further 1 mV lower, which would need half the least MIM. On the split core the
+scan gives 0.61 dB as built and 0.49 dB at its least (``runs/lose-bias.txt``).
 A second, smaller MIM on the best hold driven by the same lose edge cannot take the
 difference: the best hold samples in the cycle after a win, while lose is already low, so
 its step is undone at every comparison (``rtl/holdtune_cal.sv``). Larger holds would halve
@@ -358,7 +359,7 @@ The detector deck hangs two 4/0.5 µm gates with source and drain at ground on t
 worst case for a falling hold, and reads a droop of 1.1 to 1.7 mV over 640 ns at ff and 85 °C.
 The comparator itself holds the drains of its 160/0.5 µm input pair at VDD between decisions,
 and with it on the holds (benches/model/droop.sp, the best hold at the gain floor and the
-envelope at its quiet level for 478 ns) the hot holds rise instead, by 0.36 to 0.50 mV at the
+envelope at its quiet level for 478 ns) the hot holds rise instead, by 0.36 to 0.49 mV at the
 hot crossings, against a win, and move by at most 0.16 mV at the corners. The model takes
 the drift of a whole search from that deck with its sign. The droop deck holds the comparator
 in its precharge, as between decisions, and does not fire it.

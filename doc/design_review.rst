@@ -34,7 +34,7 @@ still missing is also listed in ``signoff/pending``.
        what that costs.
      - Row calibration_residual of the model bench: the search replayed over 200 tank
        shifts within ±8% with the offset at 17 values from -4 to +4 mV and the lose bias as
-       built, worst loss 0.44 to 0.58 dB over the corners and crossings
+       built, worst loss 0.46 to 0.61 dB over the corners and crossings
        (``runs/lose-bias.txt``). Planted fault ``tests/faults/lose_capacitor_size.patch``
        against the same row. ``make offset-limit``: calibration with ±4 mV injected at every
        corner and crossing, worst 0.52 dB. ``make offset-samples``: calibration at ss_hot
@@ -239,9 +239,9 @@ still missing is also listed in ``signoff/pending``.
      - The lose-bias capacitor is the rules' least MIM square (2.1 fF, 1.14 µm), which
        puts the threshold through the branches and comparator at 1.8 to 2.1 mV. The
        equation model's scan over the lose bias, with the offset anywhere within ±4 mV and
-       each corner's drift, gives 0.58 dB as built against 0.97 dB with the 4.6 fF
+       each corner's drift, gave 0.58 dB as built against 0.97 dB with the 4.6 fF
        capacitor; its least, 0.48 dB at a threshold about 1 mV lower, would need half the
-       least MIM. An offset at the limit in a win's favour can now lower the held best by
+       least MIM. On the split core the scan gives 0.61 and 0.49 dB. An offset at the limit in a win's favour can now lower the held best by
        up to about 2 mV a code, which the README and the datasheet state.
      - ``make lose-bias`` (``runs/lose-bias.txt``): the scan on the model bench at the
        corners and crossings. ``make offset-limit`` (``runs/offset-limit.txt``): the

@@ -10,7 +10,7 @@ against a win by a lose bias, set by a capacitor ratio in the detector, so that 
 must beat the held best by 1.8 to 2.1 mV through the branches and the comparator
 (runs/decide.txt). The capacitor is the rules' least MIM, and the equation model's scan of
 the bias, over 200 tank shifts with the comparator offset anywhere within the
-specification's ±4 mV, gives a worst code loss of 0.58 dB as built, 0.1 dB above its least,
+specification's ±4 mV, gives a worst code loss of 0.61 dB as built, 0.12 dB above its least,
 which would need half that capacitor (runs/lose-bias.txt). An offset at the limit in a win's
 favour can let a code up to about 2 mV (0.15 dB) below the held best take its place, and one
 against a win can stop the search up to about 6 mV (0.4 dB) below the peak. On the

@@ -100,20 +100,20 @@ and bank, then scripts/lose_bias.py moves every corner's decision threshold by t
 step, as a change of the lose-bias capacitor would, and takes the worst code loss over the
 bench's 200 tank shifts and 17 comparator offsets from -4 to +4 mV, with each corner's
 drift of the best hold over a search. The drift comes from the model bench's droop deck,
-with the comparator on the holds in its precharge: at the corners it is -0.16 to +0.15 mV,
-and at the hot crossings the hold rises, by 0.50 mV at ff_hot_low and 0.36 mV at
+with the comparator on the holds in its precharge: at the corners it is -0.16 to +0.14 mV,
+and at the hot crossings the hold rises, by 0.49 mV at ff_hot_low and 0.36 mV at
 ff_hot_wcs, against a win.
 
 | Threshold moved by (mV) | -3.00 | -2.00 | -1.50 | -1.00 | -0.50 | 0 (as built) | +1.00 | +2.00 | +2.50 |
 |---|---|---|---|---|---|---|---|---|---|
-| worst loss (dB) | 1.514 | 0.789 | 0.615 | 0.478 | 0.543 | 0.582 | 0.665 | 0.967 | 0.967 |
+| worst loss (dB) | 3.022 | 0.914 | 0.658 | 0.488 | 0.532 | 0.607 | 0.776 | 0.937 | 0.937 |
 
-The build, with the rules' least MIM as the lose-bias capacitor, gives 0.58 dB, worst at
-ff_hot_low. The least, 0.48 dB, lies 1 mV lower, where the capacitor would have to be half
+The build, with the rules' least MIM as the lose-bias capacitor, gives 0.61 dB, worst at
+ff_hot_wcs. The least, 0.49 dB, lies 1 mV lower, where the capacitor would have to be half
 the rules' least. The 4.6 fF capacitor before it sat about 2.4 mV higher (threshold 4.08 to
-4.63 mV at the corners and crossings), where the worst is 0.97 dB. Below about 2.5 mV less
-than the build, an offset of +4 mV in a win's favour lets the held best walk down past the
-peak, and the loss grows fast.
+4.63 mV at the corners and crossings), where the worst was 0.97 dB on the core before the
+split. Below about 2 mV less than the build, an offset of +4 mV in a win's favour lets the
+held best walk down past the peak, and the loss grows fast.
 
 ## Calibration at the offset limit
 
