@@ -345,10 +345,12 @@ The ranges of the specification allow three more combinations, which were run on
 CI (``make crossings`` and ``make crossings-cal``, figures in ``runs/README.md``): ff at
 1.14 V and 85 °C with passives at their best case, ss at -40 °C with passives at their best
 case, and ff at 1.26 V and 85 °C with passives at their worst case. Every row holds there.
-The gain is 24.5 to 25.0 dB, the noise figure at most 1.31 dB, S11 at most -12.6 dB, the
-least μ 1.0024, the tuning range at least 8.19% with a top step of at most 1.41%, and the
-calibration ends in 52 cycles within 0.15 dB of the best code on the schematic blocks, and
-within 0.52 dB with ±4 mV injected on the extracted ones (``make offset-limit``). At ff and
+The gain is 24.1 to 24.8 dB, the noise figure at most 1.37 dB, S11 at most -12.9 dB, the
+least μ 1.0020 (common mode 1.0022 with 0 to 0.5 nH of ground), the tuning range at least
+8.15% with a top step of at most 1.40%, the gain steps within 0.09 dB of their nominal,
+and the calibration ends in 52 cycles within 0.40 dB of the best code on the schematic
+blocks, and within OFFSETLIMIT dB with ±4 mV injected on the extracted ones (``make
+offset-limit``). At ff and
 85 °C the detector's slope falls to 11.4 mV/dB, outside the detector's own target. The
 detector deck's gate stand-ins read a droop of up to 1.7 mV over 640 ns there, but with the
 comparator itself on the holds the hot hold rises by at most 0.5 mV over a search, against

@@ -284,32 +284,40 @@ comparator is run on nominal devices there.
 
 | Figure | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|
-| gain at 2.4 GHz (dB) | 24.46 | 24.97 | 25.03 |
-| noise figure (dB) | 1.31 | 0.87 | 1.25 |
-| worst S11 (dB) | -12.6 | -13.6 | -13.2 |
-| least μ | 1.0050 | 1.0047 | 1.0024 |
-| least μ, common mode | 1.0028 | 1.0029 | 1.0017 |
-| tuning range (%) | 8.22 | 8.19 | 8.64 |
-| tuning step (%) | 1.35 | 1.34 | 1.41 |
+| gain at 2.4 GHz (dB) | 24.11 | 24.82 | 24.62 |
+| noise figure (dB) | 1.37 | 0.89 | 1.31 |
+| worst S11 (dB) | -13.2 | -14.0 | -12.9 |
+| least μ | 1.0050 | 1.0045 | 1.0020 |
+| least μ, common mode | 1.0046 | 1.0047 | 1.0028 |
+| least μ, common mode, 0 to 0.5 nH of ground, gain 00 and 11 | 1.0034 | 1.0032 | 1.0022 |
+| worst gain step error, gain 01 to 11 (dB) | -0.030 | -0.085 | -0.077 |
+| noise figure in gain 11 (dB) | 5.81 | 4.32 | 5.59 |
+| worst S11 over the modes (dB) | -13.1 | -13.9 | -12.9 |
+| phase spread over the modes (°) | 6.4 | 4.4 | 6.8 |
+| best code above the gain-00 code, worst mode (dB) | 0.008 | 0.015 | 0.142 |
+| envelope settled after the enables step, 111 to 000 and back (ns) | 5.8, 5.4 | 6.3, 5.8 | 5.8, 5.4 |
+| tuning range (%) | 8.18 | 8.15 | 8.60 |
+| tuning step (%) | 1.34 | 1.33 | 1.40 |
 | detector slope (mV/dB) | 11.4 | 12.9 | 11.4 |
-| detector settling (ns) | 6.4 | 6.7 | 7.0 |
-| droop of vbest over 640 ns, gate stand-ins (mV) | 1.15 | 0.01 | 1.71 |
-| drift of vbest over a search, comparator in place (mV, + a fall) | -0.50 | +0.11 | -0.36 |
+| detector settling (ns) | 6.6 | 6.5 | 7.2 |
+| droop of vbest over 640 ns, gate stand-ins (mV) | 1.16 | 0.01 | 1.73 |
+| drift of vbest over a search, comparator in place (mV, + a fall) | -0.49 | +0.10 | -0.36 |
 | decision threshold (mV) | 1.83 | 1.87 | 2.07 |
-| venv at the gain floor (V) | 0.942 | 0.762 | 1.058 |
-| swing per side at -25 dBm (mV) | 149 | 158 | 159 |
-| transient against AC gain (dB) | -0.008 | -0.013 | -0.012 |
+| venv at the gain floor (V) | 0.943 | 0.762 | 1.060 |
+| swing per side at -25 dBm (mV) | 143 | 156 | 151 |
+| transient against AC gain (dB) | -0.022 | -0.025 | -0.019 |
 | comparator decision (ns) | 2.88 | 2.82 | 2.34 |
-| calibrated code (schematic blocks) | 11 | 11 | 4 |
-| code loss (dB) | 0.069 | 0.147 | 0 |
+| calibrated code (schematic blocks) | 10 | 11 | 3 |
+| code loss (dB) | 0.395 | 0.148 | 0.330 |
 | calibration cycles | 52 | 52 | 52 |
 
-Every row of the specification holds at the crossings. One of the plan's detector targets
+Every row of the specification, and every row of the gain step and the package's ground,
+holds at the crossings. One of the plan's detector targets
 is missed at ff and 85 °C: the slope falls to 11.4 mV/dB. The detector deck's gate
-stand-ins, with source and drain at ground, read a droop of 1.15 and 1.71 mV over 640 ns
+stand-ins, with source and drain at ground, read a droop of 1.16 and 1.73 mV over 640 ns
 there, but with the comparator itself on the holds (the model bench's droop deck, `make
 lose-bias`) the hot hold rises over a search, against a win. The calibration ends within
-0.15 dB of the best code on the schematic blocks, and within 0.52 dB with ±4 mV injected
+0.40 dB of the best code on the schematic blocks, and within OFFSETLIMIT dB with ±4 mV injected
 on the extracted ones (section "Calibration at the offset limit"), so the crossings were not
 added as corners of the configuration. The slope's miss stands in signoff/pending. The
 drift and threshold rows come from the runs of `make lose-bias` and `make decide`.
