@@ -417,7 +417,10 @@ signal sees the same 1 nH and loss as before. With all three the least common-mo
 1.0021 at every corner with 0 to 0.5 nH in gain 00 and 11, and without either of the last
 two it falls to 0.986 or 0.989 at ss_cold with 0.5 nH (``make ground-path``, extracted).
 In gain 00 the split and its damping cost 0.12 to 0.25 dB of gain and 0.02 to 0.04 dB of
-noise figure against the core before it (``make split``).
+noise figure against the core before it (``make split``). The common return costs
+linearity: the second-order common-mode current of the two tones now moves the sources and
+mixes back, and the IIP3 at tt is +0.33 dBm as built against +2.84 dBm without the return
+(``make ground-path``) and +3.6 dBm before the split, still 12 dB above the stretch row.
 
 Gain 11 step short with vdd segments of one width
 -------------------------------------------------
