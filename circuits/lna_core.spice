@@ -15,7 +15,7 @@ xcbn inn vgn cap_cmim w=45u l=45u
 xm1p midp vgp sp vss sg13_lv_nmos w=320u l=0.13u ng=80    $ cgs resonates with lg below 8.4 nH
 xm1n midn vgn sn vss sg13_lv_nmos w=320u l=0.13u ng=80
 
-* tank segments, a quarter of the 200 um cascode each: middle-node pole well above 2.4 GHz
+* tank segments, four 48 um like the earlier 200 um cascode: middle-node pole well above 2.4 GHz
 xm2p0 outp gt0 midp vss sg13_lv_nmos w=48u l=0.13u ng=12   $ always on
 xm2p1 outp gt1 midp vss sg13_lv_nmos w=48u l=0.13u ng=12
 xm2p2 outp gt2 midp vss sg13_lv_nmos w=48u l=0.13u ng=12
