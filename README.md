@@ -184,7 +184,7 @@ scripts/model_table.py).
 | Configuration | Kind | Blocks | Rows |
 |---|---|---|---|
 | signoff/holdtune.toml | models | whole circuit, core and bank extracted | every row of the specification |
-| signoff/lna_core.toml | analog | drawn core alone, extracted with resistance | core noise figure; the project's own core gain, input match and stability; DRC, LVS, layout fault |
+| signoff/lna_core.toml | analog | drawn core alone, extracted with resistance | core noise figure; the project's own core gain, input match, stability and gain 11 step and match; DRC, LVS, layout fault |
 | signoff/cap_bank.toml | analog | drawn bank alone | tuning range and step, DRC, LVS |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -212,6 +212,8 @@ too, and runs/recorded.toml holds their benches and the crossings' corners.
 | crossings, crossings-cal | each block's shortest bench and the calibration at the crossings |
 | extraction | the own extraction against signoff's and the schematic: lna and bank at every corner, cal at tt and ss_hot, psrr at tt |
 | core-rc | the drawn core alone with capacitance only, with resistance, and with each finger's gate resistance added |
+| ground-path | the common-mode μ with 0 to 0.5 nH of ground on the core before the split under one change at a time, and on the core as built with each part of its damping taken out |
+| split | the lna deck in gain 00 against the core before the cascode split, at every corner |
 
 ## Benches
 
@@ -220,7 +222,10 @@ too, and runs/recorded.toml holds their benches and the crossings' corners.
 | cal | holdtune | command, scripts/cal.py | cycles, code, gain_db, best_gain_db, loss_db, power_mw |
 | lna | holdtune | deck | nf_db, s11_db, mu_min, mu_common_min, gain_db, power_mw |
 | bank | holdtune | deck with scripts/tank.py | range_pct, step_pct, reversals |
-| psrr | holdtune | deck, 30 mismatch samples | rejection_db |
+| ground | holdtune | deck with scripts/modes.py | mu_common_ground_min, mu_ground_min over 0 to 0.5 nH of ground and gain 00 and 11, with the worst condition |
+| modes | holdtune | deck with scripts/modes.py | step_error_01_db, step_error_10_db, step_error_11_db, s11_modes_db, nf_11_db, phase_spread_deg, code_loss_modes_db |
+| mode_change | holdtune | deck with scripts/envelope.py | settle_to_11_ns, settle_to_00_ns, the steps' levels |
+| psrr | holdtune | deck, 30 mismatch samples | rejection_db in gain 00, rejection_11_db in gain 11 |
 | comp | holdtune | deck, 30 mismatch samples | offset_mv at 0.74, 0.9 and 1.06 V, tdec_ns |
 | iip3 | holdtune | deck | iip3_dbm |
 | detector | holdtune | deck, recorded | slope, settling, ripple, pedestal, droop, lose bias |
@@ -228,7 +233,7 @@ too, and runs/recorded.toml holds their benches and the crossings' corners.
 | model | holdtune | command, scripts/model_bench.py | gain_error_db and its code, residual_db, the chosen code, the fitted parameters, and the model's noise figure, S11 and supply coupling beside the transistors' |
 | logic | holdtune | command, scripts/logic_bench.py | failures, unknown_outputs |
 | flow | holdtune | command, flow/run.py | route_violations, slow_slack_ns, fast_slack_ns |
-| core | lna_core | deck | nf_db, gain_db, s11_db (worst from 2.4 to 2.5 GHz), mu_min |
+| core | lna_core | deck | nf_db, gain_db, s11_db (worst from 2.4 to 2.5 GHz), mu_min, and in gain 11 step_error_11_db and s11_11_db |
 | bank | cap_bank | deck with scripts/tank.py | range_pct, step_pct, reversals |
 
 The noise figure is referred to a source at 290 K at every corner. The 50 Ω source resistors
