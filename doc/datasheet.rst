@@ -232,8 +232,10 @@ correlation S_igd, found from the drawn core's output noise with four source ter
 at the corner. The supply couples in common mode: each part returned to VDD injects
 (y − y_to_ground) into the output, the bias feeds inject into the gate and the cascode gate,
 and the rejection is the signal gain less the coupling of one side times the halves'
-mismatch δ, taken as the largest of the supply rejection's 30 samples at tt (1.60%,
-sample 4, ``model/halves_mismatch.toml`` written by ``make psrr-mismatch``).
+mismatch δ, taken as the largest of the supply rejection's 30 samples at tt (25.1%,
+sample 12, ``model/halves_mismatch.toml`` written by ``make psrr-mismatch``). The tank's
+center-tapped coil keeps the supply's coupling into one side near -19 dB, so the halves'
+difference is a large share of it.
 
 The search replays the logic's rule on the detector's held level L(gain), taken from the
 detector with tone levels from 16 to 32 dB of gain: code k replaces the held best b when
@@ -251,14 +253,16 @@ Every parameter comes from a block run at the same corner in the model bench
 (``scripts/model_bench.py``): the drawn core's port currents with each port driven alone
 and the middle node probed, fitted element by element to Kirchhoff's law at every node
 (``benches/model/core.sp``), its noise (``benches/model/core_noise.sp``), the bank at each
-code, the coils, the mixer and detector loads and the bias feeds (``benches/model/parts.sp``),
+code, the coils (the tank's center-tapped coil and the source coils with their common
+return as pairs, in each mode), the mixer and detector loads and the bias feeds
+(``benches/model/parts.sp``),
 the droop, the decide deck and the detector's transfer on a ladder of tone levels
 (``benches/model/detector.sp``). The whole circuit on transistors
 (``benches/model/reference.sp`` and ``reference_noise.sp``) is run only to be compared with: its AC gain at 2.4 GHz at every code against the model's
 (rows model_agreement and the project's own model_tolerance of 0.2 dB), its noise figure,
 S11 and supply coupling beside the model's. A wrong part shows: on the saved block data at
 tt in ``tests/cases/model_tt``, a source coil 30% off moves the model's gain by 0.77 dB, a
-tank coil 30% off by 6.7 dB and a halved g_m1 by 3.8 dB, against 0.05 dB with every part as
+tank coil 30% off by 6.7 dB and a halved g_m1 by 3.7 dB, against 0.05 dB with every part as
 simulated (``tests/test_model.py``).
 
 The calibration residual replays the search over 200 tank shifts drawn uniformly within
