@@ -312,9 +312,9 @@ Mismatch
 
 Both mismatch rows run 30 samples with fixed seeds at tt, on the extracted core and bank
 with each drawn device's fingers joined by m. The kit gives the m copies one draw of width
-and length, so the supply rejection there overstates the halves' mismatch: its worst
-sample reads 64.7 dB, against 66.0 dB on signoff's own extraction with each finger apart
-(``make extraction``, ``runs/extraction.txt``).
+and length, so the supply rejection there overstates the halves' mismatch: before the
+cascode split its worst sample read 64.7 dB, against 66.0 dB on signoff's own extraction
+with each finger apart (``make extraction``, ``runs/extraction.txt``).
 The comparator is the first instance in the top level and in the comp and decide decks, so
 a sample's comparator carries the same draws in each.
 
@@ -325,9 +325,9 @@ a sample's comparator carries the same draws in each.
    * - Figure
      - Result
      - Run
-   * - Supply rejection, worst of 30 samples at tt
-     - 64.7 dB (sample 4)
-     - row supply_rejection
+   * - Supply rejection, worst of 30 samples at tt, gain 00 and 11
+     - 55.8 dB (sample 12) and 50.2 dB
+     - rows supply_rejection and mode_supply_rejection, ``make psrr-mismatch``
    * - Comparator offset at 0.74, 0.9 and 1.06 V, worst of 30 samples at tt
      - 2.80 mV (sample 18)
      - row comparator_offset
@@ -339,7 +339,7 @@ a sample's comparator carries the same draws in each.
        project's floor of zero (``signoff/pending``, decide-mismatch-floor)
      - ``make decide-mismatch``
    * - Calibration at ss_hot on samples 1 to 18, which hold the largest offsets
-     - code 3 or 4 in 52 cycles, loss 0 to 0.365 dB
+     - code 3 or 4 in 52 cycles, loss 0 to 0.365 dB, on the core before the cascode split
      - ``make offset-samples``, schematic blocks
 
 Crossings
