@@ -194,12 +194,13 @@ beside it starts from the operating point.
 
 | Corner | Run | Code | Gain (dB) | Loss (dB) | Cycles |
 |---|---|---|---|---|---|
-| ss_cold | plain | 4 | 25.77 | 0.038 | 52 |
-| ss_cold | from power-up | 4 | 25.77 | 0.038 | 52 |
-| ss_hot | plain | 3 | 24.81 | 0.358 | 52 |
-| ss_hot | from power-up | 3 | 24.81 | 0.358 | 52 |
+| ss_cold | plain | 4 | 25.69 | 0.040 | 52 |
+| ss_cold | from power-up | 4 | 25.69 | 0.040 | 52 |
+| ss_hot | plain | 3 | 24.64 | 0.356 | 52 |
+| ss_hot | from power-up | 3 | 24.64 | 0.356 | 52 |
 
-The gate feeds have settled by the release, and both runs end on the same code.
+The gate feeds have settled by the release, and both runs end on the same code. The
+cascode gate rail's 455 Ω feed settles in nanoseconds, far inside the gate feeds' time.
 
 ## Calibration on mismatch samples
 
