@@ -291,7 +291,7 @@ the held code down; an offset of -4 mV raises the threshold to about 6 mV (0.4 d
 search can stop that far below the peak. The model's worst over the shifts and offsets is
 0.61 dB, with the offset at -4 mV. On the transistors, with +4 and -4 mV injected at the
 comparator's input by a patch applied to a copy of the tree, the calibration ended within
-0.52 dB of the best code at every corner and crossing (``make offset-limit``,
+0.50 dB of the best code at every corner and crossing (``make offset-limit``,
 ``runs/offset-limit.txt``, extracted core and bank). The lose bias is where the model's scan
 (``make lose-bias``) puts the least worst residual within about 1 mV: the least, 0.49 dB at a
 threshold about 1 mV lower, would need a capacitor of half the rules' least MIM.
@@ -353,7 +353,7 @@ The gain is 24.1 to 24.8 dB, the noise figure at most 1.37 dB, S11 at most -12.9
 least μ 1.0020 (common mode 1.0022 with 0 to 0.5 nH of ground), the tuning range at least
 8.15% with a top step of at most 1.40%, the gain steps within 0.09 dB of their nominal,
 and the calibration ends in 52 cycles within 0.40 dB of the best code on the schematic
-blocks, and within OFFSETLIMIT dB with ±4 mV injected on the extracted ones (``make
+blocks, and within 0.50 dB with ±4 mV injected on the extracted ones (``make
 offset-limit``). At ff and
 85 °C the detector's slope falls to 11.4 mV/dB, outside the detector's own target. The
 detector deck's gate stand-ins read a droop of up to 1.7 mV over 640 ns there, but with the

@@ -37,7 +37,7 @@ still missing is also listed in ``signoff/pending``.
        built, worst loss 0.46 to 0.61 dB over the corners and crossings
        (``runs/lose-bias.txt``). Planted fault ``tests/faults/lose_capacitor_size.patch``
        against the same row. ``make offset-limit``: calibration with ±4 mV injected at every
-       corner and crossing, worst 0.52 dB. ``make offset-samples``: calibration at ss_hot
+       corner and crossing, worst 0.50 dB. ``make offset-samples``: calibration at ss_hot
        on mismatch samples 1 to 18, which hold the largest comparator offsets of each
        sign. Lose bias in the detector deck.
    * - DR2
@@ -247,7 +247,7 @@ still missing is also listed in ``signoff/pending``.
        corners and crossings. ``make offset-limit`` (``runs/offset-limit.txt``): the
        calibration with +4 and -4 mV injected at the comparator's input by a patch applied
        to a copy, at every corner and crossing on the extracted core and bank, worst loss
-       0.52 dB. ``make decide`` and ``make decide-mismatch``: the threshold at every
+       0.50 dB. ``make decide`` and ``make decide-mismatch``: the threshold at every
        corner and crossing and on 30 samples at ss_hot and ff_cold. ``make offset-samples``.
    * - RV11
      - The extracted RF rows carried no resistance: both drawn blocks were extracted with

@@ -14,7 +14,7 @@ specification's ±4 mV, gives a worst code loss of 0.61 dB as built, 0.12 dB abo
 which would need half that capacitor (runs/lose-bias.txt). An offset at the limit in a win's
 favour can let a code up to about 2 mV (0.15 dB) below the held best take its place, and one
 against a win can stop the search up to about 6 mV (0.4 dB) below the peak. On the
-transistors with ±4 mV injected the calibration ended within 0.52 dB of the best code at
+transistors with ±4 mV injected the calibration ended within 0.50 dB of the best code at
 every corner and crossing (runs/offset-limit.txt).
 
 The core's cascode is split into four tank segments and three vdd segments a half, so the

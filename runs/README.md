@@ -125,22 +125,21 @@ by m) at the corners and crossings. The product's netlist holds no such source.
 
 | Corner | Best code | +4 mV: code | loss (dB) | -4 mV: code | loss (dB) |
 |---|---|---|---|---|---|
-| tt | 6 | 6 | 0 | 5 | 0.171 |
-| ss_hot | 3 | 3 | 0 | 2 | 0.084 |
-| ss_cold | 3 | 3 | 0 | 3 | 0 |
-| ff_cold | 11 | 11 | 0 | 10 | 0.009 |
-| ff_hot_low | 10 | 10 | 0 | 8 | 0.514 |
-| ss_cold_bcs | 11 | 11 | 0 | 9 | 0.264 |
-| ff_hot_wcs | 3 | 3 | 0 | 2 | 0.072 |
+| tt | 6 | 6 | 0 | 4 | 0.499 |
+| ss_hot | 3 | 2 | 0.005 | 2 | 0.005 |
+| ss_cold | 3 | 3 | 0 | 1 | 0.490 |
+| ff_cold | 10 | 10 | 0 | 9 | 0.168 |
+| ff_hot_low | 10 | 10 | 0 | 10 | 0 |
+| ss_cold_bcs | 10 | 10 | 0 | 9 | 0.177 |
+| ff_hot_wcs | 2 | 2 | 0 | 2 | 0 |
 
-Every run ends in 52 cycles within 0.52 dB of the best code. With +4 mV in a win's favour
-each search ends on the best code, because a code just past the peak cannot beat the held
-best by the 2 mV that is left; with -4 mV against a win the search stops one or two codes
-below the peak where the gain curve is flat, worst at ff_hot_low, where the model's
-residual is also worst. The plain run of `make cal` at tt on 2026-12-24, with no offset,
-ended on code 5 with 0.171 dB, as with -4 mV: in that transient code 6 held 1.7 mV above
-code 5 on vnew, under the 1.94 mV threshold, where the model's detector transfer puts
-0.17 dB at 2.3 mV and lets code 6 win.
+Every run ends in 52 cycles within 0.50 dB of the best code. With +4 mV in a win's favour
+each search ends on the best code or, at ss_hot, on its neighbour 0.005 dB below, because a
+code just past the peak cannot beat the held best by the 2 mV that is left; with -4 mV
+against a win the search stops up to two codes below the peak where the gain curve is
+flat, worst at tt and ss_cold. The model's residual over the same offsets is 0.46 to
+0.61 dB (section "Lose bias"). The plain run of `make cal` at tt, with no offset, ends on
+code 5 with 0.11 dB.
 
 ## Comparator offset at the corners
 
@@ -318,7 +317,7 @@ is missed at ff and 85 °C: the slope falls to 11.4 mV/dB. The detector deck's g
 stand-ins, with source and drain at ground, read a droop of 1.16 and 1.73 mV over 640 ns
 there, but with the comparator itself on the holds (the model bench's droop deck, `make
 lose-bias`) the hot hold rises over a search, against a win. The calibration ends within
-0.40 dB of the best code on the schematic blocks, and within OFFSETLIMIT dB with ±4 mV injected
+0.40 dB of the best code on the schematic blocks, and within 0.50 dB with ±4 mV injected
 on the extracted ones (section "Calibration at the offset limit"), so the crossings were not
 added as corners of the configuration. The slope's miss stands in signoff/pending. The
 drift and threshold rows come from the runs of `make lose-bias` and `make decide`.
