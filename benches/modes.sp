@@ -25,16 +25,11 @@ echo "code = $best_code"
 set code_00 = $best_code
 .endc
 
-* noise figure in gain 11 and, for its margin, in gain 00
+* noise figure in gain 11; the lna deck gives gain 00's
 .control
 set nf_output = "v(outp,outn)"
 set nf_plus = vsp
 set nf_minus = vsn
-.endc
-.include benches/noise_figure.ctl
-.control
-let nf_00_db = $nf_result
-print nf_00_db
 alterparam gain_mode = 3
 reset
 .endc
@@ -46,8 +41,8 @@ print nf_11_db
 
 * each mode at the gain-00 code: gain and phase at 2.4 GHz and the worst s11 over the
 * channel, 1 v at the unbalanced port, then the gain of the mode's own best code, written
-* to modes.txt; an on segment's reflected capacitance moves the best code by a third of a
-* step at most, so two codes either side of the gain-00 code are searched
+* to modes.txt; an on segment's reflected capacitance moves the tank by a third of a step
+* at most, so the codes either side of the gain-00 code are searched
 .control
 echo "mode gain_db phase_deg s11_db best_gain_db" > modes.txt
 set mode = 0
@@ -67,9 +62,9 @@ repeat 4
   set s11_here = "$&s11"
   destroy all
   set best_gain = -1e9
-  let first = $code_00 - 2
+  let first = $code_00 - 1
   set code = "$&first"
-  repeat 5
+  repeat 3
     if $code >= 0 and $code <= 15
       alterparam code = $code
       reset
