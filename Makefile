@@ -47,14 +47,15 @@ unit: $(VENV)/installed
 rules: $(LAYOUTS)
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
 
-# every configuration at once, the models configuration on six cores and each drawn
-# block's on one, then each log in turn
+# every configuration at once, the models configuration on seven cores and each drawn
+# block's on one, then each log in turn; the drawn blocks end in the first minutes of the
+# models run, so on eight cores it overlaps them only briefly
 signoff: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rm -rf build/logs && mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  if grep -q '^kind = "models"' signoff/$$name.limits.toml; then cores=6; else cores=1; fi; \
+	  if grep -q '^kind = "models"' signoff/$$name.limits.toml; then cores=7; else cores=1; fi; \
 	  { $(SIGNOFF) run $$config -j $$cores; echo $$? > build/logs/$$name.status; } > build/logs/$$name.txt 2>&1 & \
 	done; \
 	wait; \
