@@ -48,7 +48,7 @@ rules: $(LAYOUTS)
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
 
 # every configuration at once, the models configuration on seven cores and each drawn
-# block's on one, then each log in turn; the drawn blocks end in the first minutes of the
+# block's on one, then each log in turn; the drawn blocks end within the first half of the
 # models run, so on eight cores it overlaps them only briefly
 signoff: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
