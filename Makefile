@@ -48,8 +48,8 @@ rules: $(LAYOUTS)
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
 
 # every configuration at once, the models configuration on seven cores and each drawn
-# block's on one, then each log in turn; the drawn blocks end within the first half of the
-# models run, so on eight cores it overlaps them only briefly
+# block's on one, then each log in turn; on eight cores that is one too many until the
+# drawn blocks end, within the first half of the models run
 signoff: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rm -rf build/logs && mkdir -p build/logs
