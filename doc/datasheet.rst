@@ -232,8 +232,8 @@ correlation S_igd, found from the drawn core's output noise with four source ter
 at the corner. The supply couples in common mode: each part returned to VDD injects
 (y − y_to_ground) into the output, the bias feeds inject into the gate and the cascode gate,
 and the rejection is the signal gain less the coupling of one side times the halves'
-mismatch δ, taken as the largest of the supply rejection's 30 samples at tt (25.1%,
-sample 12, ``model/halves_mismatch.toml`` written by ``make psrr-mismatch``). The tank's
+mismatch δ, taken as the largest of the supply rejection's 30 samples at tt (25.9%,
+sample 11, ``model/halves_mismatch.toml`` written by ``make psrr-mismatch``). The tank's
 center-tapped coil keeps the supply's coupling into one side near -19 dB, so the halves'
 difference is a large share of it.
 
@@ -326,7 +326,7 @@ a sample's comparator carries the same draws in each.
      - Result
      - Run
    * - Supply rejection, worst of 30 samples at tt, gain 00 and 11
-     - 55.8 dB (sample 12) and 50.2 dB
+     - 55.4 dB (sample 11) and 51.7 dB (sample 12)
      - rows supply_rejection and mode_supply_rejection, ``make psrr-mismatch``
    * - Comparator offset at 0.74, 0.9 and 1.06 V, worst of 30 samples at tt
      - 2.80 mV (sample 18)

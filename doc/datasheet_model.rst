@@ -25,50 +25,50 @@
      - 0.700 / 1.06
      - 0.700 / 1.06
    * - Input device g_m (mS)
-     - 50.9
+     - 50.2
      - 46.3
-     - 51.6
-     - 56.2
+     - 52.2
+     - 55.1
    * - C_gs, C_gd of the input device (fF)
-     - 219 / 191
-     - 213 / 188
-     - 228 / 191
-     - 234 / 193
+     - 223 / 188
+     - 218 / 184
+     - 230 / 190
+     - 236 / 191
    * - Channel noise, S_id / 4kTg_m
-     - 0.82
      - 0.83
-     - 0.78
-     - 0.81
+     - 0.84
+     - 0.79
+     - 0.82
    * - Z_in at the input node, highest-gain code (Ω)
-     - 37.7 / -122.7
-     - 37.0 / -121.9
-     - 38.6 / -120.9
-     - 40.2 / -123.1
+     - 39.3 / -122.0
+     - 39.1 / -121.4
+     - 40.6 / -120.4
+     - 40.4 / -122.7
    * - Gate voltage over the side's source voltage (dB)
-     - 1.15
-     - 1.27
-     - 1.12
-     - 0.88
+     - 1.01
+     - 1.13
+     - 0.97
+     - 0.84
    * - **Cascode**
      -
      -
      -
      -
    * - Cascode g_m (mS), middle node (fF)
-     - 46.0 / 229
-     - 41.6 / 236
-     - 46.4 / 241
-     - 50.8 / 228
+     - 44.9 / 356
+     - 41.1 / 366
+     - 46.3 / 369
+     - 49.1 / 352
    * - Effective G_m (mS)
-     - 50.2
-     - 47.2
-     - 50.2
-     - 52.9
+     - 48.9
+     - 46.3
+     - 49.7
+     - 51.5
    * - Core output, R (kΩ) and C (fF)
-     - 1.68 / 217
-     - 1.70 / 218
-     - 2.46 / 208
-     - 1.88 / 212
+     - 1.59 / 240
+     - 1.59 / 242
+     - 2.28 / 231
+     - 1.79 / 235
    * - **Tank**
      -
      -
@@ -95,10 +95,10 @@
      - 2000 / 150
      - 2000 / 150
    * - Detector load, small signal (kΩ, fF)
-     - 915 / 48
-     - 1007 / 46
-     - 935 / 48
-     - 806 / 51
+     - 916 / 48
+     - 1006 / 46
+     - 934 / 48
+     - 807 / 51
    * - Tank's parallel resistance at the highest-gain code (Ω)
      - 134
      - 135
@@ -113,47 +113,47 @@
      - 6 / 6
      - 3 / 3
      - 3 / 3
-     - 11 / 11
+     - 10 / 10
    * - Gain at that code (dB), model / transistors
-     - 24.88 / 24.91
-     - 24.44 / 24.48
-     - 25.21 / 25.25
-     - 25.37 / 25.39
+     - 24.64 / 24.68
+     - 24.21 / 24.25
+     - 25.09 / 25.12
+     - 25.12 / 25.15
    * - Worst gain error over the 16 codes (dB), and its code
-     - 0.046 / 15
-     - 0.055 / 15
-     - 0.049 / 15
-     - 0.032 / 0
+     - 0.048 / 0
+     - 0.052 / 15
+     - 0.051 / 15
+     - 0.037 / 0
    * - Noise figure (dB), model / transistors
-     - 1.13 / 1.09
-     - 1.38 / 1.34
-     - 0.88 / 0.85
-     - 0.86 / 0.83
+     - 1.16 / 1.13
+     - 1.42 / 1.38
+     - 0.89 / 0.86
+     - 0.89 / 0.86
    * - Worst S11, 2.4 to 2.5 GHz (dB), model / transistors
-     - -13.2 / -13.0
-     - -12.8 / -12.6
-     - -13.3 / -13.2
+     - -13.9 / -13.7
+     - -13.7 / -13.5
+     - -14.0 / -13.9
      - -14.4 / -14.2
    * - Supply to one output (dB), model / transistors
-     - -3.84 / -3.85
-     - -2.91 / -2.93
-     - -2.85 / -2.88
-     - -3.66 / -3.65
+     - -18.98 / -19.12
+     - -19.58 / -19.75
+     - -19.31 / -19.43
+     - -18.05 / -18.17
    * - Supply rejection with the halves' mismatch (dB), model
-     - 64.7
-     - 63.3
-     - 64.0
-     - 65.0
+     - 55.3
+     - 55.5
+     - 56.1
+     - 54.9
    * - **Search**
      -
      -
      -
      -
    * - Detector slope at the highest-gain code (mV/dB)
-     - 13.7
-     - 12.7
-     - 15.1
+     - 13.2
+     - 12.2
      - 14.9
+     - 14.5
    * - Decision threshold, branches and comparator (mV)
      - 1.95
      - 1.92
@@ -162,25 +162,25 @@
    * - Drift of the best hold over a search (mV, + in a win's favour)
      - -0.07
      - -0.16
-     - +0.15
+     - +0.14
      - +0.04
    * - Chosen code and code loss (dB), model
-     - 6 / 0.000
-     - 2 / 0.083
-     - 3 / 0.000
-     - 10 / 0.009
+     - 5 / 0.109
+     - 2 / 0.006
+     - 2 / 0.062
+     - 10 / 0.000
    * - Chosen code and code loss (dB), cal transient
-     - 5 / 0.171
-     - 2 / 0.084
-     - 2 / 0.142
-     - 9 / 0.240
+     - 5 / 0.107
+     - 1 / 0.361
+     - 2 / 0.062
+     - 9 / 0.168
    * - Calibration residual over 200 shifts and ±4 mV (dB)
-     - 0.52
-     - 0.54
-     - 0.44
-     - 0.50
+     - 0.47
+     - 0.56
+     - 0.46
+     - 0.48
    * - Shift and offset of the residual
-     - +7.8% / -4.0 mV
-     - +7.8% / -3.5 mV
-     - +4.8% / -4.0 mV
+     - +1.1% / -4.0 mV
+     - +4.4% / -4.0 mV
+     - +7.6% / -4.0 mV
      - +7.9% / -4.0 mV

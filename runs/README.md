@@ -222,12 +222,12 @@ with 0.347 to 0.367 dB.
 core and bank, as the row supply_rejection does, and adds each sample's figures from its
 run log: the rejection, the supply's coupling into one side, and the halves' mismatch,
 100 |v(outp) - v(outn)| / |(v(outp) + v(outn))/2 - 1| for 1 V on VDD. scripts/halves_mismatch.py
-writes the largest, 25.1% on sample 12, with the mean (11.0%) and sigma (5.5%), to
-model/halves_mismatch.toml, which the model bench reads. Sample 12 is also the worst
-rejection, 55.82 dB in gain 00, and the model with that mismatch gives 55.6 dB at tt. The
+writes the largest, 25.9% on sample 11, with the mean (11.4%) and sigma (6.3%), to
+model/halves_mismatch.toml, which the model bench reads. Sample 11 is also the worst
+rejection, 55.44 dB in gain 00, and the model with that mismatch gives 55.3 dB at tt. The
 center-tapped tank coil cut the supply's coupling into one side from -1 to -19 dB, so the
 same difference between the halves is now a far larger share of it (1.6% on the separate
-coils). Gain 11's rejection is 50.15 dB at its worst sample.
+coils). Gain 11's rejection is 51.74 dB at its worst sample (12).
 
 ## Core transient
 
