@@ -43,62 +43,82 @@ differential signal sees.
 ## Results
 
 Figures from the `signoff run` of each configuration in a fresh clone by `.ci/run` on
-2026-12-25 (02:34 UTC). In the whole circuit the core and the bank are extracted from their
+2026-12-25 (07:05 UTC). In the whole circuit the core and the bank are extracted from their
 layouts with capacitance only, each drawn device's fingers joined by m, and the drawn core
 alone (lna_core) is extracted with resistance too. The bias, detector and comparator are
 schematics with estimated wire loads. Each
 figure is the worst over the corners tt, ss_hot, ss_cold and ff_cold unless the row is
-stated at tt, and the Where column names the corner of the worst figure.
+stated at tt, and the Where column names the corner of the worst figure. The gain step's
+and the ground's rows are the project's own.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
 | Calibration, cycles after reset release | ≤ 64 | 52 | every corner | cal |
-| Gain at 2.4 GHz after calibration | ≥ 20 dB | 24.39 dB (24.39 to 25.16) | ss_hot | cal |
-| Code loss against the best code | ≤ 1 dB | 0.24 dB | ff_cold | cal |
-| Supply power | ≤ 16 mW | 10.70 mW | tt | cal |
-| Noise figure, source at 290 K | ≤ 4 dB | 1.34 dB | ss_hot | lna |
-| Noise figure, typical (stretch) | ≤ 3 dB | 1.09 dB | tt | lna |
-| S11, 2.4 to 2.5 GHz | ≤ -7 dB | -12.6 dB | ss_hot | lna |
+| Gain at 2.4 GHz after calibration | ≥ 20 dB | 23.89 dB (23.89 to 25.06) | ss_hot | cal |
+| Code loss against the best code | ≤ 1 dB | 0.36 dB | ss_hot | cal |
+| Supply power | ≤ 16 mW | 10.47 mW | tt | cal |
+| Noise figure, source at 290 K | ≤ 4 dB | 1.38 dB | ss_hot | lna |
+| Noise figure, typical (stretch) | ≤ 3 dB | 1.13 dB | tt | lna |
+| S11, 2.4 to 2.5 GHz | ≤ -7 dB | -13.5 dB | ss_hot | lna |
 | Stability, least μ from 0.1 to 20 GHz | ≥ 1 | 1.0024 | ss_cold | lna |
-| Tuning range | ≥ 8% | 8.24% | ff_cold | bank |
+| Tuning range | ≥ 8% | 8.19% | ff_cold | bank |
 | Tuning step | ≤ 1.5% | 1.40% | ss_cold | bank |
-| Supply rejection, worst of 30 samples | ≥ 30 dB | 64.7 dB | tt | psrr |
+| Supply rejection, worst of 30 samples | ≥ 30 dB | 55.4 dB | tt | psrr |
 | Comparator offset, worst of 30 samples (schematic) | ≤ 4 mV | 2.80 mV | tt | comp |
-| IIP3 (stretch) | ≥ -12 dBm | +3.6 dBm | tt | iip3 |
-| Core noise figure, drawn core alone with resistance (lna_core) | ≤ 4 dB | 1.44 dB | ss_hot | core |
-| Core gain, drawn core alone with resistance (lna_core, own row) | ≥ 20 dB | 24.28 dB | ss_hot | core |
-| Core S11, 2.4 to 2.5 GHz, drawn core alone with resistance (lna_core, own row) | ≤ -7 dB | -12.7 dB | ss_hot | core |
-| Core stability, least μ, drawn core alone with resistance (lna_core, own row) | ≥ 1 | 1.0029 | ss_cold | core |
-| Tuning range, drawn bank alone (cap_bank) | ≥ 8% | 8.73% | ff_cold | bank |
-| Tuning step, drawn bank alone (cap_bank, own row) | ≤ 1.5% | 1.485% | ss_cold | bank |
-| Model against transistors, gain at 2.4 GHz, every code | ≤ 1 dB | 0.055 dB | ss_hot | model |
-| Model against transistors, the model's own tolerance (own row) | ≤ 0.2 dB | 0.055 dB | ss_hot | model |
-| Calibration residual, 200 tank shifts, offset within ±4 mV, model | ≤ 1 dB | 0.54 dB | ss_hot | model |
+| IIP3 (stretch) | ≥ -12 dBm | +0.33 dBm | tt | iip3 |
+| Stability, common mode, 0 to 0.5 nH from vss to the bench ground, gain 00 and 11 | ≥ 1 | 1.0021 | ss_hot, ss_cold | ground |
+| Stability, differential, 0 to 0.5 nH from vss to the bench ground, gain 00 and 11 | ≥ 1 | 1.0024 | ss_cold | ground |
+| Gain 01 against gain 00, less -2.50 dB | ±0.5 dB | +0.047 dB | ss_cold | modes |
+| Gain 10 against gain 00, less -6.02 dB | ±0.5 dB | +0.070 dB | ss_hot | modes |
+| Gain 11 against gain 00, less -12.04 dB | ±0.5 dB | +0.072 dB | ss_hot | modes |
+| S11, 2.4 to 2.5 GHz, every mode | ≤ -7 dB | -13.0 dB | ss_hot | modes |
+| Noise figure in gain 11 | ≤ 6 dB | 5.85 dB | ss_hot | modes |
+| Spread of the gain's phase over the four modes | ≤ 10° | 5.6° | tt | modes |
+| Each mode's best code above the gain-00 code | ≤ 0.3 dB | 0.029 dB | ff_cold | modes |
+| Supply rejection in gain 11, worst of 30 samples | ≥ 30 dB | 51.7 dB | tt | psrr |
+| Envelope within 0.1 dB after the enables step, 111 to 000 and back | ≤ 50 ns | 6.3 and 6.3 ns | ss_cold | mode_change |
+| Core noise figure, drawn core alone with resistance (lna_core) | ≤ 4 dB | 1.50 dB | ss_hot | core |
+| Core gain, drawn core alone with resistance (lna_core, own row) | ≥ 20 dB | 24.11 dB | ss_hot | core |
+| Core S11, 2.4 to 2.5 GHz, drawn core alone with resistance (lna_core, own row) | ≤ -7 dB | -13.5 dB | ss_hot | core |
+| Core stability, least μ, drawn core alone with resistance (lna_core, own row) | ≥ 1 | 1.0031 | ss_cold | core |
+| Core gain 11 step, less -12.04 dB, drawn core alone with resistance (lna_core, own row) | ±0.5 dB | -0.18 dB | ss_cold | core |
+| Core S11 in gain 11, drawn core alone with resistance (lna_core, own row) | ≤ -7 dB | -13.8 dB | ss_hot | core |
+| Tuning range, drawn bank alone (cap_bank) | ≥ 8% | 8.74% | ff_cold | bank |
+| Tuning step, drawn bank alone (cap_bank, own row) | ≤ 1.5% | 1.486% | ss_cold | bank |
+| Model against transistors, gain at 2.4 GHz, every code | ≤ 1 dB | 0.052 dB | ss_hot | model |
+| Model against transistors, the model's own tolerance (own row) | ≤ 0.2 dB | 0.052 dB | ss_hot | model |
+| Calibration residual, 200 tank shifts, offset within ±4 mV, model | ≤ 1 dB | 0.56 dB | ss_hot | model |
 | Logic testbench, failed checks over 191 cases | 0 | 0 | | logic |
 | Logic reset test, unknown outputs | 0 | 0 | | logic |
 | Logic flow, detailed-route violations | 0 | 0 | | flow |
 | Logic flow, worst slack at the slow Liberty corner | ≥ 0 ns | 0.336 ns (setup, from win) | slow | flow |
 | Logic flow, worst slack at the fast Liberty corner | ≥ 0 ns | 0.133 ns (hold) | fast | flow |
 
-The chosen codes were 5, 2, 2 and 9 at tt, ss_hot, ss_cold and ff_cold, within 0.24 dB of
-the best code at each; the model chose 6, 2, 3 and 10 (doc/datasheet.rst, Model). The supply rejection's samples run on the joined netlists, which
-give the m copies of a device one draw of width and length and so overstate the halves'
-mismatch: the stock extraction's worst sample reads 66.0 dB (runs/extraction.txt). Every configuration ends SIGNOFF PASS. Both drawn blocks pass the
-kit's DRC with no error and match their schematics in LVS, and layout/rules.py finds no
-LU.b or wide-metal spacing violation on either. The four planted faults are caught: the
-inverted comparator output fails calibration_typical (the search never ends on a code
-within 1 dB of the best, so no cycle count is printed), a lose-bias capacitor entered ten
-times too wide fails the model's calibration_residual (5.5 to 8.2 dB, with a decision
-threshold of 155 to 166 mV), a logic that stores no code after code 0 fails logic_bench
-(1947 failed checks), and a missing via between one of the
-core's cascode gate lines and its segments fails LVS. The inverted comparator was also tried on the comp
-deck: there it leaves the decision-time measure with nothing to find, so the run is void
-rather than a failed row, and the fault stays on the calibration, which the joined
-extraction makes a run of under 7 minutes. The comparator offset is the worst over held levels of
-0.74, 0.9 and 1.06 V, which span what the corners produce. Mu stays above 1 only narrowly
-near 20 GHz, where both ports are nearly lossless reactances, and doc/input_network.rst
-shows that feedback does not set that margin. doc/datasheet.rst gives every row at every
-corner.
+The chosen codes were 5, 1, 2 and 9 at tt, ss_hot, ss_cold and ff_cold, within 0.36 dB of
+the best code at each; the model chose 5, 2, 2 and 10 (doc/datasheet.rst, Model). The
+supply rejection's samples run on the joined netlists, which give the m copies of a device
+one draw of width and length and so overstate the halves' mismatch; before the cascode
+split the stock extraction's worst sample read 66.0 dB against 64.7 dB joined
+(runs/extraction.txt). The center-tapped tank coil cuts the supply's coupling into each
+side to about -19 dB, and the rejection is set by the halves' difference. Every
+configuration ends SIGNOFF PASS. Both drawn blocks pass the kit's DRC with no error and
+match their schematics in LVS, and layout/rules.py finds no LU.b or wide-metal spacing
+violation on either. The five planted faults are caught: the inverted comparator output
+fails calibration_typical (the search never ends on a code within 1 dB of the best, so no
+cycle count is printed), a lose-bias capacitor entered ten times too wide fails the model's
+calibration_residual (5.4 to 8.1 dB, with a decision threshold of 155 to 166 mV), a logic
+that stores no code after code 0 fails logic_bench (1947 failed checks), the first enable
+copied to all three of the core's enable ports fails mode_step_01 (-9.5 to -9.6 dB), and a
+missing via between one of the core's cascode gate lines and its segments fails LVS. The
+inverted comparator was also tried on the comp deck: there it leaves the decision-time
+measure with nothing to find, so the run is void rather than a failed row, and the fault
+stays on the calibration. The comparator offset is the worst over held levels of 0.74, 0.9
+and 1.06 V, which span what the corners produce. Mu stays above 1 only narrowly near
+20 GHz, where both ports are nearly lossless reactances, and doc/input_network.rst shows
+that feedback does not set that margin. The IIP3 fell from +3.6 to +0.33 dBm with the
+gain step's common-mode damping, most of it from the source coils' common return
+(doc/design_notes.rst, "Common mode unstable on a package's ground"). doc/datasheet.rst
+gives every row at every corner.
 
 ![calibration at tt](doc/cal_tt.png)
 
@@ -278,19 +298,22 @@ use the flow's one nominal parasitic extraction, because the platform's extracti
 have only one corner.
 
 Wall time of each bench run (one ngspice thread each), read from the run folders of the
-same `.ci/run`, with up to 8 runs at a time on 8 cores: cal 5.8 to 6.6 min per corner on
-the joined extraction, lna 7 to 9 s, psrr 6 to 8 s per sample and comp 26 to 43 s per
-sample (30 samples each), iip3 2.0 min, model 150 to 158 s per corner, logic 14 s and flow
-2.3 min; the core deck of lna_core on its resistive extraction 36 to 88 s per corner, and
-the bank deck of cap_bank 8 to 37 s. The planted faults of holdtune took 6.5 min
-together, nearly all of it the comparator fault's rerun of cal at tt. `make cal` took
-about 7 minutes (its transient 377 s), and `make test` 17 minutes, nearly all of it the
-signoff runs. In all, `.ci/run` took 24 min 12 s of wall time in a fresh clone of commit
-9ad21d6 with an empty HOME and the machine otherwise idle, within the 30 minutes that CI
-aims at; two runs before it, on the same circuits, took 23 min 3 s and 25 min 11 s. With
-each finger its own transistor, the calibration transient had taken 25 to 27 min a corner
-and CI 56 min (doc/design_notes.rst, "Calibration transient on the extracted blocks"). The
-recorded calibration runs take about 5 to 7 min each on the schematic blocks.
+same `.ci/run`, with up to 9 runs at a time on 8 cores: cal 7.5 to 7.7 min per corner on
+the joined extraction (its transient 436 to 455 s), lna 10 to 12 s, ground 17 to 22 s,
+modes 14 to 15 s, mode_change 63 s at ss_cold, psrr 9 to 13 s and comp 24 to 28 s per
+sample (30 samples each), iip3 2.7 min, model 123 to 129 s per corner, logic 9 s and flow
+1.7 min. The spec rows of holdtune took 10.0 min and its planted faults 10.1 min, the
+faults run together: the comparator fault's calibration 7.4 min and the lose-bias
+capacitor's model runs 10.1 min, each model bench there searching for a decision threshold
+near 160 mV. `make cal` took 8 min (its transient 436 s), and `make test` 20 min 17 s,
+nearly all of it the signoff runs. In all, `.ci/run` took 28 min 18 s of wall time in a
+fresh clone of commit a75bdfc with an empty HOME and the machine otherwise idle, within the
+30 minutes that CI aims at; the run before it, with the enables' step judged at every
+corner, the modes deck searching two codes either side and six cores for the models
+configuration, took 30 min 15 s. With each finger its own transistor, the calibration
+transient had taken 25 to 27 min a corner and CI 56 min (doc/design_notes.rst,
+"Calibration transient on the extracted blocks"). The recorded calibration runs take about
+5 to 7 min each on the schematic blocks.
 
 ## Documents
 
