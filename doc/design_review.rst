@@ -264,7 +264,9 @@ still missing is also listed in ``signoff/pending``.
        length offsets, so it is recorded beside them and not used
        (``doc/design_notes.rst``, "Gate feeds under resistance").
      - ``lna_core`` configuration on the resistive extraction at every corner (NF 0.90
-       to 1.44 dB, gain 24.28 to 25.27 dB, S11 -14.36 to -12.73 dB, least μ 1.0029).
+       to 1.44 dB, gain 24.28 to 25.27 dB, S11 -14.36 to -12.73 dB, least μ 1.0029, before
+       the cascode split; 0.94 to 1.50 dB, 24.11 to 25.02 dB, -14.84 to -13.51 dB and 1.0031
+       after it).
        ``make core-rc``: NF, gain, S11 and least μ with capacitance only and with
        resistance at every corner, with the gate resistors, and with the RF option at tt.
    * - RV12
