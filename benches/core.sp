@@ -13,7 +13,7 @@ iref vdd iref dc 100u
 
 xcore inp inn vgp vgn vcas sp sn outp outn en1 en2 en3 vdd 0 lna_core
 
-* gain-step enables, gain 00 (gain_mode from benches/fixture.inc)
+* gain-step enables from gain_mode (benches/fixture.inc): gain 00, then gain 11 for its step
 ven1 en1 0 dc {gain_mode < 1 ? vdd : 0}
 ven2 en2 0 dc {gain_mode < 2 ? vdd : 0}
 ven3 en3 0 dc {gain_mode < 3 ? vdd : 0}
