@@ -460,3 +460,15 @@ current rose by 25 to 32% at the crossings (``make crossings``, 51.7 to 64.4 µA
 ff_hot_low), which moved the slope, ripple and settling. The reference now returns through
 524 Ω of rsil, the replica's drop at half its current, and the detector deck reads 48.4 µA
 at tt against 48.7 µA before the drop (``signoff sim signoff/holdtune.toml detector``).
+
+CI over its time with the mode benches
+--------------------------------------
+
+With the ground, modes and mode-change benches added, ``.ci/run`` took 30 min 15 s against
+its aim of 30 minutes: the models configuration's rows took 11.9 min on six cores, and its
+faults 10.1 min, the lose-bias capacitor's model runs the longest. The enables' step is now
+judged at ss_cold only (every corner read 5.4 to 6.3 ns in that run), the modes deck
+searches one code either side of the gain-00 code instead of two and no longer repeats the
+lna deck's gain-00 noise figure, and the models configuration runs on seven cores, which
+the drawn blocks leave free once they end. The next run took 28 min 18 s (README,
+"Results").
