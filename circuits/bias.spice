@@ -21,7 +21,10 @@ xccas vcas vss cap_cmim w=30u l=30u        $ 1.35 pF
 
 * detector sink reference
 xmsink mirror iref sinktail vss sg13_lv_nmos w=3.6u l=0.13u ng=1   $ half the replica, 50 uA
-xrsink sinktail vss vss rsil w=1u l=73.2u b=0    $ 524 ohm, the replica's drop at half its current
+* The sink's source resistor is drawn as two units of xrtail in series, either side of it
+* in one row, so that the 2:1 ratio holds with the contacts (73.2 um in one piece before).
+xrsink1 sinktail sinkmid vss rsil w=1u l=36u b=0    $ twice xrtail, the replica's drop at half its current
+xrsink2 sinkmid vss vss rsil w=1u l=36u b=0
 xmpd mirror mirror vdd vdd sg13_lv_pmos w=10u l=1u ng=5       $ five units
 xmps sink mirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1          $ one unit, 10 uA
 xmdet sink sink vss vss sg13_lv_nmos w=2u l=1u ng=1            $ twin of the detector sinks

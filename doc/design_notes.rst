@@ -472,3 +472,42 @@ searches one code either side of the gain-00 code instead of two and no longer r
 lna deck's gain-00 noise figure, and the models configuration runs on seven cores, which
 the drawn blocks leave free once they end. The next run took 28 min 18 s (README,
 "Results").
+
+Drawing the bias block
+----------------------
+
+The bias block is drawn by ``layout/bias.tcl`` and signed off alone by
+``signoff/bias.toml``, whose row holds the drain current of each input device, fed by the
+extracted block, between 3.78 and 6.4 mA at every corner. The lower limit is the current at
+which the highest-gain code keeps the 24 dB that the detector's slope needs at ss_hot: the
+whole circuit gave 24.25 dB there at 4.04 mA (the datasheet's rows, gain plus code loss),
+and on the schematic core the gain moves by 0.42 dB for each dB of current near 4 mA
+(``benches/core.sp`` with iref at 80 to 110 µA, not kept). The upper limit is each half's
+share of the 16 mW power limit at tt after 0.5 mA for the bias, detector and comparator.
+The extracted block gives 3.87 mA at ss_cold to 4.39 mA at ff_cold, the same as its
+schematic to the printed digits (``signoff run signoff/bias.toml``).
+
+The faults met while it was drawn:
+
+- The sink reference's source resistor (xrsink) was one rsil of 73.2 µm, which shares no
+  unit with the replica's 36 µm xrtail. It is now two 36 µm units in series, drawn either
+  side of xrtail in one row with a dummy at each end, and the schematic holds the same two
+  units (xrsink1, xrsink2). LVS merged the drawn pair to 72 µm against the schematic's
+  73.2 µm until the schematic was split too. On an operating point of the parts alone at tt
+  (schematic, not kept) the pair gives 512.1 Ω against 511.4 Ω for the single piece and
+  256.1 Ω for xrtail.
+- Without ``conn_gates`` the generator draws a one-finger device's gate pad only as wide
+  as its gate (0.26 µm on the replica units, 0.96 µm on the 1 µm long units), so the diode
+  stubs drawn toward a full-width pad missed it. LVS found the sink twin's gate apart from
+  its drain, and M1.a and M1.b flagged notches where the stubs met the gate bars. Each
+  diode is now a Metal1 strap from the drain strip up to the top of a gate bar that covers
+  every pad of its row.
+- Tcl divided the odd resistor lengths (19 and 77 µm) as integers, which put the via stacks
+  on those heads 0.5 µm off their Metal2 pads, so LVS found iref and vbdet apart from the
+  resistors (and M2.b, M2.d). The script now divides by 2.0.
+- The Metal2 to Metal4 between stacked vias was a single 0.29 µm cut, under the 0.144 µm²
+  minimum area (M2.d, M3.d, M4.d). Each is now a 0.3 × 0.6 µm landing.
+- The deck first held the input devices' drains at vdd/2, which gave 4.14 mA at ss_cold
+  against 3.87 mA under the core's cascode, because the middle node sits at 0.43 V there
+  and the device's output conductance carries the difference. The deck now puts the four
+  tank segments of gain 00 over each input device, with their gates on vcas.

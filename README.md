@@ -152,8 +152,12 @@ each half are interleaved along its row, and their gate lines are driven from th
 line. The bank (145 × 129 µm) places the
 outp half's units above the differential axis and the outn half's below it, each a 5 × 3
 array with every bit centred on the middle column and a ring of dummy units, and puts every
-switch with its driver on the axis. The detector, comparator and bias are not drawn and
-keep their estimated wire loads in the top level.
+switch with its driver on the axis. The bias (95 × 115 µm) is drawn as well and signed off
+alone: its replica and sink reference units are interleaved in one row, the sink's source
+resistor is two units of the replica's either side of it, each row has dummies at its ends,
+and the two gate feeds are mirror images about the centre line. The whole circuit still
+simulates the bias schematic. The detector and comparator are not drawn, and these three
+blocks keep their estimated wire loads in the top level.
 
 The source coils (0.7 nH, with a common 3 Ω return) and the center-tapped tank coil (1 nH a
 half, its halves coupled by 0.5, circuits/tapped_coil.spice) are lumped coil models in the
@@ -206,6 +210,7 @@ scripts/model_table.py).
 | signoff/holdtune.toml | models | whole circuit, core and bank extracted | every row of the specification |
 | signoff/lna_core.toml | analog | drawn core alone, extracted with resistance | core noise figure; the project's own core gain, input match, stability and gain 11 step and match; DRC, LVS, layout fault |
 | signoff/cap_bank.toml | analog | drawn bank alone | tuning range and step, DRC, LVS |
+| signoff/bias.toml | analog | drawn bias block alone | the project's own input device current, DRC, LVS |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the pending list, signoff/pending, which CI prints and
