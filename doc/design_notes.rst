@@ -479,13 +479,14 @@ Drawing the bias block
 The bias block is drawn by ``layout/bias.tcl`` and signed off alone by
 ``signoff/bias.toml``, whose row holds the drain current of each input device, fed by the
 extracted block, between 3.78 and 6.4 mA at every corner. The lower limit is the current at
-which the highest-gain code keeps the 24 dB that the detector's slope needs at ss_hot: the
-whole circuit gave 24.25 dB there at 4.04 mA (the datasheet's rows, gain plus code loss),
-and on the schematic core the gain moves by 0.42 dB for each dB of current near 4 mA
-(``benches/core.sp`` with iref at 80 to 110 µA, not kept). The upper limit is each half's
-share of the 16 mW power limit at tt after 0.5 mA for the bias, detector and comparator.
-The extracted block gives 3.87 mA at ss_cold to 4.39 mA at ff_cold, the same as its
-schematic to the printed digits (``signoff run signoff/bias.toml``).
+which the highest-gain code keeps the 24 dB that the detector's slope needs at ss_hot. The
+whole circuit gave 24.25 dB there (the datasheet's rows, gain plus code loss) with 4.04 mA
+in each input device from the bias schematic, and on the schematic core the gain moves by
+0.42 dB for each dB of current near 4 mA (``benches/core.sp`` with iref at 80 to 110 µA,
+not kept). The upper limit is each half's share of the 16 mW power limit at tt after 0.5 mA
+for the bias, detector and comparator. The extracted block gives 3.87 mA at ss_cold to 4.39
+mA at ff_cold, the same as its schematic to the printed digits (``signoff run
+signoff/bias.toml``).
 
 The faults met while it was drawn:
 
