@@ -5,9 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 CAL_RUN := build/signoff/holdtune.sim.cal/spec/cal/tt
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/layout/lna_core.gds build/layout/cap_bank.gds
-JOINED := build/joined/lna_core.spice build/joined/cap_bank.spice
-STOCK := -D core_netlist= -D bank_netlist=
+DRAWN := lna_core cap_bank bias
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+JOINED := $(DRAWN:%=build/joined/%.spice)
+STOCK := -D core_netlist= -D bank_netlist= -D bias_netlist=
 RECORDED := runs/recorded.toml
 comma := ,
 space := $() $()
@@ -86,6 +87,7 @@ plots: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	  --label "model bench at tt, extracted core and bank, $$(date -u +%Y-%m-%d)"
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/lna_core.gds doc/lna_core.png
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/cap_bank.gds doc/cap_bank.png --width 480
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/bias.gds doc/bias.png --width 400
 
 # the datasheet's table of rows, from the values of the last signoff run of each configuration
 doc/datasheet_rows.rst: $(wildcard build/signoff/*/spec/values.csv)
@@ -120,6 +122,14 @@ build/extracted/%.spice: build/layout/%.gds
 
 build/joined/%.spice: build/extracted/%.spice scripts/join_fingers.py
 	python3 scripts/join_fingers.py $< -o $@
+
+# magic extracts no isolbox, so the detector's isolated well goes back in from the schematic,
+# whose size is the drawn well's (scripts/klayout_lvs.py matches it on the layout)
+build/joined/detector.spice: build/extracted/detector.spice scripts/join_fingers.py circuits/detector.spice
+	python3 scripts/join_fingers.py $< -o $@.fingers
+	well=$$(grep '^xiso ' circuits/detector.spice) && \
+	  { sed '/^\.ends/,$$d' $@.fingers; echo "$$well"; sed -n '/^\.ends/,$$p' $@.fingers; } > $@.new
+	grep -q '^xiso ' $@.new && mv $@.new $@ && rm $@.fingers
 
 # recorded runs, failures too, each written to runs/ with its date
 # the calibration transients run on the schematic blocks, and make recorded takes
