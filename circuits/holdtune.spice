@@ -12,12 +12,13 @@ xdetector outp outn vbdet track sample vnew vbest vdd vss detector
 xtank outp outn vdd tank_coils
 
 * wire loads
-* The core and the bank are drawn, and their extracted netlists carry their own
-* wiring, so only the pads and the routing between blocks stay estimates.
-* detector taps and held levels
+* Every block is drawn and its extracted netlist carries its own wiring, so only the
+* routing between blocks stays an estimate, at about 0.1 fF/um for a minimum-width
+* Metal2 or Metal3 line beside its neighbours.
+* held levels, 50 um from the detector's holds to the comparator beside them
 cwvnew vnew vss 5f
 cwvbest vbest vss 5f
-* control lines from the logic
+* control lines, 100 um from the logic, the clock 150 um
 cwclk clk vss 15f
 cwcmp cmp_en vss 10f
 cwtrack track vss 10f
@@ -27,11 +28,11 @@ cwcode1 code1 vss 10f
 cwcode2 code2 vss 10f
 cwcode3 code3 vss 10f
 cwwin win vss 10f
-* gain-step enables from the logic
+* gain-step enables, 100 um from the logic
 cwen1 en1 vss 10f
 cwen2 en2 vss 10f
 cwen3 en3 vss 10f
-* detector bias feed
+* detector bias feed, 100 um from the bias
 cwvbdet vbdet vss 10f
 
 .ends holdtune
@@ -48,7 +49,7 @@ xrtail tail vss vss rsil w=12u l=3.9u b=0    $ 3 ohm, common-mode damping on a p
 cwinp inp vss 80f
 cwinn inn vss 80f
 
-* bias feeds
+* bias feeds, 100 um from the bias to the core's gate feeds
 cwvgp vgp vss 10f
 cwvgn vgn vss 10f
 cwvcas vcas vss 10f
