@@ -5,7 +5,7 @@
 * does not move with the envelope and the pair keeps about 0.9 V/V.
 xmfp vdd outp venv venv sg13_lv_nmos w=48u l=0.13u ng=6   $ weak inversion at 20 uA, about 47 fF on the tank
 xmfn vdd outn venv venv sg13_lv_nmos w=48u l=0.13u ng=6   $ matches xmfp
-xiso venv vdd vss isolbox w=15u l=13u                     $ the well as drawn around both followers, n ring on vdd
+xiso venv vdd vss isolbox w=14.1u l=15.3u                   $ the well as drawn around both followers, n ring on vdd
 xmsink venv vbdet vss vss sg13_lv_nmos w=8u l=1u ng=4     $ four bias units, 40 uA for settling
 xcenv venv vdd cap_cmim w=26u l=26u                       $ 1 pF, ripple against settling
 
@@ -34,7 +34,7 @@ xcnew vnew vdd cap_cmim w=26u l=26u                           $ 1 pF against com
 * a threshold about 1 mV lower; that needs half the rules' least MIM, or holds
 * twice as large, which by estimate settle in 12 ns at ss_hot against the 10 ns
 * track (8.4 ns with these, runs/detector.txt).
-xclose vnew lose cap_cmim w=1.14u l=1.14u                     $ 2.1 fF, the rules' least MIM (MIM.a)
+xclose vnew lose cap_cmim w=1.14u l=1.15u                     $ 2.1 fF, the rules' least MIM: width 1.14 um (MIM.a), area 1.30 um2 (MIM.f)
 
 * sample buffers
 xsample1p sampleb sample vdd vdd sg13_lv_pmos w=4u l=0.13u
@@ -50,6 +50,6 @@ xbestp venv sampleb vbest vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xbestnd vbest sampleb vbest vss sg13_lv_nmos w=4u l=0.13u ng=1
 xbestpd vbest sampled vbest vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xcbest vbest vdd cap_cmim w=26u l=26u
-xcbal vbest vss cap_cmim w=1.14u l=1.14u                      $ twin of xclose, static plate
+xcbal vbest vss cap_cmim w=1.14u l=1.15u                      $ twin of xclose, static plate
 
 .ends detector
