@@ -125,8 +125,11 @@ set hold_plate 13.6
 set env_y 63.0
 set tab_u 13.25
 set tab_y 17.0
-set lose_u 17.25
 set vdd_strap_u 24.0
+
+# lose capacitor and its twin: width, length, centre u and y
+set small(-1) {1.14 1.15 17.25 17.0}
+set small(1) {1.14 1.15 17.25 17.0}
 
 cellname create detector
 load detector
@@ -299,20 +302,12 @@ foreach side {-1 1} {
     cut via4 3.5 19.9
 }
 
-# holds with their switches' held nodes, lose capacitor on the new side and its twin on
-# the best side
+# holds with their switches' held nodes
 set hold [device sg13g2::cap_cmim w 26 l 26]
-set least [device sg13g2::cap_cmim w 1.14 l 1.15 wmin 1.14 lmin 1.14]
 foreach side {-1 1} {
     put $hold $hold_u $hold_y
-    put $least $lose_u $tab_y
 
-    # the generator's top contact on a MIM this small is too narrow for a Vmim cut (MIM.h),
-    # so the contact is drawn over the whole MIM, which leaves room for one
-    rect mimcc [expr {$lose_u - 0.57}] [expr {$tab_y - 0.57}] [expr {$lose_u + 0.57}] [expr {$tab_y + 0.57}]
-
-    # held node: riser from both tracks to a TopMetal1 tab off the hold's top plate, which
-    # also covers the small capacitor's top plate
+    # held node: riser from both tracks to a TopMetal1 tab off the hold's top plate
     rect m4 [expr {$tab_u - 0.2}] [expr {$held_low - 0.2}] [expr {$tab_u + 0.2}] [expr {$tab_y + 0.3}]
     track $held_low [expr {$switch_u + 0.5}] $tab_u
     track $held_high [expr {$switch_u + 0.5}] $tab_u
@@ -322,11 +317,6 @@ foreach side {-1 1} {
     cut via4 $tab_u $tab_y
     rect via5 [expr {$tab_u - 0.45}] [expr {$tab_y - 0.45}] [expr {$tab_u + 0.45}] [expr {$tab_y + 0.45}]
     rect m6 [expr {$tab_u - 0.9}] [expr {$tab_y - 0.9}] [expr {$tab_u + 0.9}] [expr {$hold_y - $hold_plate + 1.2}]
-    rect m6 $tab_u [expr {$tab_y - 0.82}] [expr {$lose_u + 0.82}] [expr {$tab_y + 0.82}]
-
-    # the small capacitor's bottom plate, tapped beside its MIM
-    rect m4 [expr {$lose_u - 0.2}] 14.8 [expr {$lose_u + 0.2}] [expr {$tab_y - 0.55}]
-    cut via4 $lose_u [expr {$tab_y - 0.85}]
 
     # vdd: hold bottom plate down to the row's rail
     rect m5 [expr {$vdd_strap_u - 1.0}] [lindex $vdd_rail 0] [expr {$vdd_strap_u + 1.0}] [expr {$hold_y - $hold_plate + 0.2}]
@@ -336,17 +326,37 @@ foreach side {-1 1} {
     rect m5 8.0 [expr {$hold_y + $hold_plate - 0.2}] 10.0 [expr {$env_y - $hold_plate + 0.2}]
 }
 
-# lose from the fourth track stage up to the small capacitor on the new side
+# lose capacitor on the new side and its twin on the best side, top plates on the held
+# node's tab through TopMetal1, bottom plates tapped on Metal4 just below their MIM
+foreach side {-1 1} {
+    lassign $small($side) width length u y
+    put [device sg13g2::cap_cmim w $width l $length wmin 1.14 lmin 1.14] $u $y
+
+    # the generator's top contact on a MIM under 2 um is too narrow for a Vmim cut (MIM.h),
+    # so the contact is drawn over the whole MIM, which leaves room for one
+    if {$width < 2.0} {
+        rect mimcc [expr {$u - 0.57}] [expr {$y - 0.57}] [expr {$u + 0.57}] [expr {$y + 0.57}]
+    }
+    rect m6 $tab_u [expr {$tab_y - 0.82}] [expr {$u + 0.82}] [expr {$tab_y + 0.82}]
+    rect m6 [expr {$u - 0.82}] [expr {min($y, $tab_y) - 0.82}] [expr {$u + 0.82}] [expr {max($y, $tab_y) + 0.82}]
+    set tap($side) [expr {$y - $length / 2 - 0.3}]
+    rect m4 [expr {$u - 0.2}] [expr {min($tap($side), 14.75)}] [expr {$u + 0.2}] [expr {max($tap($side), 14.75) + 0.3}]
+    cut via4 $u $tap($side)
+}
+
+# lose from the fourth track stage to the lose capacitor's tap
 set side -1
+set lose_u [lindex $small(-1) 2]
 set lose_stage [expr {[lindex $stage_u 3] - 0.255}]
 rect m2 [expr {$lose_stage - 0.1}] [expr {$y_pmos + 0.4}] [expr {$lose_stage + 0.1}] 15.0
 cut {via2 via3} $lose_stage 14.9
-rect m4 [expr {$lose_stage - 0.2}] 14.75 $lose_u 15.05
+rect m4 [expr {$lose_stage - 0.2}] 14.75 [expr {$lose_u + 0.2}] 15.05
 
-# the twin's bottom plate down to the vss rail on the best side
+# the twin's bottom plate down to the vss rail
 set side 1
-rect m4 [expr {$lose_u - 0.2}] 0 [expr {$lose_u + 0.2}] 15.0
-cut {via1 via2 via3} $lose_u 0
+set twin_u [lindex $small(1) 2]
+rect m4 [expr {$twin_u - 0.2}] 0 [expr {$twin_u + 0.2}] 15.0
+cut {via1 via2 via3} $twin_u 0
 
 # smoothing capacitor, top plate on venv through a tab under its bottom edge
 set side 1
