@@ -472,3 +472,91 @@ searches one code either side of the gain-00 code instead of two and no longer r
 lna deck's gain-00 noise figure, and the models configuration runs on seven cores, which
 the drawn blocks leave free once they end. The next run took 28 min 18 s (README,
 "Results").
+
+Drawn detector
+--------------
+
+The drawn detector places both followers in one isolated p-well: an nBuLay box under an
+NWell ring 1.05 µm wide on vdd, with a p-tap ring on venv inside it and the sink below it.
+The ring's outline is 15.3 × 14.1 µm, and xiso now carries that size in place of the
+estimate of 15 × 13 µm. The two hold capacitors sit side by side over their switch groups,
+mirrored about the centre line, and the smoothing capacitor sits above them.
+
+- The lose capacitor at 1.14 × 1.14 µm holds 1.2996 µm², under the rules' least area for a
+  MIM (1.30 µm², MIM.f), although its width meets MIM.a. xclose and its twin xcbal are now
+  1.14 × 1.15 µm in the schematic and the layout.
+- Magic's MIM generator draws its top contact 0.385 µm inside the MIM, and its GDS output
+  keeps every Vmim cut 0.36 µm inside that contact, so a MIM under about 1.9 µm got no cut
+  and DRC reported MIM.h. The contact is now drawn over the whole small MIM, which leaves
+  room for one cut.
+- The 0.5 µm buffer NMOS carried 0.11 µm² of Metal2 on its source stripe, under the Metal2
+  minimum area (M2.d). The buffers' sources are tied on Metal1 and carry no via.
+
+Signoff's LVS hands a schematic that holds an isolbox to the kit's KLayout deck, but its own
+schematic reader stops first, with "xiso uses isolbox, which is neither a defined subcircuit
+nor a device of the kit". The item stands open in signoff/pending as a tool row. Without
+xiso, Magic and netgen match the drawn detector, with the followers' body on the well's
+net, venv. ``scripts/deck_lvs.py`` stands in for the isolbox: it runs the kit's deck on the
+detector against the whole schematic and fails unless the deck reports a match with an
+isolbox extracted and the isolbox's ring on the schematic's net. Magic's GDS output has no
+layer for the isolbox's recognition (Recog.diode) or for its "isolbox" text, so the script
+adds both to a copy, over the drawn ring, as the kit's PCell draws them. The deck's reader
+skips the first line, takes ngspice's inline comments as nets and reads a subcircuit call
+of a kit device as a call of an undefined subcircuit, so the script writes the deck a copy
+with CDL's element letters. The deck joins nBuLay to no other layer and gives the isolbox's
+nBuLay terminal a net of its own, so the copy does the same, and the ring's net is read at
+its tap.
+
+Magic extracts no isolbox, so the detector is extracted against its schematic less xiso
+(``-D schematics=build/magic -D netlist=``, where build/magic/detector.spice is the schematic
+without its xiso line). ``build/joined/detector.spice`` is that extraction with its fingers
+joined by m and the schematic's xiso line put back before ``.ends``, and
+signoff/detector.toml simulates it.
+
+The detector deck first measured the branches' pedestal difference with xclose's multiplier
+set near zero, an instance parameter that no extracted netlist keeps. Its second run now
+ties the lose plate to vdd by the net's name. On the schematic at tt the lose bias reads
+2.3737 mV against 2.3742 mV before, and the pedestal difference 0.000004 mV against
+0.0005 mV, since xclose's capacitance now stays on vnew in both runs (``signoff sim`` of
+both decks, bias and detector schematics, 2026-12-25).
+
+Wiring capacitance of the drawn detector, from its extraction:
+
+========  ==========  ======================================================
+Net       Total (fF)  Largest parts (fF)
+========  ==========  ======================================================
+venv      75.2        vdd 41.7, vnew 9.2, vbest 9.2, vss 7.4, outp 3.1, outn 3.1
+vnew      18.7        venv 9.2, vss 4.2, vdd 3.1, vbest 0.9
+vbest     18.7        venv 9.2, vss 4.5, vdd 3.1, vnew 0.9
+lose      2.1         vdd 0.8, vss 0.6, vnew 0.4
+========  ==========  ======================================================
+
+The 9.2 fF between each hold and venv lies across the open switch, between the switches'
+interleaved source and drain stripes, and is the same on both holds. The 0.39 fF between
+lose and vnew is TopMetal1 over the lose capacitor's own Metal5 plate: the plate must
+enclose the MIM by 0.6 µm (MIM.c) and TopMetal1 must be 1.64 µm wide, so the top plate's
+connection overhangs the bottom plate. It adds about a sixth to the lose bias.
+
+The detector's own deck (``benches/detector_alone.sp``) feeds the sink reference from a
+10 µA source into a twin of a sink unit, in place of the bias block. At tt it gives:
+
+=========================  =========  =====
+Figure                     Schematic  Drawn
+=========================  =========  =====
+slope (mV/dB)              12.11      12.09
+settling (ns)              6.57       6.69
+ripple on venv (mV)        1.18       1.10
+droop of vbest (mV)        0.16       0.62
+lose bias (mV)             2.37       2.75
+load on each side (kΩ)     15.9       12.1
+=========================  =========  =====
+
+The schematic runs are ``signoff sim signoff/detector.toml detector --corner tt
+--schematic`` and the drawn ones ``signoff run signoff/detector.toml`` (2026-12-25,
+extracted). The droop rises because the extraction carries the junctions of the switches
+and dummies, which the schematic's devices lack. Over the corners the drawn lose bias is
+2.58 to 2.94 mV, inside the row lose_bias (0.8 to 3.0 mV), which the lose-bias scan sets
+for a worst code loss within 0.75 dB. Two of the plan's detector targets are missed on the
+drawn detector alone and carry no row: the slope at ss_hot is 11.95 mV/dB against 12, with
+the ideal reference, and the droop with the deck's gate stand-ins at ff_cold is 1.08 mV
+against 1 mV.
