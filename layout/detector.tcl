@@ -1,4 +1,4 @@
-# new branch left of the centre line (x < 0), best branch right of it; u runs outward
+# new branch left of the centre line, best branch right of it, u measured outward
 
 drc off
 
@@ -20,8 +20,8 @@ proc twin {layer u1 y1 u2 y2} {
     }
 }
 
-# one cut of each via in layers, centred on u y; the metals between two cuts get
-# 0.3 x 0.5 um pads for the minimum area (M2.d)
+# one cut of each via in layers, centred on u y, with 0.3 x 0.5 um pads on the metals
+# between two cuts for the minimum area (M2.d)
 array set above {via1 m2 via2 m3 via3 m4 via4 m5}
 proc cut {layers u y} {
     foreach layer $layers {
