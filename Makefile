@@ -5,10 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 CAL_RUN := build/signoff/holdtune.sim.cal/spec/cal/tt
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := lna_core cap_bank bias
+DRAWN := lna_core cap_bank bias detector
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 JOINED := $(DRAWN:%=build/joined/%.spice)
-STOCK := -D core_netlist= -D bank_netlist= -D bias_netlist=
+STOCK := -D core_netlist= -D bank_netlist= -D bias_netlist= -D detector_netlist=
 RECORDED := runs/recorded.toml
 comma := ,
 space := $() $()
@@ -123,8 +123,17 @@ build/extracted/%.spice: build/layout/%.gds
 build/joined/%.spice: build/extracted/%.spice scripts/join_fingers.py
 	python3 scripts/join_fingers.py $< -o $@
 
-# magic extracts no isolbox, so the detector's isolated well goes back in from the schematic,
-# whose size is the drawn well's (scripts/klayout_lvs.py matches it on the layout)
+# magic extracts no isolbox, and signoff's schematic reader stops on it, so the detector is
+# extracted against its schematic less xiso, and the well goes back in from the schematic,
+# whose size is the drawn well's (scripts/deck_lvs.py matches it on the layout)
+build/well-less/detector.spice: circuits/detector.spice
+	mkdir -p $(@D)
+	grep -q '^xiso ' $< && grep -v '^xiso ' $< > $@
+
+build/extracted/detector.spice: build/layout/detector.gds build/well-less/detector.spice
+	$(SIGNOFF) extract signoff/detector.toml detector -D schematics=build/well-less -D netlist= \
+	  --out build/extract/detector --to build/extracted
+
 build/joined/detector.spice: build/extracted/detector.spice scripts/join_fingers.py circuits/detector.spice
 	python3 scripts/join_fingers.py $< -o $@.fingers
 	well=$$(grep '^xiso ' circuits/detector.spice) && \
