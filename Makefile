@@ -22,7 +22,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all cal test unit rules signoff layout model logic flow plots detector decide recorded hold-start supply-steps \
 	power-up offset-samples decide-mismatch comp-corners core-transient crossings crossings-cal stability-margin \
-	extraction core-rc ground-path split clean
+	extraction core-rc ground-path split isolbox-lvs clean
 
 all: test
 
@@ -39,7 +39,7 @@ cal: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(PYTHON) scripts/plot_cal.py $(CAL_RUN)/cal_tran.txt build/cal/cal.png
 	@echo "transient in $(CAL_RUN)/cal_tran.txt, plot in build/cal/cal.png"
 
-test: unit rules signoff
+test: unit rules isolbox-lvs signoff
 
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
@@ -47,6 +47,10 @@ unit: $(VENV)/installed
 # latch-up and wide-metal spacing, measured on the drawn blocks
 rules: $(LAYOUTS)
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
+
+# the detector's isolated well, which signoff's lvs cannot read, by the kit's klayout deck
+isolbox-lvs: build/layout/detector.gds
+	$(PYTHON_EXE) scripts/deck_lvs.py $< circuits/detector.spice --top detector --out build/deck-lvs
 
 # every configuration at once, the models configuration on seven cores and each drawn
 # block's on one, then each log in turn; on eight cores that is one too many until the
