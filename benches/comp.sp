@@ -1,16 +1,18 @@
 comparator offset trim search and decision delay
 
 .param vcm=0.9 vdiff=0
-.param tclk=10n tedge=50p
+.param tclk=10n tedge=50p tfire=1n
 
 * supply
 vsupply vdd 0 dc {vdd}
 
 * clock and enable
 * t=0 stands for a rising clock edge. cmp_en follows it by 100 ps as a
-* flip-flop output would, the comparator fires at the falling edge at 5 ns,
-* and win is read just before the next rising edge.
-vclock clock 0 pulse({vdd} 0 {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+* flip-flop output would, the comparator fires at the falling edge and win is
+* read just before the next rising edge, half a period later. The operating
+* point with the clock high is already the precharged state, so the high phase
+* is cut to tfire and each decision takes 5.9 ns of transient.
+vclock clock 0 pulse({vdd} 0 {tfire} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclock clock clk 100
 venable enable 0 pwl(0 0 100p 0 {100p+tedge} {vdd})
 renable enable cmp_en 100
@@ -35,7 +37,8 @@ cwin win 0 5f
 set num_threads=1
 save v(win) v(clk) v(vdd)
 
-* bisection on the differential input at the low, middle and high held level
+* bisection on the differential input at the low, middle and high held level,
+* nine steps over 40 mV, to 0.08 mV
 let levels = vector(3)
 let levels[0] = 0.74
 let levels[1] = 0.9
@@ -48,11 +51,11 @@ while level < 3
   let low = -20m
   let high = 20m
   let step = 0
-  while step < 12
+  while step < 9
     let mid = (low + high)/2
     alterparam vdiff = $&mid
     reset
-    tran 10p 9.9n
+    tran 20p 5.9n
     let last = length(v(win)) - 1
     if v(win)[last] > v(vdd)[last]/2
       let high = mid
@@ -74,7 +77,7 @@ print offset_low_mv offset_mid_mv offset_high_mv offset_mv
 let drive = offsets[2] + 1m
 alterparam vdiff = $&drive
 reset
-tran 10p 9.9n
+tran 20p 5.9n
 let half = v(vdd)[0]/2
 let time_ns = time*1e9
 setscale time_ns
