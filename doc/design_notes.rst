@@ -472,3 +472,47 @@ searches one code either side of the gain-00 code instead of two and no longer r
 lna deck's gain-00 noise figure, and the models configuration runs on seven cores, which
 the drawn blocks leave free once they end. The next run took 28 min 18 s (README,
 "Results").
+
+Comparator layout and the comp deck's time
+------------------------------------------
+
+The drawn comparator (``layout/comparator.tcl``, 37.2 × 58.2 µm) places the input pair as
+one row of 32 fingers of 10/0.5 µm on a common diffusion. The even strips carry the tail,
+and each odd strip is the drain of a two-finger unit. The units run ABBA ABBA ABBA ABBA, A
+for xinp, so both devices are centred on the axis. Every unit reaches the gate tracks and
+the dp and dm tracks through Metal2 stubs of one length that cross both tracks, and each
+of these tracks runs between two vss tracks. The latch, the loads, the precharge devices
+and the dummies of every row are mirrored about the axis, and xp and xm change sides on
+the axis. The logic is one row of single-finger devices under the tie ring, with xp
+entering it from the left and xm from the right. On signoff's extraction of commit aa6b171
+(``signoff extract signoff/comparator.toml comparator``) inp and inm carry 29.47 and
+28.76 fF, of which 17.92 and 17.76 fF go to vss and 0.21 and 0.17 fF to eval. The
+remaining difference is to tail (5.07 against 4.52 fF), because the two units beside the
+tail's riser on the axis belong to xinp. dp and dm carry 36.72 and 36.19 fF, and xp and xm
+35.48 and 35.45 fF.
+
+The extraction holds 118 transistors against the schematic's 45 instances. The comp deck
+ran 37 transients of 9.9 ns at a 10 ps step limit for every sample, about 22 s a sample on
+the schematic and 34 s on the extraction, so 30 samples on two cores would have taken
+8.5 minutes before DRC and LVS. The operating point with the clock high is already the
+precharged state, so the clock now falls at 1 ns, and win is still read 4.9 ns after the
+falling edge. The bisection takes nine steps over 40 mV (0.08 mV), and the step limit is
+20 ps, which left every offset of the extraction's first sample unchanged and moved its
+decision time by 0.3 ps. On the schematic's first four samples at tt the old deck read
+1.567, 0.542, 0.190 and 0.522 mV with decision times of 2.453 to 2.498 ns, and the new
+deck 1.602, 0.508, 0.195 and 0.508 mV with 2.452 to 2.503 ns, all within the new
+resolution (``signoff sim signoff/holdtune.toml comp --corner tt --schematic --samples 4``).
+The new deck took 21 s for those four samples against 44 s. ``signoff run
+signoff/comparator.toml -j 2`` then took 6 min 19 s, 378 s of it the 30 samples, and its
+worst sample read 2.07 mV (sample 9) with decision times of 2.78 to 2.82 ns (extracted).
+
+Faults met while drawing:
+
+- Magic's fet generator takes w as the width of one finger. A first trial of the input
+  unit with w = 20 µm and two fingers drew two 20 µm fingers. The script now gives the
+  finger width, 10 µm in the input pair and 6 µm in the latch.
+- The Metal1 straps from the input and latch rows' dummies to the tie ring started at the
+  dummies' outer edge, 0.02 µm short of the dummies' own Metal1 (M1.b, four errors). They
+  now overlap it by 0.48 µm.
+- The vdd label fell on a Via2 cut of a tap stack and the vss label on a contact of the
+  tie ring, so Magic moved both off their metal. Both now sit on plain metal.

@@ -152,8 +152,12 @@ each half are interleaved along its row, and their gate lines are driven from th
 line. The bank (145 × 129 µm) places the
 outp half's units above the differential axis and the outn half's below it, each a 5 × 3
 array with every bit centred on the middle column and a ring of dummy units, and puts every
-switch with its driver on the axis. The detector, comparator and bias are not drawn and
-keep their estimated wire loads in the top level.
+switch with its driver on the axis. The comparator (37 × 58 µm) places the input pair as
+one row of two-finger units in the order ABBA ABBA ABBA ABBA, mirrors its latch, loads,
+precharge devices and dummies about the pair's axis, and puts its logic under the tie
+ring. It is signed off alone by signoff/comparator.toml, and the whole circuit still
+simulates its schematic until signoff/holdtune.toml takes its layout. The detector and
+bias are not drawn and keep their estimated wire loads in the top level.
 
 The source coils (0.7 nH, with a common 3 Ω return) and the center-tapped tank coil (1 nH a
 half, its halves coupled by 0.5, circuits/tapped_coil.spice) are lumped coil models in the
@@ -206,6 +210,7 @@ scripts/model_table.py).
 | signoff/holdtune.toml | models | whole circuit, core and bank extracted | every row of the specification |
 | signoff/lna_core.toml | analog | drawn core alone, extracted with resistance | core noise figure; the project's own core gain, input match, stability and gain 11 step and match; DRC, LVS, layout fault |
 | signoff/cap_bank.toml | analog | drawn bank alone | tuning range and step, DRC, LVS |
+| signoff/comparator.toml | analog | drawn comparator alone | offset on 30 samples, DRC, LVS |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the pending list, signoff/pending, which CI prints and
