@@ -18,20 +18,19 @@ proc cut {layers x y} {
     }
 }
 
-# a wire on layer along x, from y1 to y2
+# a vertical wire centred on x, from y1 to y2
 proc riser {layer x y1 y2} {
     rect $layer [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
 }
 
-# a wire on layer along y, from x1 to x2
+# a horizontal wire centred on y, from x1 to x2
 proc track {layer y x1 x2 {half 0.2}} {
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
 # cuts from metal1 up to via top, with the pads between drawn to the minimum area
 proc stack {x y top} {
-    set metals {m1 m2 m3 m4}
-    foreach via {via1 via2 via3} metal [lrange $metals 1 end] {
+    foreach via {via1 via2 via3} metal {m2 m3 m4} {
         cut $via $x $y
         if {$via eq $top} {
             break
