@@ -152,12 +152,14 @@ each half are interleaved along its row, and their gate lines are driven from th
 line. The bank (145 × 129 µm) places the
 outp half's units above the differential axis and the outn half's below it, each a 5 × 3
 array with every bit centred on the middle column and a ring of dummy units, and puts every
-switch with its driver on the axis. The bias (95 × 115 µm) is drawn as well and signed off
-alone: its replica and sink reference units are interleaved in one row, the sink's source
-resistor is two units of the replica's either side of it, each row has dummies at its ends,
-and the two gate feeds are mirror images about the centre line. The whole circuit still
-simulates the bias schematic. The detector and comparator are not drawn, and these three
-blocks keep their estimated wire loads in the top level.
+switch with its driver on the axis. The bias (95 × 115 µm) interleaves its replica and sink
+reference units in one row, puts the sink's source resistor as two units of the replica's
+either side of it, ends each row with dummies, and mirrors the two gate feeds about the
+centre line. The comparator (37 × 58 µm) places the input pair as one row of two-finger
+units in the order ABBA ABBA ABBA ABBA, mirrors its latch, loads, precharge devices and
+dummies about the pair's axis, and puts its logic under the tie ring. The detector places
+both followers in one isolated p-well and its two hold capacitors side by side, with their
+switches and dummies drawn alike.
 
 The source coils (0.7 nH, with a common 3 Ω return) and the center-tapped tank coil (1 nH a
 half, its halves coupled by 0.5, circuits/tapped_coil.spice) are lumped coil models in the
@@ -211,6 +213,7 @@ scripts/model_table.py).
 | signoff/lna_core.toml | analog | drawn core alone, extracted with resistance | core noise figure; the project's own core gain, input match, stability and gain 11 step and match; DRC, LVS, layout fault |
 | signoff/cap_bank.toml | analog | drawn bank alone | tuning range and step, DRC, LVS |
 | signoff/bias.toml | analog | drawn bias block alone | the project's own input device current, DRC, LVS |
+| signoff/comparator.toml | analog | drawn comparator alone | offset on 30 samples, DRC, LVS |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the pending list, signoff/pending, which CI prints and
