@@ -5,10 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 CAL_RUN := build/signoff/holdtune.sim.cal/spec/cal/tt
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := lna_core cap_bank bias detector
+DRAWN := lna_core cap_bank comparator detector bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 JOINED := $(DRAWN:%=build/joined/%.spice)
-STOCK := -D core_netlist= -D bank_netlist= -D bias_netlist= -D detector_netlist=
+STOCK := -D core_netlist= -D bank_netlist= -D comparator_netlist= -D detector_netlist= -D bias_netlist=
 RECORDED := runs/recorded.toml
 comma := ,
 space := $() $()
@@ -91,6 +91,8 @@ plots: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	  --label "model bench at tt, extracted core and bank, $$(date -u +%Y-%m-%d)"
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/lna_core.gds doc/lna_core.png
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/cap_bank.gds doc/cap_bank.png --width 480
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/comparator.gds doc/comparator.png --width 320
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/detector.gds doc/detector.png --width 400
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/bias.gds doc/bias.png --width 400
 
 # the datasheet's table of rows, from the values of the last signoff run of each configuration
