@@ -548,7 +548,7 @@ nBuLay terminal a net of its own, so the copy does the same, and the ring's net 
 its tap.
 
 Magic extracts no isolbox, so the detector is extracted against its schematic less xiso
-(``-D schematics=build/magic -D netlist=``, where build/magic/detector.spice is the schematic
+(``-D schematics=build/well-less -D netlist=``, where build/well-less/detector.spice is the schematic
 without its xiso line). ``build/joined/detector.spice`` is that extraction with its fingers
 joined by m and the schematic's xiso line put back before ``.ends``, and
 signoff/detector.toml simulates it.
