@@ -265,15 +265,16 @@ supply-steps: $(VENV)/installed $(LAYOUTS) $(JOINED)
 power-up: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) cal cal_power_up --corner ss_cold$(comma)ss_hot --schematic)
 
-# samples 15 and 18 hold the largest comparator offsets of each sign at ss_hot
+# the whole circuit's first 18 mismatch samples at ss_hot, every block drawn
 offset-samples: $(VENV)/installed $(LAYOUTS) $(JOINED)
-	$(call record,$(RECORDED) cal_mismatch --corner ss_hot --samples 18 --schematic)
+	$(call record,$(RECORDED) cal_mismatch --corner ss_hot --samples 18)
 
 decide-mismatch: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) decide --corner ss_hot$(comma)ff_cold --samples 30)
 
+# the drawn comparator alone, one instance a finger, at the extreme corners
 comp-corners: $(VENV)/installed $(LAYOUTS) $(JOINED)
-	$(call record,$(RECORDED) comp --corner ss_hot$(comma)ff_cold --samples 30)
+	$(call record,signoff/comparator.toml comp --corner ss_hot$(comma)ff_cold --samples 30)
 
 core-transient: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(call record,$(RECORDED) core_tran --corner $(ALL_CORNERS))
