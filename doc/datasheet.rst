@@ -386,9 +386,36 @@ outn side's below it, each array with every bit centred on the middle column and
 dummy units. Every switch and its driver sit on the axis, and the fixed capacitors at the
 sides.
 
-Both images are made by ``scripts/plot_layout.py``. Both blocks pass the kit's DRC with no
-error and match their schematics in LVS, and ``layout/rules.py`` finds no LU.b or
-wide-metal spacing violation on either.
+.. image:: comparator.png
+
+The drawn comparator (37 × 58 µm), from ``layout/comparator.tcl``. The input pair is one row
+of two-finger units on a common diffusion in the order ABBA ABBA ABBA ABBA, so both devices
+share one centroid on the pair's axis. Every unit reaches the gate and drain tracks through
+Metal2 stubs of one length, and each track runs between two vss tracks, so the inputs see
+alike capacitance to the clock and the supply. The latch, the loads, the precharge devices
+and every row's dummies are mirrored about the axis, and the logic sits under the tie ring.
+
+.. image:: detector.png
+
+The drawn detector (57 × 82 µm), from ``layout/detector.tcl``. Both followers sit in one
+isolated p-well, an nBuLay box under an NWell ring on vdd with a p-tap ring on venv inside.
+The new and best hold capacitors sit side by side over their switches and dummies, mirrored
+about the centre line, with the lose capacitor and its twin beside them and the smoothing
+capacitor above.
+
+.. image:: bias.png
+
+The drawn bias (95 × 115 µm), from ``layout/bias.tcl``. The replica and the detector's sink
+reference are interleaved units of one row with dummies at its ends, the sink's source
+resistor is two units of the replica's, placed either side of it, and the two gate feeds
+with their filter capacitors are mirror images about the centre line.
+
+The images are made by ``scripts/plot_layout.py``. Every block passes the kit's DRC with no
+error, and ``layout/rules.py`` finds no LU.b or wide-metal spacing violation on any. The
+core, the bank, the comparator and the bias match their schematics in signoff's LVS. The
+detector matches its schematic less the isolbox there, because signoff's schematic reader
+stops on the kit's isolbox, and matches the whole schematic, isolbox included, in the kit's
+KLayout deck (``scripts/deck_lvs.py``, ``make isolbox-lvs``).
 
 Open points
 -----------

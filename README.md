@@ -132,20 +132,22 @@ decision are the comparator's kickback on the hold capacitors, which both branch
 | Block | Schematic | Layout | Ports |
 |---|---|---|---|
 | LNA core | circuits/lna_core.spice | layout/lna_core.tcl | inp inn vgp vgn vcas sp sn outp outn en1 en2 en3 vdd vss |
-| Bias network | circuits/bias.spice | | iref vgp vgn vcas vbdet vdd vss |
+| Bias network | circuits/bias.spice | layout/bias.tcl | iref vgp vgn vcas vbdet vdd vss |
 | Capacitor bank | circuits/cap_bank.spice | layout/cap_bank.tcl | outp outn code0 code1 code2 code3 vdd vss |
-| Envelope detector | circuits/detector.spice | | outp outn vbdet track sample vnew vbest vdd vss |
-| Comparator | circuits/comparator.spice | | inp inm clk cmp_en win vdd vss |
+| Envelope detector | circuits/detector.spice | layout/detector.tcl | outp outn vbdet track sample vnew vbest vdd vss |
+| Comparator | circuits/comparator.spice | layout/comparator.tcl | inp inm clk cmp_en win vdd vss |
 | Coil | circuits/coil.spice | | a b (parameters l, q) |
 | Center-tapped coil | circuits/tapped_coil.spice | | a b tap (parameters l, q, k) |
 | Top level | circuits/holdtune.spice | | inp inn iref clk cmp_en track sample code0..3 win en1 en2 en3 outp outn vdd vss |
 | Calibration logic | rtl/holdtune_cal.sv | | clk rst_n win, code[3:0] track cmp_en sample done |
 
-The core and the bank are drawn by Magic scripts from the kit's device generators and
-simulated from their extracted layouts in every configuration: in the whole circuit with
-capacitance only and each drawn device's fingers joined by m, in the bank alone by
-signoff's own extraction with capacitance only, and in the core alone with resistance
-too. The core
+Every block is drawn by a Magic script from the kit's device generators and simulated from
+its extracted layout in every configuration: in the whole circuit with capacitance only
+and each drawn device's fingers joined by m, in the core alone with resistance too, and in
+the other blocks alone by signoff's own extraction with capacitance only (the detector's
+joined, with its isolated well put back, because Magic extracts no isolbox). Only the
+routing between the blocks keeps estimated wire loads in the top level, each with its
+length. The core
 (212 × 62 µm) places its two halves mirror-symmetric about the centre line, with dummy
 fingers at the ends of each row and a substrate tie ring. The cascode's seven segments of
 each half are interleaved along its row, and their gate lines are driven from the centre
@@ -157,7 +159,7 @@ reference units in one row, puts the sink's source resistor as two units of the 
 either side of it, ends each row with dummies, and mirrors the two gate feeds about the
 centre line. The comparator (37 × 58 µm) places the input pair as one row of two-finger
 units in the order ABBA ABBA ABBA ABBA, mirrors its latch, loads, precharge devices and
-dummies about the pair's axis, and puts its logic under the tie ring. The detector places
+dummies about the pair's axis, and puts its logic under the tie ring. The detector (57 × 82 µm) places
 both followers in one isolated p-well and its two hold capacitors side by side, with their
 switches and dummies drawn alike.
 
@@ -209,11 +211,12 @@ scripts/model_table.py).
 
 | Configuration | Kind | Blocks | Rows |
 |---|---|---|---|
-| signoff/holdtune.toml | models | whole circuit, core and bank extracted | every row of the specification |
+| signoff/holdtune.toml | models | whole circuit, every block extracted | every row of the specification |
 | signoff/lna_core.toml | analog | drawn core alone, extracted with resistance | core noise figure; the project's own core gain, input match, stability and gain 11 step and match; DRC, LVS, layout fault |
 | signoff/cap_bank.toml | analog | drawn bank alone | tuning range and step, DRC, LVS |
 | signoff/bias.toml | analog | drawn bias block alone | the project's own input device current, DRC, LVS |
-| signoff/comparator.toml | analog | drawn comparator alone | offset on 30 samples, DRC, LVS |
+| signoff/comparator.toml | analog | drawn comparator alone, one instance a finger | offset on 30 samples, DRC, LVS |
+| signoff/detector.toml | analog | drawn detector alone, its isolated well put back | the project's own lose bias, DRC; LVS stands open on a tool row, and make isolbox-lvs stands in |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the pending list, signoff/pending, which CI prints and
@@ -230,7 +233,7 @@ too, and runs/recorded.toml holds their benches and the crossings' corners.
 | offset-limit | calibration with +4 and -4 mV injected at the comparator's input, in a copy of the tree, at every corner and crossing |
 | psrr-mismatch | supply rejection's 30 samples at tt with each sample's halves' mismatch, which the model takes |
 | decide-mismatch | decision threshold on 30 mismatch samples at ss_hot and ff_cold |
-| comp-corners | comparator offset on 30 samples at ss_hot and ff_cold |
+| comp-corners | the drawn comparator's offset on 30 samples at ss_hot and ff_cold, one instance a finger |
 | hold-start | calibration with the best hold started at 0 V and at VDD |
 | supply-steps | calibration with a 10 mV step and a 20 mV ramp on VDD, both signs |
 | power-up | calibration from power-up with rst_n at the least delay, against the plain run, ss_cold and ss_hot |
