@@ -192,16 +192,19 @@ its own Python environment in build/venv from requirements.txt (numpy, scipy, sc
 matplotlib and pytest) and puts it first on the path.
 
     make cal     # whole-circuit calibration at tt on the extracted core and bank: each step, the chosen code and its gain
-    make test    # unit tests, the layout rule script on both drawn blocks, then signoff run on every configuration
+    make test    # unit tests, the layout rule script and the isolated well's LVS on the drawn blocks, then signoff run on every configuration
 
 `make cal` leaves the transient in build/ and a plot of code, vnew, vbest and win against
-time in build/cal/cal.png. Like `make test`, it simulates the drawn core and bank from the
+time in build/cal/cal.png. Like `make test`, it simulates the drawn blocks from the
 project's own extraction: scripts/join_fingers.py joins the fingers of each drawn device in
 the netlist that `signoff extract` writes into one instance of the finger's width with m
 equal to the finger count, which the kit's model multiplies exactly
 (doc/design_notes.rst, "Calibration transient on the extracted blocks"). `make
 layout` writes the drawn blocks' GDS to build/layout, and `make rules` measures the kit's
 latch-up rule LU.b and the wide-metal spacing rules on them with layout/rules.py. `make
+isolbox-lvs` matches the detector's layout against its whole schematic, isolbox included,
+in the kit's KLayout LVS deck (scripts/deck_lvs.py), where signoff's LVS cannot read the
+isolbox. `make
 model`, `make logic` and `make flow` run the model bench at tt, the logic's testbench and
 reset test, and the logic's flow, each on its own. `make plots` remakes the datasheet's
 plots in doc/ from a model bench run at tt and the drawn blocks' GDS, and `make
