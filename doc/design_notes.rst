@@ -644,3 +644,37 @@ Faults met while drawing:
   now overlap it by 0.48 µm.
 - The vdd label fell on a Via2 cut of a tap stack and the vss label on a contact of the
   tie ring, so Magic moved both off their metal. Both now sit on plain metal.
+
+Whole circuit with every block drawn
+------------------------------------
+
+signoff/holdtune.toml now simulates all five blocks from their layouts, each from Magic's
+extraction with capacitance only and the fingers of each device joined by m. The detector's
+extraction lacks the isolbox, so ``build/joined/detector.spice`` gets the schematic's xiso
+line back before ``.ends``, at the drawn ring's size. Only the routing between the blocks
+keeps estimated wire loads in ``circuits/holdtune.spice``, each written as a route length at
+about 0.1 fF/µm.
+
+The drawn detector moves the calibration's decision more than any other block. Its lose
+plate's connection adds 0.39 fF to vnew, so the lose bias rises from 2.23 to 2.47 mV on
+the schematic to 2.58 to 2.94 mV, and the threshold through the branches and the
+comparator from 1.83 to 2.07 mV to 2.43 to 2.70 mV at the corners and crossings (``make
+detector``, ``make decide``, ``make crossings``). The model's scan puts the worst code loss
+as built at 0.64 dB against 0.61 dB before, and its least, 0.51 dB, 1.75 mV lower, which
+would need a lose capacitor under half the rules' least (``make lose-bias``). With the
+higher threshold every one of the 60 mismatch samples of ``make decide-mismatch`` keeps the
+threshold above zero (0.54 to 4.02 mV), so the row decide_mismatch, missed on the
+schematic blocks, is now met. The drawn detector also loads each tank side with 11.4 to
+12.7 kΩ against 14.4 to 17.4 kΩ, and its holds carry the switches' junctions, which raise
+the deck's droop with gate stand-ins to 1.08 mV at ff_cold and 2.06 mV at ff_hot_wcs.
+
+The comparator in the whole circuit is its joined extraction, where the m copies of each
+finger share one width and length draw. Its row comparator_offset reads a worst of
+2.38 mV on 30 samples at tt there, and the comparator alone on signoff's own extraction,
+each finger with its own draw, reads 2.07 mV (row comparator_offset_drawn of
+signoff/comparator.toml). The joined netlist keeps the calibration transient at the
+schematic's speed.
+
+The bias adds the least: its own deck gives the input devices' current of the schematic to
+the printed digits at every corner (``signoff/bias.toml``, extracted against
+``--schematic``).

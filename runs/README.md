@@ -4,52 +4,56 @@ These runs carry no locked row, or run at conditions outside the corners of the
 configuration, or take too long for CI. Each is a make target that writes what `signoff sim`
 prints to a file here named after the target, headed by the run's date. runs/recorded.toml
 holds their benches, the three crossings as extra corners, and two rows of the project's own
-that judge the mismatch runs. The calibration transients run on the schematic blocks
-(`--schematic`); they were made when a transient on signoff's own extraction took five
-times as long, and on the joined extraction it now takes about 1.05 times as long (see
-"Own extraction against signoff's"). The other runs use the extracted core and bank, as
-signoff/holdtune.toml does, except those of the detector, the comparator and the decision,
-which are not drawn. The core's cascode split, the damping of its common mode and the
-detector reference's matching drop changed the core, the bias and the tank coil on
-2026-12-25, and the runs that the core, bias or coil bear on were made again after it:
-crossings, crossings-cal, power-up, supply-steps, lose-bias, psrr-mismatch,
-stability-margin, core-transient, offset-limit, and the new ground-path and split; each
-file gives its date. The runs of detector, decide, decide-mismatch and comp-corners hold no
-core, and the detector's current with the new reference is within 1.5% of its earlier value
-at tt and ff_cold (doc/design_notes.rst, "Detector current raised by the replica's drop"), so they were
-not made again; the configuration runs the detector deck at every corner. hold-start and
-offset-samples (calibration transients on the schematic blocks, 2 and 18 runs), extraction
-(the netlists against one another) and core-rc (the lna_core configuration holds the rc
-extraction at every corner) were not made again and still describe the core before the
-split. The detector, decide, decide-mismatch, lose-bias and offset-limit runs hold the
-lose-bias capacitor at the rules' least MIM (2.1 fF), as built.
+that judge the mismatch runs. Every block is drawn, and the runs made since 2026-12-25
+09:00 UTC simulate each from its joined extraction, as signoff/holdtune.toml does: detector,
+decide, decide-mismatch, comp-corners (the comparator alone, on signoff's own extraction),
+crossings, lose-bias, offset-samples and offset-limit; each file gives its date. The
+calibration transients of hold-start, supply-steps, power-up and crossings-cal run on the
+schematic blocks (`--schematic`) and were not made again; they describe the whole circuit
+before the comparator, the detector and the bias were drawn, and crossings-cal and
+power-up, made after the core's cascode split on 2026-12-25, its core and bias too.
+hold-start also predates the split. psrr-mismatch, stability-margin, core-transient,
+ground-path and split were made after the split with the core and bank drawn and the other
+blocks as schematics; the rows they bear on are the core's, which the three new layouts do
+not touch, and the configuration runs the supply rejection's samples on every drawn
+block. extraction (the netlists against one another) and core-rc (the lna_core
+configuration holds the rc extraction at every corner) still describe the core before the
+split. Every run here holds the lose-bias capacitor at the rules' least MIM, as built.
 
 ## Detector
 
-`make detector`, nominal devices, with the followers' isolated well in place.
+`make detector`, nominal devices, the drawn detector and bias with the followers' isolated
+well in place.
 
 | Figure | Target | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | slope at the 24 dB gain floor (mV/dB) | ≥ 12 | 12.1 | 12.0 | 12.9 | 12.4 |
-| settling of the held level after a 20 mV step (ns) | ≤ 9 | 6.6 | 8.4 | 7.9 | 5.5 |
-| held error 10 ns after the step (mV) | < 1 | 0.21 | 0.56 | 0.45 | 0.06 |
-| ripple on venv at 4.8 GHz (mV) | < 1 | 1.17 | 0.91 | 1.10 | 1.56 |
-| ripple on vnew while tracking (mV) |  | 0.17 | 0.08 | 0.06 | 0.35 |
-| pedestal difference of the branches (mV) | < 1 | 0.001 | 0.001 | 0.001 | 0.000 |
-| droop of vbest over 640 ns, gate stand-ins (mV) | < 1 | 0.16 | 0.01 | 0.01 | 0.56 |
-| lose bias (mV) |  | 2.35 | 2.23 | 2.24 | 2.47 |
+| settling of the held level after a 20 mV step (ns) | ≤ 9 | 6.9 | 8.8 | 8.1 | 5.5 |
+| held error 10 ns after the step (mV) | < 1 | 0.26 | 0.62 | 0.48 | 0.08 |
+| ripple on venv at 4.8 GHz (mV) | < 1 | 1.07 | 0.86 | 1.03 | 1.41 |
+| ripple on vnew while tracking (mV) |  | 0.15 | 0.07 | 0.06 | 0.31 |
+| pedestal difference of the branches (mV) | < 1 | 0.001 | 0.001 | 0.001 | 0.002 |
+| droop of vbest over 640 ns, gate stand-ins (mV) | < 1 | 0.62 | 0.43 | 0.48 | 1.08 |
+| lose bias (mV) |  | 2.75 | 2.58 | 2.58 | 2.94 |
 | venv at the gain floor (V) | 0.6 to 1.1 | 0.91 | 0.84 | 0.76 | 0.98 |
-| load on each tank side (kΩ) |  | 16.0 | 17.4 | 16.7 | 14.4 |
+| load on each tank side (kΩ) |  | 12.1 | 12.7 | 12.4 | 11.4 |
 
-The source followers meet every target but the ripple on venv, which is 0.91 to 1.56 mV at
-twice the tone. A 1.5 pF smoothing capacitor left it unchanged, so it does not come from
-the follower's discharge. The switch and hold capacitor filter it, and the held level
-carries at most 0.35 mV. It stands in signoff/pending. The lose bias is the step that the
-rules' least MIM (2.1 fF) puts on the 1 pF new hold; the plan's 4 to 6 mV was the target of
-the 4.6 fF capacitor before it, which read 4.83 to 5.32 mV here, and the bias is now chosen
-by the model (section "Lose bias"). The deck's droop hangs two 4/0.5 µm gates with source
-and drain at ground on the holds; with the comparator itself on them, the model bench's
-droop deck reads the drift of a search (section "Lose bias").
+The slope at ss_hot is 11.99 mV/dB, which rounds to the target but lies under it. The
+source followers meet every other target but the ripple on venv, which is 0.86 to 1.41 mV
+at twice the tone, and the droop at ff_cold. A 1.5 pF smoothing capacitor left the ripple
+unchanged, so it does not come from the follower's discharge. The switch and hold
+capacitor filter it, and the held level carries at most 0.31 mV. On the schematic blocks
+the ripple was 0.91 to 1.56 mV, the droop at most 0.56 mV and the lose bias 2.23 to
+2.47 mV. The drawn detector adds the switches' and dummies' junctions on the holds, which
+raise the droop with the deck's gate stand-ins, and 0.39 fF from the lose plate's
+connection to vnew, which raises the lose bias by about a sixth (doc/design_notes.rst,
+"Drawn detector"). The drawn block also loads each tank side with 11.4 to 12.7 kΩ against
+14.4 to 17.4 kΩ. The lose bias is the step that the rules' least MIM (2.1 fF) and its
+wiring put on the 1 pF new hold; the plan's 4 to 6 mV was the target of the 4.6 fF
+capacitor before it, and the bias is now chosen by the model (section "Lose bias"). The
+deck's droop hangs two 4/0.5 µm gates with source and drain at ground on the holds; with
+the comparator itself on them, the model bench's droop deck reads the drift of a search
+(section "Lose bias").
 
 ## Decision threshold
 
@@ -62,36 +66,34 @@ best never falls, and under 9 mV, the code-loss budget of 0.75 dB at 12 mV/dB.
 
 | Corner | Threshold (mV) | Lose bias (mV) | Difference (mV) |
 |---|---|---|---|
-| tt | 1.95 | 2.35 | -0.40 |
-| ss_hot | 1.92 | 2.23 | -0.31 |
-| ss_cold | 1.95 | 2.24 | -0.28 |
-| ff_cold | 1.95 | 2.47 | -0.53 |
-| ff_hot_low | 1.83 | 2.24 | -0.41 |
-| ss_cold_bcs | 1.87 | 2.25 | -0.37 |
-| ff_hot_wcs | 2.07 | 2.46 | -0.39 |
+| tt | 2.55 | 2.75 | -0.20 |
+| ss_hot | 2.45 | 2.58 | -0.13 |
+| ss_cold | 2.43 | 2.58 | -0.15 |
+| ff_cold | 2.58 | 2.94 | -0.36 |
+| ff_hot_low | 2.43 | 2.66 | -0.22 |
+| ss_cold_bcs | 2.44 | 2.66 | -0.22 |
+| ff_hot_wcs | 2.70 | 2.85 | -0.15 |
 
-On nominal devices the threshold sits 0.3 to 0.5 mV below the lose bias (the detector deck's,
-`make detector` and `make crossings`) at every corner and crossing, inside the 1 mV that the
-plan allows. With the 4.6 fF capacitor before it, the threshold
-was 4.24 to 4.41 mV at the corners.
+On nominal devices the threshold sits 0.13 to 0.36 mV below the lose bias (the detector
+deck's, `make detector` and `make crossings`) at every corner and crossing, inside the 1 mV
+that the plan allows. On the schematic blocks it was 1.83 to 2.07 mV, and with the 4.6 fF
+capacitor before the least MIM 4.24 to 4.41 mV at the corners.
 
 `make decide-mismatch`:
 
 | Corner | Least (mV) | Greatest (mV) | Sigma (mV) |
 |---|---|---|---|
-| ss_hot | -0.20 | 3.59 | 0.90 |
-| ff_cold | -0.52 | 3.71 | 1.02 |
+| ss_hot | 0.63 | 3.74 | 0.82 |
+| ff_cold | 0.54 | 4.02 | 0.89 |
 
-Three samples fall under the row's floor of zero: sample 18 at both corners (-0.20 and
--0.52 mV), whose comparator offset is the largest in a win's favour, and sample 19 at
-ff_cold (-0.06 mV). The row decide_mismatch is missed and stands in signoff/pending
-(decide-mismatch-floor). Its floor belonged to the 4.6 fF lose capacitor, under which every
-sample held (2.13 to 5.87 mV at ss_hot, 1.93 to 6.19 mV at ff_cold) and no false win could
-lower the held best. The least-MIM capacitor was chosen for the least code loss with the
-offset anywhere within ±4 mV, which puts the threshold anywhere from about -2.1 to
-+5.9 mV; every sample lies inside that range, the calibration on samples 1 to 18 at
-ss_hot ends within 0.365 dB (section "Calibration on mismatch samples"), and sample 18
-ends there on its best code.
+Every sample keeps the threshold above zero and under 9 mV, so the row decide_mismatch is
+met at both corners. On the schematic blocks three samples fell under zero (sample 18 at
+both corners, -0.20 and -0.52 mV, and sample 19 at ff_cold); the drawn blocks raise the
+nominal threshold by about 0.6 mV, and their comparator, simulated from its joined
+extraction, draws its mismatch from other devices than the schematic's, so the samples'
+offsets differ from those runs. The least-MIM capacitor was chosen for the least code loss
+with the offset anywhere within ±4 mV, which puts the threshold anywhere from about -1.5 to
++6.5 mV.
 
 ## Lose bias
 
@@ -100,20 +102,22 @@ and bank, then scripts/lose_bias.py moves every corner's decision threshold by t
 step, as a change of the lose-bias capacitor would, and takes the worst code loss over the
 bench's 200 tank shifts and 17 comparator offsets from -4 to +4 mV, with each corner's
 drift of the best hold over a search. The drift comes from the model bench's droop deck,
-with the comparator on the holds in its precharge: at the corners it is -0.16 to +0.14 mV,
-and at the hot crossings the hold rises, by 0.49 mV at ff_hot_low and 0.36 mV at
+with the comparator on the holds in its precharge: at the corners it is -0.07 to +0.24 mV,
+and at the hot crossings the hold rises, by 0.60 mV at ff_hot_low and 0.47 mV at
 ff_hot_wcs, against a win.
 
-| Threshold moved by (mV) | -3.00 | -2.00 | -1.50 | -1.00 | -0.50 | 0 (as built) | +1.00 | +2.00 | +2.50 |
-|---|---|---|---|---|---|---|---|---|---|
-| worst loss (dB) | 3.022 | 0.914 | 0.658 | 0.488 | 0.532 | 0.607 | 0.776 | 0.937 | 0.937 |
+| Threshold moved by (mV) | -3.00 | -2.00 | -1.75 | -1.50 | -1.00 | -0.50 | 0 (as built) | +1.00 | +2.00 | +2.50 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| worst loss (dB) | 1.226 | 0.637 | 0.509 | 0.513 | 0.580 | 0.623 | 0.640 | 0.929 | 0.929 | 0.946 |
 
-The build, with the rules' least MIM as the lose-bias capacitor, gives 0.61 dB, worst at
-ff_hot_wcs. The least, 0.49 dB, lies 1 mV lower, where the capacitor would have to be half
-the rules' least. The 4.6 fF capacitor before it sat about 2.4 mV higher (threshold 4.08 to
-4.63 mV at the corners and crossings), where the worst was 0.97 dB on the core before the
-split. Below about 2 mV less than the build, an offset of +4 mV in a win's favour lets the
-held best walk down past the peak, and the loss grows fast.
+The build, with the rules' least MIM as the lose-bias capacitor, gives 0.64 dB, worst at
+ss_cold_bcs. The least, 0.51 dB, lies 1.75 mV lower, where the capacitor would have to be
+under half the rules' least. On the schematic blocks the build gave 0.61 dB and the least
+0.49 dB, 1 mV lower; the drawn detector's wiring added about 0.4 mV to the lose bias and
+0.6 mV to the threshold. The 4.6 fF capacitor before the least MIM sat about 2.4 mV above
+the schematic's build, where the worst was 0.97 dB on the core before the split. Below
+about 2 mV less than the build, an offset of +4 mV in a win's favour lets the held best
+walk down past the peak, and the loss grows fast.
 
 ## Calibration at the offset limit
 
@@ -143,18 +147,26 @@ code 5 with 0.11 dB.
 
 ## Comparator offset at the corners
 
-`make comp-corners` runs the comp deck on 30 samples at ss_hot and ff_cold. The deck finds
-the offset at 0.74, 0.9 and 1.06 V of common mode. The detector holds 0.76 to 0.98 V at the
-gain floor over the corners, about 0.84 V at ss_hot and 0.98 to 1.0 V at ff_cold.
+`make comp-corners` runs the comp deck on the drawn comparator alone (signoff/comparator.toml,
+signoff's own extraction, each finger its own transistor with its own mismatch draw) on 30
+samples at ss_hot and ff_cold. The deck finds the offset at 0.74, 0.9 and 1.06 V of common
+mode. The detector holds 0.76 to 0.98 V at the gain floor over the corners, about 0.84 V at
+ss_hot and 0.98 to 1.0 V at ff_cold.
 
 | Corner | 0.74 V | 0.9 V | 1.06 V | Decision, 1 mV past the trip point |
 |---|---|---|---|---|
-| ss_hot | -1.70 to 1.55 mV | -2.12 to 1.87 mV | -3.40 to 2.82 mV | 3.81 to 3.88 ns |
-| ff_cold | -1.65 to 1.55 mV | -1.99 to 1.82 mV | -2.50 to 2.25 mV | 1.58 to 1.62 ns |
+| ss_hot | -1.52 to 1.29 mV | -1.76 to 1.45 mV | -2.38 to 2.23 mV | 4.31 to 4.37 ns |
+| ff_cold | -1.45 to 1.21 mV | -1.52 to 1.29 mV | -1.84 to 1.52 mV | 1.77 to 1.80 ns |
 
-At ss_hot the worst offset at its own held levels is 2.12 mV, and the 3.40 mV at 1.06 V
-lies at a level that corner does not reach. At ff_cold the worst is 2.50 mV. Samples 15 and
-18 hold the largest offsets of each sign at ss_hot (2.82 and -3.40 mV at 1.06 V).
+At ss_hot the worst offset at its own held levels is 1.76 mV, and the 2.38 mV at 1.06 V
+lies at a level that corner does not reach. At ff_cold the worst is 1.84 mV. The
+configuration's row comparator_offset_drawn holds the same deck at tt (worst 2.07 mV). On
+nominal devices the drawn comparator carries 0.27 to 0.35 mV of offset of its own (`make
+crossings`), from the inputs' unequal capacitance to the tail (doc/design_notes.rst,
+"Comparator layout and the comp deck's time"). The decision at ss_hot, 4.37 ns at most,
+is the comparator's alone with a 5 fF load on win, and lies inside the 5 ns from the
+falling clock edge to the logic's next rising edge. On the schematic the decision took
+3.81 to 3.88 ns there and the offsets reached 3.40 mV at 1.06 V.
 
 ## Calibration with the best hold started at 0 V and at VDD
 
@@ -284,43 +296,45 @@ comparator is run on nominal devices there.
 
 | Figure | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|
-| gain at 2.4 GHz (dB) | 24.11 | 24.82 | 24.62 |
+| gain at 2.4 GHz (dB) | 24.11 | 24.83 | 24.63 |
 | noise figure (dB) | 1.37 | 0.89 | 1.31 |
 | worst S11 (dB) | -13.2 | -14.0 | -12.9 |
 | least μ | 1.0050 | 1.0045 | 1.0020 |
 | least μ, common mode | 1.0046 | 1.0047 | 1.0028 |
-| least μ, common mode, 0 to 0.5 nH of ground, gain 00 and 11 | 1.0034 | 1.0032 | 1.0022 |
-| worst gain step error, gain 01 to 11 (dB) | -0.030 | -0.085 | -0.077 |
+| least μ, common mode, 0 to 0.5 nH of ground, gain 00 and 11 | 1.0033 | 1.0031 | 1.0021 |
+| worst gain step error, gain 01 to 11 (dB) | +0.033 | -0.080 | -0.071 |
 | noise figure in gain 11 (dB) | 5.81 | 4.32 | 5.59 |
 | worst S11 over the modes (dB) | -13.1 | -13.9 | -12.9 |
 | phase spread over the modes (°) | 6.4 | 4.4 | 6.8 |
-| best code above the gain-00 code, worst mode (dB) | 0.008 | 0.015 | 0.142 |
+| best code above the gain-00 code, worst mode (dB) | 0 | 0 | 0.121 |
 | envelope settled after the enables step, 111 to 000 and back (ns) | 5.8, 5.4 | 6.3, 5.8 | 5.8, 5.4 |
-| tuning range (%) | 8.18 | 8.15 | 8.60 |
+| tuning range (%) | 8.17 | 8.13 | 8.59 |
 | tuning step (%) | 1.34 | 1.33 | 1.40 |
 | detector slope (mV/dB) | 11.4 | 12.9 | 11.4 |
-| detector settling (ns) | 6.6 | 6.5 | 7.2 |
-| droop of vbest over 640 ns, gate stand-ins (mV) | 1.16 | 0.01 | 1.73 |
-| drift of vbest over a search, comparator in place (mV, + a fall) | -0.49 | +0.10 | -0.36 |
-| decision threshold (mV) | 1.83 | 1.87 | 2.07 |
+| detector settling (ns) | 6.6 | 6.9 | 7.2 |
+| droop of vbest over 640 ns, gate stand-ins (mV) | 1.58 | 0.58 | 2.06 |
+| drift of vbest over a search, comparator in place (mV, + a fall) | -0.60 | +0.18 | -0.47 |
+| decision threshold (mV) | 2.43 | 2.44 | 2.70 |
 | venv at the gain floor (V) | 0.943 | 0.762 | 1.060 |
-| swing per side at -25 dBm (mV) | 143 | 156 | 151 |
+| swing per side at -25 dBm (mV) | 143 | 156 | 152 |
 | transient against AC gain (dB) | -0.022 | -0.025 | -0.019 |
-| comparator decision (ns) | 2.88 | 2.82 | 2.34 |
-| calibrated code (schematic blocks) | 10 | 11 | 3 |
+| comparator offset on nominal devices (mV) | 0.35 | 0.35 | 0.27 |
+| comparator decision (ns) | 3.17 | 3.24 | 2.60 |
+| calibrated code (schematic blocks, before the three new layouts) | 10 | 11 | 3 |
 | code loss (dB) | 0.395 | 0.148 | 0.330 |
 | calibration cycles | 52 | 52 | 52 |
 
 Every row of the specification, and every row of the gain step and the package's ground,
-holds at the crossings. One of the plan's detector targets
-is missed at ff and 85 °C: the slope falls to 11.4 mV/dB. The detector deck's gate
-stand-ins, with source and drain at ground, read a droop of 1.16 and 1.73 mV over 640 ns
-there, but with the comparator itself on the holds (the model bench's droop deck, `make
-lose-bias`) the hot hold rises over a search, against a win. The calibration ends within
-0.40 dB of the best code on the schematic blocks, and within 0.50 dB with ±4 mV injected
-on the extracted ones (section "Calibration at the offset limit"), so the crossings were not
-added as corners of the configuration. The slope's miss stands in signoff/pending. The
-drift and threshold rows come from the runs of `make lose-bias` and `make decide`.
+holds at the crossings. One of the plan's detector targets is missed at ff and 85 °C: the
+slope falls to 11.4 mV/dB. The detector deck's gate stand-ins, with source and drain at
+ground, read a droop of 1.58 and 2.06 mV over 640 ns there, but with the comparator itself
+on the holds (the model bench's droop deck, `make lose-bias`) the hot hold rises over a
+search, against a win. The calibration ended within 0.40 dB of the best code on the
+schematic blocks (`make crossings-cal`, not made again with the three new layouts), and
+within 0.50 dB with ±4 mV injected on the drawn ones (section "Calibration at the offset
+limit"), so the crossings were not added as corners of the configuration. The slope's
+miss stands in signoff/pending. The drift and threshold rows come from the runs of `make
+lose-bias` and `make decide`.
 
 ## Own extraction against signoff's
 
