@@ -162,17 +162,23 @@ still missing is also listed in ``signoff/pending``.
      - The tail was lengthened to 1 µm and the input pair widened to 160/0.5 µm, because
        the pair's current-factor mismatch at high common mode set the offset. The comp
        deck gives the worst offset at 0.74, 0.9 and 1.06 V.
-     - Row comparator_offset (30 samples at tt, worst 2.8 mV). ``make comp-corners``:
-       30 samples at ss_hot and ff_cold, worst 2.1 mV at ss_hot's held levels (0.74 to
-       0.9 V), 2.5 mV at ff_cold, and 3.4 mV at 1.06 V at ss_hot, a level that corner
-       does not reach.
+     - Row comparator_offset (30 samples at tt on the whole circuit's joined extraction,
+       worst 2.38 mV) and row comparator_offset_drawn of ``signoff/comparator.toml`` (the
+       drawn comparator alone on signoff's own extraction, worst 2.07 mV). ``make
+       comp-corners``: the drawn comparator alone on 30 samples at ss_hot and ff_cold,
+       worst 1.76 mV at ss_hot's held levels (0.74 to 0.9 V), 1.84 mV at ff_cold, and
+       2.38 mV at 1.06 V at ss_hot, a level that corner does not reach.
    * - RV4
      - The followers' isolated p-well was in no schematic, so its junction capacitance
        and leakage on venv were missing.
      - medium
-     - The well is the kit's isolbox (15 × 13 µm, its n ring on VDD) in the detector's
-       schematic.
-     - ``make detector`` at every corner with the well in place.
+     - The well is the kit's isolbox in the detector's schematic, its n ring on VDD, at the
+       drawn ring's 15.3 × 14.1 µm, and the whole circuit simulates the drawn detector
+       with the isolbox put back into its extraction.
+     - ``make detector`` at every corner with the well in place. ``make isolbox-lvs`` (in
+       ``make test``): the kit's KLayout LVS deck matches the drawn well against the
+       schematic's isolbox, which signoff's LVS cannot read (``signoff/pending``,
+       detector:lvs:detector).
    * - RV5
      - The detector's devices were diode-connected rectifiers, where the specification
        names a source follower, and the slope shortfall behind that was measured with the
@@ -190,11 +196,11 @@ still missing is also listed in ``signoff/pending``.
      - The comparator change of RV3 narrowed the offset. Each sample must keep the
        threshold above zero and under 9 mV (0.75 dB at 12 mV/dB). With the 4.6 fF lose
        capacitor every sample held (2.1 to 5.9 mV at ss_hot, 1.9 to 6.2 mV at ff_cold).
-       Since RV10 the floor is missed on three samples and stands open.
-     - ``make decide-mismatch``: 30 samples at ss_hot (-0.20 to 3.59 mV) and ff_cold
-       (-0.52 to 3.71 mV), ``signoff/pending``, decide-mismatch-floor. ``make
-       offset-samples``: calibration at ss_hot on samples 1 to 18, which hold the largest
-       offsets of each sign, code 3 or 4 within 0.365 dB.
+       After RV10 the floor was missed on three samples of the schematic blocks; with
+       every block drawn the threshold rose by about 0.6 mV and every sample holds.
+     - ``make decide-mismatch``: 30 samples at ss_hot (0.63 to 3.74 mV) and ff_cold
+       (0.54 to 4.02 mV), every block drawn. ``make offset-samples``: calibration at
+       ss_hot on samples 1 to 18.
    * - RV7
      - The tuning range was 8.47% at ff_cold, and the drawn bank adds fixed capacitance.
      - medium
@@ -237,11 +243,14 @@ still missing is also listed in ``signoff/pending``.
        guards against.
      - medium
      - The lose-bias capacitor is the rules' least MIM square (2.1 fF, 1.14 µm), which
-       puts the threshold through the branches and comparator at 1.8 to 2.1 mV. The
+       puts the threshold through the branches and comparator at 1.8 to 2.1 mV on the
+       schematic blocks and 2.4 to 2.7 mV with every block drawn, whose lose plate adds
+       0.39 fF to vnew. The
        equation model's scan over the lose bias, with the offset anywhere within ±4 mV and
        each corner's drift, gave 0.58 dB as built against 0.97 dB with the 4.6 fF
        capacitor; its least, 0.48 dB at a threshold about 1 mV lower, would need half the
-       least MIM. On the split core the scan gives 0.61 and 0.49 dB. An offset at the limit in a win's favour can now lower the held best by
+       least MIM. On the split core the scan gives 0.61 and 0.49 dB, and with every block drawn
+       0.64 and 0.51 dB. An offset at the limit in a win's favour can now lower the held best by
        up to about 2 mV a code, which the README and the datasheet state.
      - ``make lose-bias`` (``runs/lose-bias.txt``): the scan on the model bench at the
        corners and crossings. ``make offset-limit`` (``runs/offset-limit.txt``): the

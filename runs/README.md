@@ -216,17 +216,16 @@ cascode gate rail's 455 Ω feed settles in nanoseconds, far inside the gate feed
 ## Calibration on mismatch samples
 
 `make offset-samples` runs the whole-circuit calibration at ss_hot on mismatch samples 1 to
-18. The comparator is the first instance in both the top level and the comp deck, so each
-sample's comparator has the offsets that `make comp-corners` found for it, and samples 15
-and 18 hold the largest of each sign (2.82 and -3.40 mV at 1.06 V). Every device of the
-circuit carries its own mismatch draw.
+18, every block drawn. The comparator is the first instance in both the top level and the
+comp and decide decks, so each sample's comparator has the offsets that the whole
+circuit's comp deck finds for it on the joined extraction. Every device of the circuit
+carries its own mismatch draw.
 
-Every sample ended in 52 cycles, on code 3 with a code loss of 0.347 to 0.365 dB, or on
-code 4, its best, with none (samples 6, 11, 14, 17 and 18), and a gain of 24.53 to
-25.35 dB (row calibration_mismatch of runs/recorded.toml, at most 1 dB). Sample 18, whose
-comparator offset is the largest in a win's favour and whose decision threshold is under
-zero, ends on its best code. With the 4.6 fF lose capacitor every sample had chosen code 3,
-with 0.347 to 0.367 dB.
+Every sample ended in 52 cycles, on code 1 or 2, with a code loss of 0 to 0.337 dB and a
+gain of 23.67 to 24.12 dB (row calibration_mismatch of runs/recorded.toml, at most 1 dB).
+On the schematic blocks and the core before the cascode split the samples had ended on
+code 3 or 4 with 0 to 0.365 dB; the drawn blocks put the best code lower (code 2 at ss_hot
+on nominal devices, `make lose-bias`).
 
 ## Halves' mismatch for the model
 
