@@ -88,7 +88,7 @@ PLOT_RUN := build/signoff/plots/spec/model/tt
 plots: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	$(SIGNOFF) sim signoff/holdtune.toml model --corner tt --out build/signoff/plots
 	$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUN) doc \
-	  --label "model bench at tt, extracted core and bank, $$(date -u +%Y-%m-%d)"
+	  --label "model bench at tt, every block extracted, $$(date -u +%Y-%m-%d)"
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/lna_core.gds doc/lna_core.png
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/cap_bank.gds doc/cap_bank.png --width 480
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/comparator.gds doc/comparator.png --width 320

@@ -10,17 +10,17 @@ source-follower envelope detector holds the level of each code on a new branch, 
 StrongARM comparator compares it with the best level held so far, and the bank is left on
 the code of highest gain. Every comparison is biased against a win by a lose bias, set by
 the rules' least MIM against the 1 pF hold, so that a new level must beat the held best by
-1.8 to 2.1 mV through the branches and the comparator. A comparator offset at the
+2.4 to 2.7 mV through the branches and the comparator. A comparator offset at the
 specification's 4 mV limit can move a decision by more than that, both ways; the section
 Model says what it can do to the chosen code.
 
 The IP contains the analog top level ``holdtune`` (``circuits/holdtune.spice``) and the
-calibration logic ``holdtune_cal`` (``rtl/holdtune_cal.sv``). The core and the bank are
-drawn, and every figure below that comes from transistors uses their extracted layouts:
-the whole circuit's with capacitance only, each drawn device's fingers joined by m
-(``scripts/join_fingers.py``), and the core alone's (``signoff/lna_core.toml``) with
-resistance too. The bias, detector and comparator are schematics with estimated wire
-loads.
+calibration logic ``holdtune_cal`` (``rtl/holdtune_cal.sv``). Every block is drawn, and
+every figure below that comes from transistors uses the extracted layouts: the whole
+circuit's with capacitance only, each drawn device's fingers joined by m
+(``scripts/join_fingers.py``), the core alone's (``signoff/lna_core.toml``) with
+resistance too, and the other blocks alone with each finger its own transistor. Only the
+routing between the blocks keeps estimated wire loads.
 
 Pins
 ----
@@ -299,7 +299,7 @@ threshold about 1 mV lower, would need a capacitor of half the rules' least MIM.
 .. image:: gain_codes.png
 
 Gain against frequency of the 16 codes at tt, transistors (solid) and model (dotted),
-from the model bench of ``make plots`` on 2026-12-25 (extracted core and bank).
+from the model bench of ``make plots`` on 2026-12-25 (every block extracted).
 
 .. image:: noise_match.png
 
@@ -310,13 +310,14 @@ the tone and up to 0.1 dB at 1.8 GHz.
 Mismatch
 --------
 
-Both mismatch rows run 30 samples with fixed seeds at tt, on the extracted core and bank
-with each drawn device's fingers joined by m. The kit gives the m copies one draw of width
-and length, so the supply rejection there overstates the halves' mismatch: before the
-cascode split its worst sample read 64.7 dB, against 66.0 dB on signoff's own extraction
-with each finger apart (``make extraction``, ``runs/extraction.txt``).
-The comparator is the first instance in the top level and in the comp and decide decks, so
-a sample's comparator carries the same draws in each.
+Both mismatch rows run 30 samples with fixed seeds at tt, on the extracted blocks with
+each drawn device's fingers joined by m. The kit gives the m copies one draw of width and
+length, so the supply rejection there overstates the halves' mismatch: before the cascode
+split its worst sample read 64.7 dB, against 66.0 dB on signoff's own extraction with each
+finger apart (``make extraction``, ``runs/extraction.txt``). The comparator is the first
+instance in the top level and in the comp and decide decks, so a sample's comparator
+carries the same draws in each. The drawn comparator alone is judged on signoff's own
+extraction, where every finger draws its own mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -327,20 +328,24 @@ a sample's comparator carries the same draws in each.
      - Run
    * - Supply rejection, worst of 30 samples at tt, gain 00 and 11
      - 55.4 dB (sample 11) and 51.7 dB (sample 12)
-     - rows supply_rejection and mode_supply_rejection, ``make psrr-mismatch``
-   * - Comparator offset at 0.74, 0.9 and 1.06 V, worst of 30 samples at tt
-     - 2.80 mV (sample 18)
-     - row comparator_offset
-   * - Comparator offset, 30 samples at ss_hot and ff_cold at their held levels
-     - 2.12 and 2.50 mV
+     - rows supply_rejection and mode_supply_rejection, ``make psrr-mismatch``, before the
+       comparator, detector and bias were drawn
+   * - Comparator offset at 0.74, 0.9 and 1.06 V, worst of 30 samples at tt, whole circuit
+     - 2.38 mV (sample 16)
+     - row comparator_offset, 2026-12-25 run of the comp bench
+   * - Comparator offset, drawn comparator alone, worst of 30 samples at tt
+     - 2.07 mV (sample 9)
+     - row comparator_offset_drawn of ``signoff/comparator.toml``
+   * - Comparator offset, drawn comparator alone, 30 samples at ss_hot and ff_cold at their
+       held levels
+     - 1.76 and 1.84 mV
      - ``make comp-corners``
    * - Decision threshold through the detector and comparator, 30 samples
-     - -0.20 to 3.59 mV at ss_hot, -0.52 to 3.71 mV at ff_cold; three samples under the
-       project's floor of zero (``signoff/pending``, decide-mismatch-floor)
+     - 0.63 to 3.74 mV at ss_hot, 0.54 to 4.02 mV at ff_cold
      - ``make decide-mismatch``
-   * - Calibration at ss_hot on samples 1 to 18, which hold the largest offsets
-     - code 3 or 4 in 52 cycles, loss 0 to 0.365 dB, on the core before the cascode split
-     - ``make offset-samples``, schematic blocks
+   * - Calibration at ss_hot on samples 1 to 18
+     - code 1 or 2 in 52 cycles, loss 0 to 0.337 dB
+     - ``make offset-samples``
 
 Crossings
 ---------
@@ -350,15 +355,16 @@ CI (``make crossings`` and ``make crossings-cal``, figures in ``runs/README.md``
 1.14 V and 85 °C with passives at their best case, ss at -40 °C with passives at their best
 case, and ff at 1.26 V and 85 °C with passives at their worst case. Every row holds there.
 The gain is 24.1 to 24.8 dB, the noise figure at most 1.37 dB, S11 at most -12.9 dB, the
-least μ 1.0020 (common mode 1.0022 with 0 to 0.5 nH of ground), the tuning range at least
-8.15% with a top step of at most 1.40%, the gain steps within 0.09 dB of their nominal,
-and the calibration ends in 52 cycles within 0.40 dB of the best code on the schematic
-blocks, and within 0.50 dB with ±4 mV injected on the extracted ones (``make
-offset-limit``). At ff and
-85 °C the detector's slope falls to 11.4 mV/dB, outside the detector's own target. The
-detector deck's gate stand-ins read a droop of up to 1.7 mV over 640 ns there, but with the
-comparator itself on the holds the hot hold rises by at most 0.5 mV over a search, against
-a win, and the model takes that drift.
+least μ 1.0020 (common mode 1.0021 with 0 to 0.5 nH of ground), the tuning range at least
+8.13% with a top step of at most 1.40%, the gain steps within 0.08 dB of their nominal, and
+the decision threshold 2.43 to 2.70 mV, every block drawn. The calibration ended in 52
+cycles within 0.40 dB of the best code on the schematic blocks (``make crossings-cal``,
+before the comparator, detector and bias were drawn), and ends within OFFSET_LIMIT dB with
+±4 mV injected on the drawn ones (``make offset-limit``). At ff and 85 °C the detector's
+slope falls to 11.4 mV/dB, outside the detector's own target. The detector deck's gate
+stand-ins read a droop of up to 2.1 mV over 640 ns there, but with the comparator itself on
+the holds the hot hold rises by at most 0.6 mV over a search, against a win, and the model
+takes that drift.
 
 Layout
 ------
@@ -420,10 +426,13 @@ KLayout deck (``scripts/deck_lvs.py``, ``make isolbox-lvs``).
 Open points
 -----------
 
-The items still open stand in ``signoff/pending``, which CI prints. The detector,
-comparator and bias are not drawn. The ripple on the envelope node is 0.9 to 1.6 mV against
-the detector's target of 1 mV, although the held level carries at most 0.35 mV. At ff and
-85 °C the detector's slope misses the detector's own target of 12 mV/dB, at 11.4 mV/dB; the
-model carries that slope, and its residual there is at most 0.61 dB. The lose bias sits
-1 mV above the model's least worst residual (0.61 against 0.49 dB), because the rules'
-least MIM is twice the capacitor that the least would need.
+The items still open stand in ``signoff/pending``, which CI prints. Signoff's LVS cannot
+read the detector's isolbox, so that item stands open with a reason that starts with
+'tool:', and the kit's KLayout deck matches the well in its place (``make isolbox-lvs``).
+The ripple on the envelope node is 0.86 to 1.41 mV against the detector's target of 1 mV,
+although the held level carries at most 0.31 mV. The detector's slope misses its own target
+of 12 mV/dB at ss_hot by 0.01 mV/dB and at ff and 85 °C at 11.4 mV/dB, and the droop with
+the deck's gate stand-ins misses its 1 mV target at ff_cold (1.08 mV); the model carries
+each corner's slope and drift, and its residual is at most 0.64 dB. The lose bias sits
+1.75 mV above the model's least worst residual (0.64 against 0.51 dB), because the rules'
+least MIM is over twice the capacitor that the least would need.
