@@ -284,17 +284,19 @@ code 5 in the transient, 2.3 mV in the model, against a threshold of 1.95 mV). T
 difference, about 0.5 mV, was not traced apart; it lies well inside the ±4 mV of offset
 that the residual sweeps.
 
-What an offset at the limit can do: with the threshold at 1.8 to 2.1 mV, an offset of
-+4 mV in a win's favour lets a code whose level is up to about 2 mV (0.15 dB at 13 to
+What an offset at the limit can do: with the threshold at 2.4 to 2.7 mV, an offset of
++4 mV in a win's favour lets a code whose level is up to about 1.5 mV (0.1 dB at 12 to
 15 mV/dB) below the held best take its place, so past the peak a run of such wins can walk
-the held code down; an offset of -4 mV raises the threshold to about 6 mV (0.4 dB), so the
-search can stop that far below the peak. The model's worst over the shifts and offsets is
-0.61 dB, with the offset at -4 mV. On the transistors, with +4 and -4 mV injected at the
+the held code down; an offset of -4 mV raises the threshold to about 6.5 mV (0.5 dB), so
+the search can stop that far below the peak. The model's worst over the shifts and offsets
+is 0.64 dB, with the offset at -4 mV. On the transistors, with +4 and -4 mV injected at the
 comparator's input by a patch applied to a copy of the tree, the calibration ended within
-0.50 dB of the best code at every corner and crossing (``make offset-limit``,
-``runs/offset-limit.txt``, extracted core and bank). The lose bias is where the model's scan
-(``make lose-bias``) puts the least worst residual within about 1 mV: the least, 0.49 dB at a
-threshold about 1 mV lower, would need a capacitor of half the rules' least MIM.
+0.84 dB of the best code at every corner and crossing (``make offset-limit``,
+``runs/offset-limit.txt``, every block extracted). The worst, at ff_hot_low with -4 mV,
+stopped three codes below the peak where the model's residual is 0.60 dB, because the
+transient puts neighbouring codes' held levels closer than the model does. The lose bias
+is where the model's scan (``make lose-bias``) puts the least worst residual within about
+1.75 mV: the least, 0.51 dB, would need a capacitor under half the rules' least MIM.
 
 .. image:: gain_codes.png
 
@@ -359,7 +361,7 @@ least μ 1.0020 (common mode 1.0021 with 0 to 0.5 nH of ground), the tuning rang
 8.13% with a top step of at most 1.40%, the gain steps within 0.08 dB of their nominal, and
 the decision threshold 2.43 to 2.70 mV, every block drawn. The calibration ended in 52
 cycles within 0.40 dB of the best code on the schematic blocks (``make crossings-cal``,
-before the comparator, detector and bias were drawn), and ends within OFFSET_LIMIT dB with
+before the comparator, detector and bias were drawn), and ends within 0.84 dB with
 ±4 mV injected on the drawn ones (``make offset-limit``). At ff and 85 °C the detector's
 slope falls to 11.4 mV/dB, outside the detector's own target. The detector deck's gate
 stand-ins read a droop of up to 2.1 mV over 640 ns there, but with the comparator itself on

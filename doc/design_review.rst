@@ -34,12 +34,12 @@ still missing is also listed in ``signoff/pending``.
        what that costs.
      - Row calibration_residual of the model bench: the search replayed over 200 tank
        shifts within ±8% with the offset at 17 values from -4 to +4 mV and the lose bias as
-       built, worst loss 0.46 to 0.61 dB over the corners and crossings
+       built, worst loss 0.48 to 0.64 dB over the corners and crossings
        (``runs/lose-bias.txt``). Planted fault ``tests/faults/lose_capacitor_size.patch``
        against the same row. ``make offset-limit``: calibration with ±4 mV injected at every
-       corner and crossing, worst 0.50 dB. ``make offset-samples``: calibration at ss_hot
-       on mismatch samples 1 to 18, which hold the largest comparator offsets of each
-       sign. Lose bias in the detector deck.
+       corner and crossing, worst 0.84 dB at ff_hot_low with -4 mV, where the model's
+       residual is 0.60 dB. ``make offset-samples``: calibration at ss_hot on mismatch
+       samples 1 to 18. Lose bias in the detector deck.
    * - DR2
      - Two followers on one node give about 0.7 V/V on the envelope, so at 21.5 dB of gain
        the detector slope is 7 to 9 mV/dB, too low for the code-loss budget.
@@ -255,8 +255,8 @@ still missing is also listed in ``signoff/pending``.
      - ``make lose-bias`` (``runs/lose-bias.txt``): the scan on the model bench at the
        corners and crossings. ``make offset-limit`` (``runs/offset-limit.txt``): the
        calibration with +4 and -4 mV injected at the comparator's input by a patch applied
-       to a copy, at every corner and crossing on the extracted core and bank, worst loss
-       0.50 dB. ``make decide`` and ``make decide-mismatch``: the threshold at every
+       to a copy, at every corner and crossing with every block drawn, worst loss
+       0.84 dB. ``make decide`` and ``make decide-mismatch``: the threshold at every
        corner and crossing and on 30 samples at ss_hot and ff_cold. ``make offset-samples``.
    * - RV11
      - The extracted RF rows carried no resistance: both drawn blocks were extracted with

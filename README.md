@@ -7,15 +7,16 @@ sits across the tank. After reset, a max-hold search in SystemVerilog steps thro
 codes with a -25 dBm tone at the input, compares the envelope of each code with the best
 one held so far, and leaves the bank on the code of highest gain. Every comparison is biased
 against a win by a lose bias, set by a capacitor ratio in the detector, so that a new level
-must beat the held best by 1.8 to 2.1 mV through the branches and the comparator
+must beat the held best by 2.4 to 2.7 mV through the branches and the comparator
 (runs/decide.txt). The capacitor is the rules' least MIM, and the equation model's scan of
 the bias, over 200 tank shifts with the comparator offset anywhere within the
-specification's ±4 mV, gives a worst code loss of 0.61 dB as built, 0.12 dB above its least,
-which would need half that capacitor (runs/lose-bias.txt). An offset at the limit in a win's
-favour can let a code up to about 2 mV (0.15 dB) below the held best take its place, and one
-against a win can stop the search up to about 6 mV (0.4 dB) below the peak. On the
-transistors with ±4 mV injected the calibration ended within 0.50 dB of the best code at
-every corner and crossing (runs/offset-limit.txt).
+specification's ±4 mV, gives a worst code loss of 0.64 dB as built, 0.13 dB above its least,
+which would need under half that capacitor (runs/lose-bias.txt). An offset at the limit in
+a win's favour can let a code up to about 1.5 mV (0.1 dB) below the held best take its
+place, and one against a win can stop the search up to about 6.5 mV (0.5 dB) below the
+peak. On the transistors with ±4 mV injected the calibration ended within 0.84 dB of the
+best code at every corner and crossing, worst at ff and 85 °C against a win, where the
+model gives 0.60 dB (runs/offset-limit.txt).
 
 The core's cascode is split into four tank segments and three vdd segments a half, so the
 gain steps by 0, -2.5, -6 and -12 dB (gain 00 to 11) with the enables en1 to en3 while

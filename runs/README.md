@@ -124,26 +124,30 @@ walk down past the peak, and the loss grows fast.
 `make offset-limit` copies the tree and the built blocks twice into build/offset-limit and
 applies runs/offset/plus4.patch or runs/offset/minus4.patch to each copy: a 4 mV source in
 series with the comparator's vnew input, in a win's favour (plus4) or against it (minus4).
-It then runs the whole-circuit calibration on the extracted core and bank (fingers joined
-by m) at the corners and crossings. The product's netlist holds no such source.
+It then runs the whole-circuit calibration on the drawn blocks (fingers joined by m) at the
+corners and crossings. The product's netlist holds no such source.
 
 | Corner | Best code | +4 mV: code | loss (dB) | -4 mV: code | loss (dB) |
 |---|---|---|---|---|---|
-| tt | 6 | 6 | 0 | 4 | 0.499 |
-| ss_hot | 3 | 2 | 0.005 | 2 | 0.005 |
-| ss_cold | 3 | 3 | 0 | 1 | 0.490 |
-| ff_cold | 10 | 10 | 0 | 9 | 0.168 |
-| ff_hot_low | 10 | 10 | 0 | 10 | 0 |
-| ss_cold_bcs | 10 | 10 | 0 | 9 | 0.177 |
+| tt | 6 | 6 | 0 | 4 | 0.464 |
+| ss_hot | 2 | 2 | 0 | 2 | 0 |
+| ss_cold | 3 | 2 | 0.038 | 2 | 0.038 |
+| ff_cold | 10 | 10 | 0 | 8 | 0.507 |
+| ff_hot_low | 10 | 10 | 0 | 7 | 0.842 |
+| ss_cold_bcs | 10 | 10 | 0 | 8 | 0.518 |
 | ff_hot_wcs | 2 | 2 | 0 | 2 | 0 |
 
-Every run ends in 52 cycles within 0.50 dB of the best code. With +4 mV in a win's favour
-each search ends on the best code or, at ss_hot, on its neighbour 0.005 dB below, because a
-code just past the peak cannot beat the held best by the 2 mV that is left; with -4 mV
-against a win the search stops up to two codes below the peak where the gain curve is
-flat, worst at tt and ss_cold. The model's residual over the same offsets is 0.46 to
-0.61 dB (section "Lose bias"). The plain run of `make cal` at tt, with no offset, ends on
-code 5 with 0.11 dB.
+Every run ends in 52 cycles within 0.85 dB of the best code, inside the row code_loss
+(at most 1 dB). With +4 mV in a win's favour each search ends on the best code or, at
+ss_cold, on its neighbour 0.038 dB below. With -4 mV against a win a new level must beat
+the held best by about 6.4 mV, and the search stops up to three codes below the peak where
+the gain curve is flat. The worst is ff_hot_low, 0.84 dB, where the detector's slope is
+lowest (11.4 mV/dB) and the best hold rises by 0.6 mV over a search, against a win. The
+model's residual over the same offsets is at most 0.64 dB, and 0.60 dB at ff_hot_low, so
+there the transistors lose 0.24 dB more than the model, which puts neighbouring codes'
+held levels further apart than the transient does (doc/datasheet.rst, "Model"). On the
+schematic comparator, detector and bias the worst was 0.50 dB at tt; the drawn detector
+raised the threshold by about 0.6 mV.
 
 ## Comparator offset at the corners
 
@@ -330,7 +334,7 @@ ground, read a droop of 1.58 and 2.06 mV over 640 ns there, but with the compara
 on the holds (the model bench's droop deck, `make lose-bias`) the hot hold rises over a
 search, against a win. The calibration ended within 0.40 dB of the best code on the
 schematic blocks (`make crossings-cal`, not made again with the three new layouts), and
-within 0.50 dB with ±4 mV injected on the drawn ones (section "Calibration at the offset
+within 0.85 dB with ±4 mV injected on the drawn ones (section "Calibration at the offset
 limit"), so the crossings were not added as corners of the configuration. The slope's
 miss stands in signoff/pending. The drift and threshold rows come from the runs of `make
 lose-bias` and `make decide`.
