@@ -22,7 +22,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all cal test unit rules signoff layout model logic flow plots detector decide recorded hold-start supply-steps \
 	power-up offset-samples decide-mismatch comp-corners core-transient crossings crossings-cal stability-margin \
-	extraction core-rc ground-path split isolbox-lvs clean
+	extraction core-rc ground-path split isolbox-lvs ground-blocks clean
 
 all: test
 
@@ -207,6 +207,29 @@ ground-path: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	for condition in $(GROUND_PATH) $(GROUND_PARTS); do for corner in tt ss_cold; do \
 	  grep -q "^ground $$corner: code=" build/ground-path/$$condition.log || exit 1; done; done
 	for condition in $(GROUND_PARTS); do grep -q "^iip3 tt: code=" build/ground-path/$$condition-iip3.log || exit 1; done
+
+# the ground deck at ss_cold with every block drawn, and with the comparator, the detector or
+# the bias simulated from its schematic in turn, by a copy of the configuration in build/
+# without that block's layout
+GROUND_BLOCKS := comparator detector bias
+ground-blocks: $(VENV)/installed $(LAYOUTS) $(JOINED)
+	rm -rf build/ground-blocks
+	mkdir -p runs build/ground-blocks
+	for block in $(GROUND_BLOCKS); do \
+	  awk -v block=$$block '/^\[\[cell\]\]$$/ { held = $$0; next } \
+	    held != "" { if ($$0 == "name = \"" block "\"") skip = 1; else print held; held = "" } \
+	    skip && /^$$/ { skip = 0; next } !skip { print }' signoff/holdtune.toml > build/ground-blocks/$$block.toml; \
+	  ! grep -q "name = \"$$block\"" build/ground-blocks/$$block.toml || exit 1; \
+	done
+	{ date -u +'run of %Y-%m-%d %H:%M UTC'; \
+	  echo "== every block drawn"; \
+	  $(SIGNOFF) sim signoff/holdtune.toml ground --corner ss_cold --out build/signoff/$@ 2>&1; \
+	  for block in $(GROUND_BLOCKS); do \
+	    echo "== $$block from its schematic"; \
+	    $(SIGNOFF) sim build/ground-blocks/$$block.toml ground --corner ss_cold --out build/signoff/$@-$$block 2>&1; \
+	  done; \
+	} | tee runs/$@.txt
+	test $$(grep -c '^ground ss_cold: code=' runs/$@.txt) = 4
 
 # gain 00 against the core before the cascode split, both drawn and extracted: the lna deck
 # at the corners on each
