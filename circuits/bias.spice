@@ -31,4 +31,8 @@ xmdet sink sink vss vss sg13_lv_nmos w=2u l=1u ng=1            $ twin of the det
 xrdet sink vbdet vss rppd w=1u l=77u b=0                      $ 20 kohm
 xcdet vbdet vss cap_cmim w=26u l=26u                          $ 1 pF
 
+* supply damping
+xrsnub vdd snub vss rsil w=2u l=6u b=0     $ 21 ohm, near the ground bond's characteristic impedance
+xcsnub snub vss cap_cmim w=36u l=36u       $ 1.9 pF, damps the supply's resonance with a ground bond
+
 .ends bias

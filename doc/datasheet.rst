@@ -413,10 +413,12 @@ capacitor above.
 
 .. image:: bias.png
 
-The drawn bias (95 × 115 µm), from ``layout/bias.tcl``. The replica and the detector's sink
+The drawn bias (95 × 146 µm), from ``layout/bias.tcl``. The replica and the detector's sink
 reference are interleaved units of one row with dummies at its ends, the sink's source
 resistor is two units of the replica's, placed either side of it, and the two gate feeds
 with their filter capacitors are mirror images about the centre line.
+The supply's damping resistor and capacitor sit at the top, fed from vdd by the wide
+Metal4 column on the left of the centre line.
 
 The images are made by ``scripts/plot_layout.py``. Every block passes the kit's DRC with no
 error, and ``layout/rules.py`` finds no LU.b or wide-metal spacing violation on any. The

@@ -488,6 +488,13 @@ for the bias, detector and comparator. The extracted block gives 3.87 mA at ss_c
 mA at ff_cold, the same as its schematic to the printed digits (``signoff run
 signoff/bias.toml``).
 
+A damped decoupling from vdd to vss (xrsnub, 21 Ω of rsil, in series with xcsnub, 1.9 pF)
+is placed above the left filter caps against the resonance of the on-chip supply
+capacitance with the IP's ground bond. A 2 µm Metal4 column feeds the resistor from the
+well tap rail, its other head reaches the cap's top plate on TopMetal1, and the bottom
+plate is tied to the ring on 2 µm Metal5. It was drawn without a DRC or LVS fault and
+leaves the input current above unchanged (``signoff run signoff/bias.toml``, extracted).
+
 The faults met while it was drawn:
 
 - The sink reference's source resistor (xrsink) was one rsil of 73.2 µm, which shares no

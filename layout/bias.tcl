@@ -84,7 +84,7 @@ set sink_unit [device sg13g2::sg13_lv_nmos w 2 l 1 nf 1 viagate 0 botc 0 viasrc 
 set rsil_unit [device sg13g2::rsil w 1 l 36 bar 0 guard 0]
 
 # levels
-set ring_top 115.0
+set ring_top 146.0
 set ring_x 46.7
 set mos_bottom 13.0
 set mos_top 31.6
@@ -295,6 +295,42 @@ cut via4 7.1 $tab
 rect m5 6.3 [expr {$tab - 0.7}] 7.9 [expr {$tab + 0.7}]
 rect via5 6.5 [expr {$tab - 0.5}] 7.7 [expr {$tab + 0.5}]
 rect m6 5.9 [expr {$tab - 1.0}] 10.5 [expr {$tab + 1.0}]
+
+# supply damping: vdd up a 2 um Metal4 column from the well tap rail to the resistor, its
+# other head across on TopMetal1 to the cap's top plate
+set snub_x -5.0
+set snub_y 121.0
+set snub_cap [expr {$field + 91.5}]
+put [device sg13g2::rsil w 2 l 6 bar 0 guard 0] $snub_x $snub_y
+put $cap36 -27.1 $snub_cap
+plate_tie -47.3 -45.5 $snub_cap
+
+set x1 [expr {$snub_x - 1.0}]
+set x2 [expr {$snub_x + 1.0}]
+foreach layer {m2 m3} {
+    rect $layer $x1 [expr {$rail - 0.3}] $x2 [expr {$rail + 0.3}]
+}
+foreach via {via1 via2 via3} {
+    rect $via [expr {$x1 + 0.2}] [expr {$rail - 0.15}] [expr {$x2 - 0.2}] [expr {$rail + 0.15}]
+}
+set low [expr {$snub_y - 3.2}]
+rect m4 $x1 [expr {$rail - 0.3}] $x2 [expr {$low + 0.3}]
+foreach layer {m2 m3} {
+    rect $layer $x1 [expr {$low - 0.7}] $x2 [expr {$low + 0.3}]
+}
+foreach via {via2 via3} {
+    rect $via [expr {$x1 + 0.2}] [expr {$low - 0.5}] [expr {$x2 - 0.2}] [expr {$low + 0.1}]
+}
+
+set high [expr {$snub_y + 3.6}]
+foreach layer {m2 m3 m4 m5} {
+    rect $layer $x1 [expr {$high - 0.8}] $x2 [expr {$high + 0.8}]
+}
+foreach via {via2 via3 via4} {
+    rect $via [expr {$x1 + 0.2}] [expr {$high - 0.6}] [expr {$x2 - 0.2}] [expr {$high + 0.6}]
+}
+rect via5 [expr {$snub_x - 0.6}] [expr {$high - 0.5}] [expr {$snub_x + 0.6}] [expr {$high + 0.5}]
+rect m6 -10.5 [expr {$high - 1.0}] [expr {$x2 + 0.2}] [expr {$high + 1.0}]
 
 # block tie ring
 box values [um -$ring_x] 0um [um $ring_x] [um $ring_top]
