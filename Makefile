@@ -52,16 +52,23 @@ rules: $(LAYOUTS)
 isolbox-lvs: build/layout/detector.gds
 	$(PYTHON_EXE) scripts/deck_lvs.py $< circuits/detector.spice --top detector --out build/deck-lvs
 
-# every configuration at once, the models configuration on seven cores and each drawn
-# block's on one, then each log in turn; on eight cores that is one too many until the
-# drawn blocks end, within the first half of the models run
+# the models configuration on six cores, beside the drawn blocks' configurations one after
+# another on the other two, then each log in turn; eight cores then carry eight runs, so the
+# calibration transients are not slowed by more runs than cores
 signoff: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rm -rf build/logs && mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  if grep -q '^kind = "models"' signoff/$$name.limits.toml; then cores=7; else cores=1; fi; \
-	  { $(SIGNOFF) run $$config -j $$cores; echo $$? > build/logs/$$name.status; } > build/logs/$$name.txt 2>&1 & \
+	  if grep -q '^kind = "models"' signoff/$$name.limits.toml; then \
+	    { $(SIGNOFF) run $$config -j 6; echo $$? > build/logs/$$name.status; } > build/logs/$$name.txt 2>&1 & \
+	  fi; \
+	done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  if ! grep -q '^kind = "models"' signoff/$$name.limits.toml; then \
+	    { $(SIGNOFF) run $$config -j 2; echo $$? > build/logs/$$name.status; } > build/logs/$$name.txt 2>&1; \
+	  fi; \
 	done; \
 	wait; \
 	failed=0; \
@@ -208,28 +215,38 @@ ground-path: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	  grep -q "^ground $$corner: code=" build/ground-path/$$condition.log || exit 1; done; done
 	for condition in $(GROUND_PARTS); do grep -q "^iip3 tt: code=" build/ground-path/$$condition-iip3.log || exit 1; done
 
-# the ground deck at ss_cold with every block drawn, and with the comparator, the detector or
-# the bias simulated from its schematic in turn, by a copy of the configuration in build/
-# without that block's layout
+# the ground deck at ss_cold before the bias block's supply damping, with every block drawn
+# and with the comparator, the detector or the bias simulated from its schematic in turn (a
+# copy of the configuration without that block's layout), then as built
+BEFORE_DAMPING := b210ea9
 GROUND_BLOCKS := comparator detector bias
 ground-blocks: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	rm -rf build/ground-blocks
-	mkdir -p runs build/ground-blocks
+	mkdir -p runs build/ground-blocks/before/build
+	ln -s $(VENV) build/ground-blocks/before/build/venv
+	git archive $(BEFORE_DAMPING) | tar -x -C build/ground-blocks/before
+	$(MAKE) -C build/ground-blocks/before $(JOINED)
 	for block in $(GROUND_BLOCKS); do \
 	  awk -v block=$$block '/^\[\[cell\]\]$$/ { held = $$0; next } \
 	    held != "" { if ($$0 == "name = \"" block "\"") skip = 1; else print held; held = "" } \
-	    skip && /^$$/ { skip = 0; next } !skip { print }' signoff/holdtune.toml > build/ground-blocks/$$block.toml; \
-	  ! grep -q "name = \"$$block\"" build/ground-blocks/$$block.toml || exit 1; \
+	    skip && /^$$/ { skip = 0; next } !skip { print }' signoff/holdtune.toml \
+	    > build/ground-blocks/before/signoff/without-$$block.toml; \
+	  ! grep -A1 '^\[\[cell\]\]$$' build/ground-blocks/before/signoff/without-$$block.toml \
+	    | grep -q "name = \"$$block\"" || exit 1; \
 	done
 	{ date -u +'run of %Y-%m-%d %H:%M UTC'; \
-	  echo "== every block drawn"; \
-	  $(SIGNOFF) sim signoff/holdtune.toml ground --corner ss_cold --out build/signoff/$@ 2>&1; \
+	  echo "== before the supply damping, $(BEFORE_DAMPING), every block drawn"; \
+	  ( cd build/ground-blocks/before && $(SIGNOFF) sim signoff/holdtune.toml ground --corner ss_cold \
+	    --out build/signoff/ground 2>&1 ); \
 	  for block in $(GROUND_BLOCKS); do \
-	    echo "== $$block from its schematic"; \
-	    $(SIGNOFF) sim build/ground-blocks/$$block.toml ground --corner ss_cold --out build/signoff/$@-$$block 2>&1; \
+	    echo "== before the supply damping, $$block from its schematic"; \
+	    ( cd build/ground-blocks/before && $(SIGNOFF) sim signoff/without-$$block.toml ground --corner ss_cold \
+	      --out build/signoff/ground-$$block 2>&1 ); \
 	  done; \
+	  echo "== as built"; \
+	  $(SIGNOFF) sim signoff/holdtune.toml ground --corner ss_cold --out build/signoff/$@ 2>&1; \
 	} | tee runs/$@.txt
-	test $$(grep -c '^ground ss_cold: code=' runs/$@.txt) = 4
+	test $$(grep -c '^ground ss_cold: code=' runs/$@.txt) = 5
 
 # gain 00 against the core before the cascode split, both drawn and extracted: the lna deck
 # at the corners on each

@@ -685,3 +685,22 @@ schematic's speed.
 The bias adds the least: its own deck gives the input devices' current of the schematic to
 the printed digits at every corner (``signoff/bias.toml``, extracted against
 ``--schematic``).
+
+Common mode on a package's ground with every block drawn
+--------------------------------------------------------
+
+With the comparator, detector and bias drawn, the ground deck at ss_cold read a least
+common-mode μ of 0.9933 at 5.97 GHz in gain 00 with 0.5 nH of ground, against 1.0021
+with those three blocks as schematics (``make ground-blocks``, ``runs/ground-blocks.txt``).
+Each block's schematic in place of its layout raises it, the detector's most, and the
+detector's 27 fF of wiring between vdd and vss alone moves it from 0.9933 to 0.9976. The
+gate-stopper resistors of 300 Ω on the followers gave 0.9953, and the followers drawn as
+one instance of six fingers 0.9933, so the followers' input is not the path. The on-chip
+capacitance between vdd and vss resonates with the ground bond, and every picofarad of
+wiring and junction that the layouts add between the rails brings that resonance closer to
+the band where the common mode has little damping.
+
+A damped decoupling between vdd and vss, 2 pF in series with 20 or 50 Ω, or 5 pF with 20 Ω,
+gave 1.0027 at ss_cold with 0.5 nH, with the least μ back at 20 GHz, in trials with the
+pair added to a copy of the top level. The bias block now carries it as drawn devices
+(xrsnub, xcsnub), near the bond's characteristic impedance of about 20 Ω.
