@@ -310,12 +310,16 @@ still missing is also listed in ``signoff/pending``.
        split, 300 Ω in the cascode gates' return alone held the common-mode μ above 1
        (schematic), but on the drawn split core the gate lines' own capacitance to vss and
        to the off lines bypasses it, and the rail's damping alone left 0.982 at ss_cold
-       with 0.5 nH; the tail and the tapped coil close the rest. The datasheet states
-       unconditional stability from 0 to 0.5 nH.
+       with 0.5 nH; the tail and the tapped coil close the rest. With the comparator,
+       detector and bias drawn, their wiring between vdd and vss brought the rails'
+       resonance with the bond closer and left 0.9933 at ss_cold with 0.5 nH; a fourth
+       part, 1.9 pF in series with about 21 Ω between vdd and vss in the bias block,
+       damps it. The datasheet states unconditional stability from 0 to 0.5 nH.
      - Rows common_mode_stability_ground and stability_ground: the ground deck
        (``benches/ground.sp``) at every corner with 0 to 0.5 nH in steps of 0.1 nH, gain
-       00 and 11, extracted, least common-mode μ 1.0021 and differential 1.0024.
-       ``make ground-path`` (``runs/ground-path.txt``): the path on the earlier core, one
+       00 and 11, every block extracted, least common-mode μ 1.0024 and differential
+       1.0022. ``make ground-blocks`` (``runs/ground-blocks.txt``): ss_cold before the
+       supply damping, with each new block from its schematic in turn. ``make ground-path`` (``runs/ground-path.txt``): the path on the earlier core, one
        change at a time, and the drawn core with each part of the damping taken out.
        ``make split`` (``runs/split.txt``): noise figure, gain, S11 and μ in gain 00
        beside the core before the split, at every corner.

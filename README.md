@@ -25,8 +25,9 @@ point stay put. The calibration runs in gain 00; the level above holds the enabl
 through it, and the calibration logic does not drive them yet. The IP is unconditionally
 stable, in both gain 00 and 11, with its ground returned to the board's through 0 to
 0.5 nH: the cascode gate lines reach their decoupled rail through a damping resistor, the
-source coils share a 3 Ω return, and the tank coil is center-tapped, none of which the
-differential signal sees.
+source coils share a 3 Ω return, the tank coil is center-tapped, and 1.9 pF in series
+with about 21 Ω damps the rails' resonance with the bond, none of which the differential
+signal sees.
 
 ```
  balun 50 Ω ──Lg (off chip, Q 30)──┐                 tank coil (Q 10) to VDD
