@@ -691,16 +691,19 @@ Common mode on a package's ground with every block drawn
 
 With the comparator, detector and bias drawn, the ground deck at ss_cold read a least
 common-mode μ of 0.9933 at 5.97 GHz in gain 00 with 0.5 nH of ground, against 1.0021
-with those three blocks as schematics (``make ground-blocks``, ``runs/ground-blocks.txt``).
-Each block's schematic in place of its layout raises it, the detector's most, and the
-detector's 27 fF of wiring between vdd and vss alone moves it from 0.9933 to 0.9976. The
-gate-stopper resistors of 300 Ω on the followers gave 0.9953, and the followers drawn as
-one instance of six fingers 0.9933, so the followers' input is not the path. The on-chip
-capacitance between vdd and vss resonates with the ground bond, and every picofarad of
-wiring and junction that the layouts add between the rails brings that resonance closer to
-the band where the common mode has little damping.
+with those three blocks as schematics (``make ground-blocks``, ``runs/ground-blocks.txt``,
+extracted). The comparator's or the detector's schematic in place of its layout brings it
+back to 1.0004 or 1.0006, and the bias's to 0.9946. In trials on copies of the detector's
+joined netlist, which were not kept, its 27 fF of wiring between vdd and vss alone moved it
+from 0.9933 to 0.9976, 300 Ω gate-stopper resistors on the followers gave 0.9953, and the
+followers as one instance of six fingers 0.9933, so the followers' input is not the path.
+The on-chip capacitance between vdd and vss resonates with the ground bond, and the wiring
+and junctions that the layouts add between the rails bring that resonance closer to the
+band where the common mode has little damping.
 
 A damped decoupling between vdd and vss, 2 pF in series with 20 or 50 Ω, or 5 pF with 20 Ω,
 gave 1.0027 at ss_cold with 0.5 nH, with the least μ back at 20 GHz, in trials with the
-pair added to a copy of the top level. The bias block now carries it as drawn devices
-(xrsnub, xcsnub), near the bond's characteristic impedance of about 20 Ω.
+pair added to a copy of the top level (not kept). The bias block now carries it as drawn
+devices (xcsnub, 1.9 pF, and xrsnub, about 21 Ω, near the bond's characteristic impedance
+of about 20 Ω), and the drawn circuit reads 1.0027 there (``runs/ground-blocks.txt``, as
+built) and at least 1.0024 at every corner.
