@@ -107,8 +107,9 @@ doc/datasheet_rows.rst: $(wildcard build/signoff/*/spec/values.csv)
 	{ echo ".. written by scripts/datasheet_table.py from the values.csv of each configuration's signoff run, $$(date -u +%Y-%m-%d)"; \
 	  echo; \
 	  $(PYTHON) scripts/datasheet_table.py \
-	    $(foreach config,holdtune lna_core cap_bank,--config signoff/$(config).toml --values build/signoff/$(config)/spec/values.csv) \
-	    --mixed "core and bank extracted, the rest schematic" --mixed "extracted with resistance" --mixed extracted; \
+	    $(foreach config,holdtune lna_core cap_bank comparator detector bias,--config signoff/$(config).toml --values build/signoff/$(config)/spec/values.csv) \
+	    --mixed "every block extracted" --mixed "extracted with resistance" --mixed extracted --mixed extracted \
+	    --mixed "extracted, isolbox put back" --mixed extracted; \
 	} > $@.new && mv $@.new $@
 
 # the datasheet's model table, from the model and cal benches of the last signoff run of

@@ -275,14 +275,15 @@ transient at the same corner beside the model's.
 
 The model's gain agrees with the transistors' within 0.03 to 0.06 dB at every code at the
 corners and crossings (``make lose-bias``, ``runs/lose-bias.txt``); the worst code is code 0
-or 15, at the ends of the bank. Its noise figure reads up to 0.05 dB above the
-transistors', and its S11 within 0.21 dB. The cal transient ends one code below the model's
-choice at tt, ss_cold and ff_cold, 0.14 to 0.24 dB from the best code where the model's
-choice is within 0.01 dB: near the peak the transient's held levels of neighbouring codes
-lie closer than the model's detector transfer puts them (at tt code 6 tracks 1.77 mV above
-code 5 in the transient, 2.3 mV in the model, against a threshold of 1.95 mV). The
-difference, about 0.5 mV, was not traced apart; it lies well inside the ±4 mV of offset
-that the residual sweeps.
+or 15, at the ends of the bank. The cal transient ends on the model's choice at ss_cold and
+ff_cold and one code below it at tt and ss_hot, 0.46 and 0.33 dB from the best code where
+the model's choice is within 0.09 dB. Near the peak the transient's held levels of
+neighbouring codes lie closer than the model's detector transfer puts them, by about
+0.5 mV on the schematic blocks, and the drawn comparator's own offset of about 0.3 mV
+against a win adds to the threshold that the transient meets; at tt it stops two codes
+below the best, where the comparator's schematic had ended on it (``signoff/pending``,
+comparator-systematic-offset). Both lie well inside the ±4 mV of offset that the residual
+sweeps.
 
 What an offset at the limit can do: with the threshold at 2.4 to 2.7 mV, an offset of
 +4 mV in a win's favour lets a code whose level is up to about 1.5 mV (0.1 dB at 12 to
@@ -329,12 +330,11 @@ extraction, where every finger draws its own mismatch.
      - Result
      - Run
    * - Supply rejection, worst of 30 samples at tt, gain 00 and 11
-     - 55.4 dB (sample 11) and 51.7 dB (sample 12)
-     - rows supply_rejection and mode_supply_rejection, ``make psrr-mismatch``, before the
-       comparator, detector and bias were drawn
+     - 57.2 dB (sample 18) and 49.5 dB (sample 20)
+     - rows supply_rejection and mode_supply_rejection, CI run of 2026-12-25 11:31 UTC
    * - Comparator offset at 0.74, 0.9 and 1.06 V, worst of 30 samples at tt, whole circuit
      - 2.38 mV (sample 16)
-     - row comparator_offset, 2026-12-25 run of the comp bench
+     - row comparator_offset, CI run of 2026-12-25 11:31 UTC
    * - Comparator offset, drawn comparator alone, worst of 30 samples at tt
      - 2.07 mV (sample 9)
      - row comparator_offset_drawn of ``signoff/comparator.toml``

@@ -40,15 +40,15 @@
      - 0.79
      - 0.82
    * - Z_in at the input node, highest-gain code (Ω)
-     - 39.3 / -122.0
-     - 39.1 / -121.4
-     - 40.6 / -120.4
-     - 40.4 / -122.7
+     - 39.4 / -121.9
+     - 37.5 / -121.7
+     - 40.7 / -120.3
+     - 40.4 / -122.6
    * - Gate voltage over the side's source voltage (dB)
-     - 1.01
-     - 1.13
+     - 1.00
+     - 1.23
      - 0.97
-     - 0.84
+     - 0.83
    * - **Cascode**
      -
      -
@@ -95,13 +95,13 @@
      - 2000 / 150
      - 2000 / 150
    * - Detector load, small signal (kΩ, fF)
-     - 916 / 48
-     - 1006 / 46
-     - 934 / 48
-     - 807 / 51
+     - 841 / 55
+     - 895 / 53
+     - 853 / 54
+     - 774 / 57
    * - Tank's parallel resistance at the highest-gain code (Ω)
      - 134
-     - 135
+     - 136
      - 135
      - 133
    * - **Gain**
@@ -111,16 +111,16 @@
      -
    * - Highest-gain code, model / transistors
      - 6 / 6
-     - 3 / 3
+     - 2 / 2
      - 3 / 3
      - 10 / 10
    * - Gain at that code (dB), model / transistors
      - 24.64 / 24.68
-     - 24.21 / 24.25
-     - 25.09 / 25.12
+     - 24.22 / 24.26
+     - 25.08 / 25.12
      - 25.12 / 25.15
    * - Worst gain error over the 16 codes (dB), and its code
-     - 0.048 / 0
+     - 0.047 / 0
      - 0.052 / 15
      - 0.051 / 15
      - 0.037 / 0
@@ -131,17 +131,17 @@
      - 0.89 / 0.86
    * - Worst S11, 2.4 to 2.5 GHz (dB), model / transistors
      - -13.9 / -13.7
-     - -13.7 / -13.5
+     - -13.0 / -12.8
      - -14.0 / -13.9
      - -14.4 / -14.2
    * - Supply to one output (dB), model / transistors
-     - -18.98 / -19.12
-     - -19.58 / -19.75
-     - -19.31 / -19.43
-     - -18.05 / -18.17
+     - -18.97 / -19.11
+     - -19.67 / -19.85
+     - -19.30 / -19.42
+     - -18.04 / -18.16
    * - Supply rejection with the halves' mismatch (dB), model
      - 55.3
-     - 55.5
+     - 55.6
      - 56.1
      - 54.9
    * - **Search**
@@ -155,32 +155,32 @@
      - 14.9
      - 14.5
    * - Decision threshold, branches and comparator (mV)
-     - 1.95
-     - 1.92
-     - 1.95
-     - 1.95
+     - 2.55
+     - 2.45
+     - 2.43
+     - 2.58
    * - Drift of the best hold over a search (mV, + in a win's favour)
-     - -0.07
-     - -0.16
-     - +0.14
-     - +0.04
+     - -0.01
+     - -0.05
+     - +0.24
+     - +0.05
    * - Chosen code and code loss (dB), model
-     - 5 / 0.109
-     - 2 / 0.006
-     - 2 / 0.062
-     - 10 / 0.000
+     - 5 / 0.090
+     - 2 / 0.000
+     - 2 / 0.039
+     - 9 / 0.152
    * - Chosen code and code loss (dB), cal transient
-     - 5 / 0.107
-     - 1 / 0.361
-     - 2 / 0.062
-     - 9 / 0.168
+     - 4 / 0.464
+     - 1 / 0.332
+     - 2 / 0.038
+     - 9 / 0.152
    * - Calibration residual over 200 shifts and ±4 mV (dB)
-     - 0.47
-     - 0.56
-     - 0.46
-     - 0.48
+     - 0.57
+     - 0.64
+     - 0.51
+     - 0.49
    * - Shift and offset of the residual
-     - +1.1% / -4.0 mV
-     - +4.4% / -4.0 mV
-     - +7.6% / -4.0 mV
-     - +7.9% / -4.0 mV
+     - +6.0% / -4.0 mV
+     - +7.2% / -4.0 mV
+     - +5.3% / -4.0 mV
+     - +2.1% / -4.0 mV

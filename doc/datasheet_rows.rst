@@ -20,7 +20,7 @@
      -
      -
      - 12 cycles
-     - core and bank extracted, the rest schematic
+     - every block extracted
    * - calibration
      - ≤ 64 cycles
      - 52
@@ -28,39 +28,39 @@
      - 52
      - 52
      - 12 cycles
-     - core and bank extracted, the rest schematic
+     - every block extracted
    * - gain
      - ≥ 20 dB
-     - 24.57
-     - 23.89
-     - 25.06
-     - 24.98
-     - 3.891 dB
-     - core and bank extracted, the rest schematic
+     - 24.21
+     - 23.93
+     - 25.08
+     - 25
+     - 3.928 dB
+     - every block extracted
    * - code_loss
      - ≤ 1 dB
-     - 0.107
-     - 0.361
-     - 0.062
-     - 0.168
-     - 0.639 dB
-     - core and bank extracted, the rest schematic
+     - 0.464
+     - 0.332
+     - 0.038
+     - 0.152
+     - 0.536 dB
+     - every block extracted
    * - power
      - ≤ 16 mW
-     - 10.47
+     - 10.48
      -
      -
      -
-     - 5.526 mW
-     - core and bank extracted, the rest schematic
+     - 5.523 mW
+     - every block extracted
    * - noise_figure
      - ≤ 4 dB
      - 1.129
-     - 1.38
-     - 0.8642
+     - 1.378
+     - 0.8643
      - 0.8579
-     - 2.62 dB
-     - core and bank extracted, the rest schematic
+     - 2.622 dB
+     - every block extracted
    * - noise_figure_typical
      - ≤ 3 dB
      - 1.129
@@ -68,66 +68,66 @@
      -
      -
      - 1.871 dB
-     - core and bank extracted, the rest schematic
+     - every block extracted
    * - input_match
      - ≤ -7 dB
-     - -13.67
-     - -13.5
+     - -13.7
+     - -12.82
      - -13.88
-     - -14.23
-     - 6.498 dB
-     - core and bank extracted, the rest schematic
+     - -14.25
+     - 5.817 dB
+     - every block extracted
    * - stability
      - ≥ 1
      - 1.003
-     - 1.003
+     - 1.002
      - 1.002
      - 1.004
-     - 0.002365
-     - core and bank extracted, the rest schematic
+     - 0.002159
+     - every block extracted
    * - tuning_range
      - ≥ 8 %
-     - 8.399
-     - 8.568
-     - 8.582
-     - 8.194
-     - 0.194 %
-     - core and bank extracted, the rest schematic
+     - 8.386
+     - 8.554
+     - 8.569
+     - 8.182
+     - 0.182 %
+     - every block extracted
    * - tuning_step
      - ≤ 1.5 %
-     - 1.371
-     - 1.395
-     - 1.396
-     - 1.34
-     - 0.104 %
-     - core and bank extracted, the rest schematic
+     - 1.368
+     - 1.393
+     - 1.394
+     - 1.338
+     - 0.106 %
+     - every block extracted
    * - iip3
      - ≥ -12 dBm
-     - 0.3274
+     - 0.5168
      -
      -
      -
-     - 12.33 dBm
-     - core and bank extracted, the rest schematic
+     - 12.52 dBm
+     - every block extracted
    * - supply_rejection
      - ≥ 30 dB
-     - 55.44
+     - 57.19
      -
      -
      -
-     - 25.44 dB
-     - core and bank extracted, the rest schematic
+     - 27.19 dB
+     - every block extracted
    * - comparator_offset
      - ≤ 4 mV
-     - 2.798
+     - 2.383
      -
      -
      -
-     - 1.202 mV
-     - core and bank extracted, the rest schematic
+     - 1.617 mV
+     - the project's own extraction
    * - model_agreement
      - ≤ 1 dB
-     - 0.048
+     - 0.047
      - 0.052
      - 0.051
      - 0.037
@@ -135,11 +135,11 @@
      - model
    * - calibration_residual
      - ≤ 1 dB
-     - 0.474
-     - 0.561
-     - 0.464
-     - 0.482
-     - 0.439 dB
+     - 0.57
+     - 0.639
+     - 0.51
+     - 0.488
+     - 0.361 dB
      - model
    * - logic_bench
      - ≤ 0
@@ -188,10 +188,10 @@
      - 2.762e-06
      - 2.762e-06
      - 0.04999 dB
-     - core and bank extracted, the rest schematic
+     - every block extracted
    * - model_tolerance
      - ≤ 0.2 dB
-     - 0.048
+     - 0.047
      - 0.052
      - 0.051
      - 0.037
@@ -199,84 +199,84 @@
      - model
    * - common_mode_stability_ground
      - ≥ 1
-     - 1.003
-     - 1.002
-     - 1.002
      - 1.004
-     - 0.0021
-     - core and bank extracted, the rest schematic
+     - 1.002
+     - 1.003
+     - 1.005
+     - 0.0024
+     - every block extracted
    * - stability_ground
      - ≥ 1
      - 1.003
-     - 1.003
+     - 1.002
      - 1.002
      - 1.004
-     - 0.0024
-     - core and bank extracted, the rest schematic
+     - 0.0022
+     - every block extracted
    * - mode_step_01
      - ≤ 0.5 dB
-     - -0.0007253
-     - 0.03907
-     - 0.04698
-     - -0.01503
-     - 0.453 dB
-     - core and bank extracted, the rest schematic
+     - 0.002575
+     - -0.005325
+     - 0.04958
+     - -0.01263
+     - 0.4504 dB
+     - every block extracted
    * - mode_step_10
      - ≤ 0.5 dB
-     - 0.0052
-     - 0.0699
-     - 0.049
-     - -0.0281
-     - 0.4301 dB
-     - core and bank extracted, the rest schematic
+     - 0.0109
+     - -0.0068
+     - 0.0534
+     - -0.0237
+     - 0.4466 dB
+     - every block extracted
    * - mode_step_11
      - ≤ 0.5 dB
-     - -0.0032
-     - 0.0716
-     - -0.0279
-     - -0.0642
-     - 0.4284 dB
-     - core and bank extracted, the rest schematic
+     - 0.0043
+     - -0.0271
+     - -0.0228
+     - -0.0583
+     - 0.4957 dB
+     - every block extracted
    * - mode_input_match
      - ≤ -7 dB
-     - -13.52
-     - -12.97
-     - -13.58
-     - -14.19
-     - 5.974 dB
-     - core and bank extracted, the rest schematic
+     - -13.49
+     - -12.82
+     - -13.55
+     - -14.16
+     - 5.817 dB
+     - every block extracted
    * - mode_noise_figure
      - ≤ 6 dB
-     - 5.093
-     - 5.855
-     - 4.238
-     - 4.173
-     - 0.1455 dB
-     - core and bank extracted, the rest schematic
+     - 5.094
+     - 5.843
+     - 4.239
+     - 4.174
+     - 0.1567 dB
+     - every block extracted
    * - mode_phase_spread
      - ≤ 10 deg
-     - 5.624
-     - 5.6
-     - 4.385
-     - 5.2
-     - 4.376 deg
-     - core and bank extracted, the rest schematic
+     - 5.611
+     - 5.774
+     - 4.372
+     - 5.195
+     - 4.226 deg
+     - every block extracted
    * - mode_code
      - ≤ 0.3 dB
      - 0
+     - 0.087
      - 0
-     - 0
-     - 0.0288
-     - 0.2712 dB
-     - core and bank extracted, the rest schematic
+     - 0.0145
+     - 0.213 dB
+     - every block extracted
    * - mode_supply_rejection
      - ≥ 30 dB
-     - 51.74
+     - 49.49
      -
      -
      -
-     - 21.74 dB
-     - core and bank extracted, the rest schematic
+     - 19.49 dB
+     - every block extracted
    * - mode_change_to_11
      - ≤ 50 ns
      -
@@ -284,7 +284,7 @@
      - 6.25
      -
      - 43.75 ns
-     - core and bank extracted, the rest schematic
+     - every block extracted
    * - mode_change_to_00
      - ≤ 50 ns
      -
@@ -292,7 +292,7 @@
      - 6.25
      -
      - 43.75 ns
-     - core and bank extracted, the rest schematic
+     - every block extracted
 
 ``signoff/lna_core.toml``
 
@@ -384,4 +384,70 @@
      - 1.486
      - 1.441
      - 0.014 %
+     - extracted
+
+``signoff/comparator.toml``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Margin
+     - Source
+   * - comparator_offset_drawn
+     - ≤ 4 mV
+     - 2.07
+     -
+     -
+     -
+     - 1.93 mV
+     - extracted
+
+``signoff/detector.toml``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Margin
+     - Source
+   * - lose_bias
+     - ≤ 3.0 mV
+     - 2.754
+     - 2.582
+     - 2.584
+     - 2.936
+     - 0.06374 mV
+     - extracted
+
+``signoff/bias.toml``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Margin
+     - Source
+   * - input_current
+     - ≤ 6.4 mA
+     - 4.224
+     - 4.042
+     - 3.874
+     - 4.389
+     - 2.011 mA
      - extracted

@@ -707,3 +707,20 @@ pair added to a copy of the top level (not kept). The bias block now carries it 
 devices (xcsnub, 1.9 pF, and xrsnub, about 21 Ω, near the bond's characteristic impedance
 of about 20 Ω), and the drawn circuit reads 1.0027 there (``runs/ground-blocks.txt``, as
 built) and at least 1.0024 at every corner.
+
+CI time with every block drawn
+------------------------------
+
+The ``.ci/run`` of 2026-12-25 11:31 UTC (commit db5b065) passed but took 42 min 16 s,
+against 28 min 18 s with only the core and the bank drawn (commit a75bdfc). Three
+calibration transients at tt lie one after another on its path: ``make cal``, the row
+calibration_typical in the spec check, and the comparator fault's copy in the faults
+check, beside its clean twin. Each took 436 s before and 664 to 686 s now. Single
+calibrations at tt, four at a time on eight cores, read 437 s with every block from its
+schematic (``--schematic``), 537 s with every block drawn before the bias block's supply
+damping (commit b210ea9), and 664 s with it. The three new layouts thus cost about 100 s a
+transient and the damping's 21 Ω and 1.9 pF about 130 s more, although the bench's supply
+is an ideal source and the damping's node never moves; neither cost is traced yet, and
+these runs were made from the command line and not kept. The drawn blocks' own
+configurations, run one after another on two cores beside the models configuration on six,
+ended 13 min before it and are not on the path.

@@ -10,7 +10,7 @@ import tomllib
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 SOURCES = {"model": "model", "logic": "RTL", "flow": "routed layout"}
-NETLISTS = {"layout": "extracted"}
+NETLISTS = {"layout": "extracted", "configured": "the project's own extraction"}
 
 
 class TableError(Exception):

@@ -45,39 +45,39 @@ signal sees.
 ## Results
 
 Figures from the `signoff run` of each configuration in a fresh clone by `.ci/run` on
-2026-12-25 (07:05 UTC). In the whole circuit the core and the bank are extracted from their
-layouts with capacitance only, each drawn device's fingers joined by m, and the drawn core
-alone (lna_core) is extracted with resistance too. The bias, detector and comparator are
-schematics with estimated wire loads. Each
-figure is the worst over the corners tt, ss_hot, ss_cold and ff_cold unless the row is
-stated at tt, and the Where column names the corner of the worst figure. The gain step's
-and the ground's rows are the project's own.
+2026-12-25 (11:31 UTC, commit db5b065). In the whole circuit every block is extracted from
+its layout with capacitance only, each drawn device's fingers joined by m, and the drawn
+core alone (lna_core) is extracted with resistance too. Each figure is the worst over the
+corners tt, ss_hot, ss_cold and ff_cold unless the row is stated at tt, and the Where column
+names the corner of the worst figure. The gain step's, the ground's and the drawn blocks'
+own rows are the project's own. That run passed, but took 42 min 16 s against the 30
+minutes that CI aims at (section "CI time").
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
 | Calibration, cycles after reset release | ≤ 64 | 52 | every corner | cal |
-| Gain at 2.4 GHz after calibration | ≥ 20 dB | 23.89 dB (23.89 to 25.06) | ss_hot | cal |
-| Code loss against the best code | ≤ 1 dB | 0.36 dB | ss_hot | cal |
-| Supply power | ≤ 16 mW | 10.47 mW | tt | cal |
+| Gain at 2.4 GHz after calibration | ≥ 20 dB | 23.93 dB (23.93 to 25.08) | ss_hot | cal |
+| Code loss against the best code | ≤ 1 dB | 0.46 dB | tt | cal |
+| Supply power | ≤ 16 mW | 10.48 mW | tt | cal |
 | Noise figure, source at 290 K | ≤ 4 dB | 1.38 dB | ss_hot | lna |
 | Noise figure, typical (stretch) | ≤ 3 dB | 1.13 dB | tt | lna |
-| S11, 2.4 to 2.5 GHz | ≤ -7 dB | -13.5 dB | ss_hot | lna |
-| Stability, least μ from 0.1 to 20 GHz | ≥ 1 | 1.0024 | ss_cold | lna |
-| Tuning range | ≥ 8% | 8.19% | ff_cold | bank |
-| Tuning step | ≤ 1.5% | 1.40% | ss_cold | bank |
-| Supply rejection, worst of 30 samples | ≥ 30 dB | 55.4 dB | tt | psrr |
-| Comparator offset, worst of 30 samples (schematic) | ≤ 4 mV | 2.80 mV | tt | comp |
-| IIP3 (stretch) | ≥ -12 dBm | +0.33 dBm | tt | iip3 |
-| Stability, common mode, 0 to 0.5 nH from vss to the bench ground, gain 00 and 11 | ≥ 1 | 1.0021 | ss_hot, ss_cold | ground |
-| Stability, differential, 0 to 0.5 nH from vss to the bench ground, gain 00 and 11 | ≥ 1 | 1.0024 | ss_cold | ground |
-| Gain 01 against gain 00, less -2.50 dB | ±0.5 dB | +0.047 dB | ss_cold | modes |
-| Gain 10 against gain 00, less -6.02 dB | ±0.5 dB | +0.070 dB | ss_hot | modes |
-| Gain 11 against gain 00, less -12.04 dB | ±0.5 dB | +0.072 dB | ss_hot | modes |
-| S11, 2.4 to 2.5 GHz, every mode | ≤ -7 dB | -13.0 dB | ss_hot | modes |
-| Noise figure in gain 11 | ≤ 6 dB | 5.85 dB | ss_hot | modes |
-| Spread of the gain's phase over the four modes | ≤ 10° | 5.6° | tt | modes |
-| Each mode's best code above the gain-00 code | ≤ 0.3 dB | 0.029 dB | ff_cold | modes |
-| Supply rejection in gain 11, worst of 30 samples | ≥ 30 dB | 51.7 dB | tt | psrr |
+| S11, 2.4 to 2.5 GHz | ≤ -7 dB | -12.8 dB | ss_hot | lna |
+| Stability, least μ from 0.1 to 20 GHz | ≥ 1 | 1.0022 | ss_hot | lna |
+| Tuning range | ≥ 8% | 8.18% | ff_cold | bank |
+| Tuning step | ≤ 1.5% | 1.39% | ss_cold | bank |
+| Supply rejection, worst of 30 samples | ≥ 30 dB | 57.2 dB | tt | psrr |
+| Comparator offset, worst of 30 samples | ≤ 4 mV | 2.38 mV | tt | comp |
+| IIP3 (stretch) | ≥ -12 dBm | +0.52 dBm | tt | iip3 |
+| Stability, common mode, 0 to 0.5 nH from vss to the bench ground, gain 00 and 11 | ≥ 1 | 1.0024 | ss_hot | ground |
+| Stability, differential, 0 to 0.5 nH from vss to the bench ground, gain 00 and 11 | ≥ 1 | 1.0022 | ss_hot | ground |
+| Gain 01 against gain 00, less -2.50 dB | ±0.5 dB | +0.050 dB | ss_cold | modes |
+| Gain 10 against gain 00, less -6.02 dB | ±0.5 dB | +0.053 dB | ss_cold | modes |
+| Gain 11 against gain 00, less -12.04 dB | ±0.5 dB | -0.058 dB | ff_cold | modes |
+| S11, 2.4 to 2.5 GHz, every mode | ≤ -7 dB | -12.8 dB | ss_hot | modes |
+| Noise figure in gain 11 | ≤ 6 dB | 5.84 dB | ss_hot | modes |
+| Spread of the gain's phase over the four modes | ≤ 10° | 5.8° | ss_hot | modes |
+| Each mode's best code above the gain-00 code | ≤ 0.3 dB | 0.087 dB | ss_hot | modes |
+| Supply rejection in gain 11, worst of 30 samples | ≥ 30 dB | 49.5 dB | tt | psrr |
 | Envelope within 0.1 dB after the enables step, 111 to 000 and back | ≤ 50 ns | 6.3 and 6.3 ns | ss_cold | mode_change |
 | Core noise figure, drawn core alone with resistance (lna_core) | ≤ 4 dB | 1.50 dB | ss_hot | core |
 | Core gain, drawn core alone with resistance (lna_core, own row) | ≥ 20 dB | 24.11 dB | ss_hot | core |
@@ -87,40 +87,45 @@ and the ground's rows are the project's own.
 | Core S11 in gain 11, drawn core alone with resistance (lna_core, own row) | ≤ -7 dB | -13.8 dB | ss_hot | core |
 | Tuning range, drawn bank alone (cap_bank) | ≥ 8% | 8.74% | ff_cold | bank |
 | Tuning step, drawn bank alone (cap_bank, own row) | ≤ 1.5% | 1.486% | ss_cold | bank |
+| Comparator offset, drawn comparator alone, one instance a finger, worst of 30 samples (comparator) | ≤ 4 mV | 2.07 mV | tt | comp |
+| Lose bias, drawn detector alone (detector, own row) | 0.8 to 3.0 mV | 2.58 to 2.94 mV | ss_hot, ff_cold | detector |
+| Input device current, drawn bias alone (bias, own row) | 3.78 to 6.4 mA | 3.87 to 4.39 mA | ss_cold, ff_cold | bias |
 | Model against transistors, gain at 2.4 GHz, every code | ≤ 1 dB | 0.052 dB | ss_hot | model |
 | Model against transistors, the model's own tolerance (own row) | ≤ 0.2 dB | 0.052 dB | ss_hot | model |
-| Calibration residual, 200 tank shifts, offset within ±4 mV, model | ≤ 1 dB | 0.56 dB | ss_hot | model |
+| Calibration residual, 200 tank shifts, offset within ±4 mV, model | ≤ 1 dB | 0.64 dB | ss_hot | model |
 | Logic testbench, failed checks over 191 cases | 0 | 0 | | logic |
 | Logic reset test, unknown outputs | 0 | 0 | | logic |
 | Logic flow, detailed-route violations | 0 | 0 | | flow |
 | Logic flow, worst slack at the slow Liberty corner | ≥ 0 ns | 0.336 ns (setup, from win) | slow | flow |
 | Logic flow, worst slack at the fast Liberty corner | ≥ 0 ns | 0.133 ns (hold) | fast | flow |
 
-The chosen codes were 5, 1, 2 and 9 at tt, ss_hot, ss_cold and ff_cold, within 0.36 dB of
-the best code at each; the model chose 5, 2, 2 and 10 (doc/datasheet.rst, Model). The
-supply rejection's samples run on the joined netlists, which give the m copies of a device
-one draw of width and length and so overstate the halves' mismatch; before the cascode
-split the stock extraction's worst sample read 66.0 dB against 64.7 dB joined
-(runs/extraction.txt). The center-tapped tank coil cuts the supply's coupling into each
-side to about -19 dB, and the rejection is set by the halves' difference. Every
-configuration ends SIGNOFF PASS. Both drawn blocks pass the kit's DRC with no error and
-match their schematics in LVS, and layout/rules.py finds no LU.b or wide-metal spacing
-violation on either. The five planted faults are caught: the inverted comparator output
+The chosen codes were 4, 1, 2 and 9 at tt, ss_hot, ss_cold and ff_cold, within 0.46 dB of
+the best code at each; the model chose 5, 2, 2 and 9 (doc/datasheet.rst, Model). At tt the
+search stops two codes below the best, where the schematic comparator had ended on it: the
+drawn comparator carries 0.27 to 0.35 mV of offset against a win from its layout, which
+stands in signoff/pending. The supply rejection's samples run on the joined netlists, which
+give the m copies of a device one draw of width and length and so overstate the halves'
+mismatch; before the cascode split the stock extraction's worst sample read 66.0 dB against
+64.7 dB joined (runs/extraction.txt). The center-tapped tank coil cuts the supply's
+coupling into each side to about -19 dB, and the rejection is set by the halves'
+difference. Every configuration ends SIGNOFF PASS but the detector's, which ends SIGNOFF
+OPEN on one row whose reason starts with 'tool:': signoff's LVS cannot read the kit's
+isolbox, and the kit's KLayout deck matches the drawn well in its place (`make
+isolbox-lvs`). Every drawn block passes the kit's DRC with no error, and layout/rules.py
+finds no LU.b or wide-metal spacing violation on any. The five planted faults are caught:
+the inverted comparator output, carried through the comparator's schematic and layout,
 fails calibration_typical (the search never ends on a code within 1 dB of the best, so no
-cycle count is printed), a lose-bias capacitor entered ten times too wide fails the model's
-calibration_residual (5.4 to 8.1 dB, with a decision threshold of 155 to 166 mV), a logic
-that stores no code after code 0 fails logic_bench (1947 failed checks), the first enable
-copied to all three of the core's enable ports fails mode_step_01 (-9.5 to -9.6 dB), and a
-missing via between one of the core's cascode gate lines and its segments fails LVS. The
-inverted comparator was also tried on the comp deck: there it leaves the decision-time
-measure with nothing to find, so the run is void rather than a failed row, and the fault
-stays on the calibration. The comparator offset is the worst over held levels of 0.74, 0.9
-and 1.06 V, which span what the corners produce. Mu stays above 1 only narrowly near
-20 GHz, where both ports are nearly lossless reactances, and doc/input_network.rst shows
-that feedback does not set that margin. The IIP3 fell from +3.6 to +0.33 dBm with the
-gain step's common-mode damping, most of it from the source coils' common return
-(doc/design_notes.rst, "Common mode unstable on a package's ground"). doc/datasheet.rst
-gives every row at every corner.
+cycle count is printed), a lose-bias capacitor drawn ten times too wide fails the model's
+calibration_residual (5.3 to 8.1 dB), a logic that stores no code after code 0 fails
+logic_bench (1947 failed checks), the first enable copied to all three of the core's enable
+ports fails mode_step_01 (-9.5 to -9.6 dB), and a missing via between one of the core's
+cascode gate lines and its segments fails LVS. The comparator offset is the worst over held
+levels of 0.74, 0.9 and 1.06 V, which span what the corners produce. Mu stays above 1 only
+narrowly near 20 GHz, where both ports are nearly lossless reactances, and
+doc/input_network.rst shows that feedback does not set that margin. The IIP3 fell from +3.6
+to +0.52 dBm with the gain step's common-mode damping, most of it from the source coils'
+common return (doc/design_notes.rst, "Common mode unstable on a package's ground").
+doc/datasheet.rst gives every row at every corner.
 
 ![calibration at tt](doc/cal_tt.png)
 
@@ -313,23 +318,25 @@ the stored code then sets the slow corner's slack. Both corners
 use the flow's one nominal parasitic extraction, because the platform's extraction rules
 have only one corner.
 
+### CI time
+
 Wall time of each bench run (one ngspice thread each), read from the run folders of the
-same `.ci/run`, with up to 9 runs at a time on 8 cores: cal 7.5 to 7.7 min per corner on
-the joined extraction (its transient 436 to 455 s), lna 10 to 12 s, ground 17 to 22 s,
-modes 14 to 15 s, mode_change 63 s at ss_cold, psrr 9 to 13 s and comp 24 to 28 s per
-sample (30 samples each), iip3 2.7 min, model 123 to 129 s per corner, logic 9 s and flow
-1.7 min. The spec rows of holdtune took 10.0 min and its planted faults 10.1 min, the
-faults run together: the comparator fault's calibration 7.4 min and the lose-bias
-capacitor's model runs 10.1 min, each model bench there searching for a decision threshold
-near 160 mV. `make cal` took 8 min (its transient 436 s), and `make test` 20 min 17 s,
-nearly all of it the signoff runs. In all, `.ci/run` took 28 min 18 s of wall time in a
-fresh clone of commit a75bdfc with an empty HOME and the machine otherwise idle, within the
-30 minutes that CI aims at; the run before it, with the enables' step judged at every
-corner, the modes deck searching two codes either side and six cores for the models
-configuration, took 30 min 15 s. With each finger its own transistor, the calibration
-transient had taken 25 to 27 min a corner and CI 56 min (doc/design_notes.rst,
-"Calibration transient on the extracted blocks"). The recorded calibration runs take about
-5 to 7 min each on the schematic blocks.
+`.ci/run` of 2026-12-25 11:31 UTC (commit db5b065), with the models configuration on six
+cores and the drawn blocks' configurations one after another on two: cal 11.3 to 11.4 min
+per corner on the joined extraction (its transient 679 to 686 s), lna 14 to 20 s, ground
+20 to 33 s, modes 19 to 27 s, mode_change 91 s at ss_cold, psrr 11 to 19 s and comp 13 to
+18 s per sample (30 samples each), iip3 4.4 min and model 2.9 to 3.2 min per corner. The
+spec rows of holdtune took 15.5 min and its planted faults 13.4 min, the comparator fault's
+and its clean copy's calibrations the longest. The drawn blocks' configurations took
+16 min in all, the comparator's 30 samples on its own extraction 9.1 min of it. `make cal`
+took 12.4 min (its transient 664 s), and `make test` 29.9 min. In all, `.ci/run` took
+42 min 16 s of wall time in a fresh clone with an empty HOME and the machine otherwise
+idle, 12 minutes over the 30 that CI aims at. Three calibration transients lie one after
+another on its path (`make cal`, the row calibration_typical and the comparator fault),
+and each grew from 436 s, with the core and bank the only drawn blocks (commit a75bdfc,
+28 min 18 s in all), to 664 to 686 s with every block drawn. That growth is not traced
+yet (doc/design_notes.rst, "CI time with every block drawn"). The recorded calibration runs
+take about 5 to 7 min each on the schematic blocks.
 
 ## Documents
 
