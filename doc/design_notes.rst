@@ -720,7 +720,8 @@ calibrations at tt, four at a time on eight cores, read 437 s with every block f
 schematic (``--schematic``), 537 s with every block drawn before the bias block's supply
 damping (commit b210ea9), and 664 s with it. The three new layouts thus cost about 100 s a
 transient and the damping's 21 Ω and 1.9 pF about 130 s more, although the bench's supply
-is an ideal source and the damping's node never moves; neither cost is traced yet, and
-these runs were made from the command line and not kept. The drawn blocks' own
+is an ideal source and the damping's node never moves. With the damping in place, the
+comparator's schematic in place of its layout gave 536 s and the detector's 571 s. Neither
+cost is traced yet, and these runs were made from the command line and not kept. The drawn blocks' own
 configurations, run one after another on two cores beside the models configuration on six,
 ended 13 min before it and are not on the path.
