@@ -268,7 +268,7 @@ simulated (``tests/test_model.py``).
 The calibration residual replays the search over 200 tank shifts drawn uniformly within
 ±8% (seed 2024), each with the offset at 17 values from -4 to +4 mV, and gives the worst
 loss against the best code. The table gives the fitted parameters and the figures at each
-corner, on the extracted core and bank, with the chosen code and code loss of the cal
+corner, with every block extracted, with the chosen code and code loss of the cal
 transient at the same corner beside the model's.
 
 .. include:: datasheet_model.rst

@@ -129,9 +129,9 @@ doc/datasheet.rst gives every row at every corner.
 
 ![calibration at tt](doc/cal_tt.png)
 
-Code, held levels and decision against time in the whole-circuit transient at tt on the
-extracted core and bank (fingers joined by m), made by scripts/plot_cal.py from the
-transient of `make cal` in the same `.ci/run`. Both branches follow the envelope in reset. The common-mode dips at each
+Code, held levels and decision against time in the whole-circuit transient at tt with every
+block extracted (fingers joined by m), made by scripts/plot_cal.py from the transient of
+`make cal` in the same `.ci/run`. Both branches follow the envelope in reset. The common-mode dips at each
 decision are the comparator's kickback on the hold capacitors, which both branches share.
 
 ## Blocks
@@ -198,7 +198,7 @@ also needs rsync and patch. The Makefile makes
 its own Python environment in build/venv from requirements.txt (numpy, scipy, scikit-rf,
 matplotlib and pytest) and puts it first on the path.
 
-    make cal     # whole-circuit calibration at tt on the extracted core and bank: each step, the chosen code and its gain
+    make cal     # whole-circuit calibration at tt on the extracted blocks: each step, the chosen code and its gain
     make test    # unit tests, the layout rule script and the isolated well's LVS on the drawn blocks, then signoff run on every configuration
 
 `make cal` leaves the transient in build/ and a plot of code, vnew, vbest and win against
