@@ -721,7 +721,10 @@ schematic (``--schematic``), 537 s with every block drawn before the bias block'
 damping (commit b210ea9), and 664 s with it. The three new layouts thus cost about 100 s a
 transient and the damping's 21 Ω and 1.9 pF about 130 s more, although the bench's supply
 is an ideal source and the damping's node never moves. With the damping in place, the
-comparator's schematic in place of its layout gave 536 s and the detector's 571 s. Neither
-cost is traced yet, and these runs were made from the command line and not kept. The drawn blocks' own
+comparator's schematic in place of its layout gave 536 s and the detector's 571 s, and the
+bias block's schematic, damping included, 496 s, or 509 s with an ideal 21 Ω in place of
+the rsil, so the cost lies in the drawn bias block's extraction around the damping rather
+than in the resistor's model. Neither cost is traced further yet, and these runs were made
+from the command line and not kept. The drawn blocks' own
 configurations, run one after another on two cores beside the models configuration on six,
 ended 13 min before it and are not on the path.
