@@ -230,7 +230,7 @@ ground-blocks: $(VENV)/installed $(LAYOUTS) $(JOINED)
 	for block in $(GROUND_BLOCKS); do \
 	  awk -v block=$$block '/^\[\[cell\]\]$$/ { held = $$0; next } \
 	    held != "" { if ($$0 == "name = \"" block "\"") skip = 1; else print held; held = "" } \
-	    skip && /^$$/ { skip = 0; next } !skip { print }' signoff/holdtune.toml \
+	    skip && /^$$/ { skip = 0; next } !skip { print }' build/ground-blocks/before/signoff/holdtune.toml \
 	    > build/ground-blocks/before/signoff/without-$$block.toml; \
 	  ! grep -A1 '^\[\[cell\]\]$$' build/ground-blocks/before/signoff/without-$$block.toml \
 	    | grep -q "name = \"$$block\"" || exit 1; \
