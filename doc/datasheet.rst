@@ -9,10 +9,13 @@ calibration logic steps the bank through all 16 codes with a -25 dBm tone at the
 source-follower envelope detector holds the level of each code on a new branch, a
 StrongARM comparator compares it with the best level held so far, and the bank is left on
 the code of highest gain. Every comparison is biased against a win by a lose bias, set by
-the rules' least MIM against the 1 pF hold, so that a new level must beat the held best by
-2.4 to 2.7 mV through the branches and the comparator. A comparator offset at the
-specification's 4 mV limit can move a decision by more than that, both ways; the section
-Model says what it can do to the chosen code.
+the rules' least MIM against the 1 pF hold. In a single decision fired from reset, a new
+level must beat the held best by 2.4 to 2.7 mV through the branches and the comparator
+(``make decide``, ``runs/decide.txt``). In the search, each decision's kickback lifts the
+held best after it samples, so a new level must beat it by more; no run of the project
+measures by how much. A comparator offset at the specification's 4 mV limit can move a
+decision by more than the single decision's threshold, both ways; the section Model says
+what it can do to the chosen code.
 
 The IP contains the analog top level ``holdtune`` (``circuits/holdtune.spice``) and the
 calibration logic ``holdtune_cal`` (``rtl/holdtune_cal.sv``). Every block is drawn, and
@@ -162,14 +165,20 @@ in all (520 ns at 100 MHz).
 
 In reset both branches follow the envelope, so the search starts from the level of the
 reset code whatever the held capacitors carried. The bank settles within a cycle of a code
-change, and the held levels within 9 ns at every corner. Power-up must allow the gate feeds
-to settle first: rst_n is released at least 0.55 µs after vdd and iref are applied.
+change. In the detector deck, where two small gates stand in for the comparator's inputs
+and nothing fires, the held levels settle within 9 ns of a 20 mV step at every corner
+(``make detector``, ``runs/detector.txt``). After a decision, the comparator's kickback
+keeps the held levels moving by millivolts for a cycle or more: each decision pulls both
+holds down, and they creep back while the best branch samples and after it holds.
+Power-up must allow the gate feeds to settle first: rst_n is released at least 0.55 µs
+after vdd and iref are applied.
 
 .. image:: cal_tt.png
 
-The calibration transient at tt on the schematic blocks, made by ``scripts/plot_cal.py``
-from the transient of ``make cal``. The code, the held levels vnew and vbest, and the
-decision are shown against time.
+The calibration transient at tt with every block extracted (fingers joined by m), made by
+``scripts/plot_cal.py`` from the transient of ``make cal`` in ``.ci/run`` of 2026-12-25
+11:31 UTC. The code, the held levels vnew and vbest, and the decision are shown against
+time; the dips of both held levels at each decision are the comparator's kickback.
 
 Rows of the specification
 -------------------------
@@ -244,10 +253,12 @@ detector with tone levels from 16 to 32 dB of gain: code k replaces the held bes
 
    L_k - (L_b - D t_kb) > V_th - V_os
 
-with V_th the decision threshold through both branches and the comparator firing in the
-search's own timing (``benches/decide.sp``), D the drift of the best hold over a search,
+with V_th the decision threshold through both branches and the comparator for one decision
+fired from reset (``benches/decide.sp``), D the drift of the best hold over a search,
 the comparator held in precharge (``benches/model/droop.sp``), t_kb the time since the best
-was sampled, and V_os the comparator's offset, positive in a win's favour.
+was sampled, and V_os the comparator's offset, positive in a win's favour. The threshold
+that the search meets is larger than V_th, because each decision's kickback lifts the held
+best after it samples, and the model does not take that; no run of the project measures it.
 
 Every parameter comes from a block run at the same corner in the model bench
 (``scripts/model_bench.py``): the drawn core's port currents with each port driven alone
@@ -277,27 +288,28 @@ The model's gain agrees with the transistors' within 0.03 to 0.06 dB at every co
 corners and crossings (``make lose-bias``, ``runs/lose-bias.txt``); the worst code is code 0
 or 15, at the ends of the bank. The cal transient ends on the model's choice at ss_cold and
 ff_cold and one code below it at tt and ss_hot, 0.46 and 0.33 dB from the best code where
-the model's choice is within 0.09 dB. Near the peak the transient's held levels of
-neighbouring codes lie closer than the model's detector transfer puts them, by about
-0.5 mV on the schematic blocks, and the drawn comparator's own offset of about 0.3 mV
-against a win adds to the threshold that the transient meets; at tt it stops two codes
+the model's choice is within 0.09 dB. The part that the model misses is the search's
+threshold, larger than V_th as said above, so that near the peak a new level in the
+transient must beat the held best by more than the model asks. The drawn comparator's own
+offset of about 0.3 mV against a win adds to that; at tt the transient stops two codes
 below the best, where the comparator's schematic had ended on it (``signoff/pending``,
-comparator-systematic-offset). Both lie well inside the ±4 mV of offset that the residual
-sweeps.
+comparator-systematic-offset and search-threshold).
 
-What an offset at the limit can do: with the threshold at 2.4 to 2.7 mV, an offset of
-+4 mV in a win's favour lets a code whose level is up to about 1.5 mV (0.1 dB at 12 to
-15 mV/dB) below the held best take its place, so past the peak a run of such wins can walk
-the held code down; an offset of -4 mV raises the threshold to about 6.5 mV (0.5 dB), so
-the search can stop that far below the peak. The model's worst over the shifts and offsets
-is 0.64 dB, with the offset at -4 mV. On the transistors, with +4 and -4 mV injected at the
-comparator's input by a patch applied to a copy of the tree, the calibration ended within
-0.84 dB of the best code at every corner and crossing (``make offset-limit``,
-``runs/offset-limit.txt``, every block extracted). The worst, at ff_hot_low with -4 mV,
-stopped three codes below the peak where the model's residual is 0.60 dB, because the
-transient puts neighbouring codes' held levels closer than the model does. The lose bias
-is where the model's scan (``make lose-bias``) puts the least worst residual within about
-1.75 mV: the least, 0.51 dB, would need a capacitor under half the rules' least MIM.
+What an offset at the limit can do, worked from the single decision's threshold of 2.4 to
+2.7 mV: an offset of +4 mV in a win's favour lets a code whose level is up to about 1.5 mV
+(0.1 dB at 12 to 15 mV/dB) below the held best take its place, so past the peak a run of
+such wins can walk the held code down; an offset of -4 mV raises the threshold to about
+6.5 mV (0.5 dB), so the search can stop that far below the peak. The model's worst over the
+shifts and offsets, with the same threshold, is 0.64 dB, with the offset at -4 mV. The
+search's own threshold is larger, so an offset against a win costs more than these figures
+say, and the residual is not a bound on it. On the transistors, with +4 and -4 mV injected
+at the comparator's input by a patch applied to a copy of the tree, on nominal devices at
+the four corners and the three crossings, the calibration ended within 0.84 dB of the best
+code (``make offset-limit``, ``runs/offset-limit.txt``, every block extracted); that is what
+those runs gave, not a bound. The worst, at ff_hot_low with -4 mV, stopped three codes below
+the peak where the model's residual is 0.60 dB. The lose bias is where the model's scan
+(``make lose-bias``) puts the least worst residual within about 1.75 mV: the least,
+0.51 dB, would need a capacitor under half the rules' least MIM.
 
 .. image:: gain_codes.png
 
@@ -342,7 +354,8 @@ extraction, where every finger draws its own mismatch.
        held levels
      - 1.76 and 1.84 mV
      - ``make comp-corners``
-   * - Decision threshold through the detector and comparator, 30 samples
+   * - Decision threshold through the detector and comparator, one decision from reset,
+       30 samples
      - 0.63 to 3.74 mV at ss_hot, 0.54 to 4.02 mV at ff_cold
      - ``make decide-mismatch``
    * - Calibration at ss_hot on samples 1 to 18
@@ -359,14 +372,14 @@ case, and ff at 1.26 V and 85 °C with passives at their worst case. Every row h
 The gain is 24.1 to 24.8 dB, the noise figure at most 1.37 dB, S11 at most -12.9 dB, the
 least μ 1.0020 (common mode 1.0021 with 0 to 0.5 nH of ground), the tuning range at least
 8.13% with a top step of at most 1.40%, the gain steps within 0.08 dB of their nominal, and
-the decision threshold 2.43 to 2.70 mV, every block drawn. The calibration ended in 52
-cycles within 0.40 dB of the best code on the schematic blocks (``make crossings-cal``,
-before the comparator, detector and bias were drawn), and ends within 0.84 dB with
-±4 mV injected on the drawn ones (``make offset-limit``). At ff and 85 °C the detector's
-slope falls to 11.4 mV/dB, outside the detector's own target. The detector deck's gate
-stand-ins read a droop of up to 2.1 mV over 640 ns there, but with the comparator itself on
-the holds the hot hold rises by at most 0.6 mV over a search, against a win, and the model
-takes that drift.
+the decision threshold of one decision from reset 2.43 to 2.70 mV, every block drawn. The
+calibration ended in 52 cycles within 0.40 dB of the best code on the schematic blocks
+(``make crossings-cal``, before the comparator, detector and bias were drawn), and within
+0.84 dB with ±4 mV injected on the drawn ones (``make offset-limit``). At ff and 85 °C the
+detector's slope falls to 11.4 mV/dB, outside the detector's own target. The detector
+deck's gate stand-ins read a droop of up to 2.1 mV over 640 ns there, but with the
+comparator itself on the holds the hot hold rises by at most 0.6 mV over a search, against
+a win, and the model takes that drift.
 
 Layout
 ------
@@ -437,6 +450,8 @@ The ripple on the envelope node is 0.86 to 1.41 mV against the detector's target
 although the held level carries at most 0.31 mV. The detector's slope misses its own target
 of 12 mV/dB at ss_hot by 0.01 mV/dB and at ff and 85 °C at 11.4 mV/dB, and the droop with
 the deck's gate stand-ins misses its 1 mV target at ff_cold (1.08 mV); the model carries
-each corner's slope and drift, and its residual is at most 0.64 dB. The lose bias sits
-1.75 mV above the model's least worst residual (0.64 against 0.51 dB), because the rules'
-least MIM is over twice the capacitor that the least would need.
+each corner's slope and drift, and its residual, with the threshold of one decision from
+reset, is at most 0.64 dB. The lose bias sits 1.75 mV above the model's least worst
+residual (0.64 against 0.51 dB), because the rules' least MIM is over twice the capacitor
+that the least would need. The threshold that the search meets is larger than that of one
+decision from reset, and no run of the project measures it (search-threshold).

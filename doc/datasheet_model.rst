@@ -154,7 +154,7 @@
      - 12.2
      - 14.9
      - 14.5
-   * - Decision threshold, branches and comparator (mV)
+   * - Decision threshold, one decision from reset (mV)
      - 2.55
      - 2.45
      - 2.43

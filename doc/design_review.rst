@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work against the specification and its locked limits,
 and the first cut of the whole circuit was reviewed again once it stood as schematic
-transistors (rows RV1 to RV8), the signed-off IP once more (rows RV9 to RV12), and the
-joined extraction with the rc core (row RV13). The plan of the modes beyond the
+transistors (rows RV1 to RV8), the signed-off IP once more (rows RV9 to RV12), the
+joined extraction with the rc core (row RV13) and the five drawn blocks (row RV15; that
+review's RV14 and RV16 are not in this table yet). The plan of the modes beyond the
 specification, a gain step and a second band, was reviewed before their design (rows M1 to
 M5); M4 and M5 belong to the second band, which is not built yet. Each
 finding below was worked as a concrete failing case, and the plan or the circuit was
@@ -30,8 +31,8 @@ still missing is also listed in ``signoff/pending``.
      - Every comparison is biased against a win by a lose bias, set by a capacitor ratio
        in the detector's new branch. It was first 5 mV, so that a false win could not lower
        the hold; since RV10 it is the rules' least MIM, about 2 mV, so a false win at the
-       offset limit can lower the hold by up to about 2 mV a code, and the residual bounds
-       what that costs.
+       offset limit can lower the hold by up to about 2 mV a code, and the residual,
+       worked from one decision's threshold from reset, estimates what that costs.
      - Row calibration_residual of the model bench: the search replayed over 200 tank
        shifts within ±8% with the offset at 17 values from -4 to +4 mV and the lose bias as
        built, worst loss 0.48 to 0.64 dB over the corners and crossings
@@ -243,8 +244,9 @@ still missing is also listed in ``signoff/pending``.
        guards against.
      - medium
      - The lose-bias capacitor is the rules' least MIM square (2.1 fF, 1.14 µm), which
-       puts the threshold through the branches and comparator at 1.8 to 2.1 mV on the
-       schematic blocks and 2.4 to 2.7 mV with every block drawn, whose lose plate adds
+       puts the threshold of one decision from reset through the branches and comparator
+       at 1.8 to 2.1 mV on the schematic blocks and 2.4 to 2.7 mV with every block drawn,
+       whose lose plate adds
        0.39 fF to vnew. The
        equation model's scan over the lose bias, with the offset anywhere within ±4 mV and
        each corner's drift, gave 0.58 dB as built against 0.97 dB with the 4.6 fF
@@ -323,6 +325,12 @@ still missing is also listed in ``signoff/pending``.
        change at a time, and the drawn core with each part of the damping taken out.
        ``make split`` (``runs/split.txt``): noise figure, gain, S11 and μ in gain 00
        beside the core before the split, at every corner.
+   * - RV15
+     - Each decision's kickback lifts the held best after it samples, so the search's
+       threshold exceeds the decide deck's, taken from reset.
+     - high
+     - Open; the documents give the decide deck's figure as one decision's.
+     - None yet (``signoff/pending``, search-threshold).
    * - M1
      - A mode change moves up to six gate lines between vss and the cascode gate rail; on
        the 10 kΩ feed the rail would dip to about 0.63 V and settle in 100 to 200 ns, and

@@ -270,7 +270,7 @@ class Detector:
     """Envelope level against the gain that sets the tone on the outputs, the decision threshold and the droop."""
     gain_db: np.ndarray
     level: np.ndarray
-    threshold: float              # venv gap that a new level needs to win, comparator and branches included
+    threshold: float              # venv gap to win one decision from reset, branches and comparator included
     droop: float = 0.0            # fall of the best hold, V/s, in favour of a win
 
     def __post_init__(self):

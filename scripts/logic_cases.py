@@ -11,7 +11,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 CODES = 16
-# the decision threshold through the branches and comparator, 1.8 to 2.1 mV (runs/decide.txt)
+# of the order of the decision threshold through the branches and comparator in one
+# decision from reset, 2.43 to 2.70 mV with every block drawn (runs/decide.txt)
 LOSE_BIAS_MV = 2.0
 LEVEL_AT_0_DB_MV = 600.0
 OFFSETS_MV = (-4.0, 0.0, 4.0)

@@ -47,7 +47,7 @@ ROWS = [
     ("Supply rejection with the halves' mismatch (dB), model", [("model", "model_rejection_db", ".1f")]),
     ("Search", None),
     ("Detector slope at the highest-gain code (mV/dB)", [("model", "slope_mv_db", ".1f")]),
-    ("Decision threshold, branches and comparator (mV)", [("model", "threshold_mv", ".2f")]),
+    ("Decision threshold, one decision from reset (mV)", [("model", "threshold_mv", ".2f")]),
     ("Drift of the best hold over a search (mV, + in a win's favour)", [("model", "droop_mv", "+.2f")]),
     ("Chosen code and code loss (dB), model", [("model", "model_chosen_code", "d"),
                                                ("model", "model_code_loss_db", ".3f")]),

@@ -6,17 +6,22 @@ from 1.2 V and drive a mixer load of 2 kΩ and 150 fF per side. A 4-bit binary c
 sits across the tank. After reset, a max-hold search in SystemVerilog steps through all 16
 codes with a -25 dBm tone at the input, compares the envelope of each code with the best
 one held so far, and leaves the bank on the code of highest gain. Every comparison is biased
-against a win by a lose bias, set by a capacitor ratio in the detector, so that a new level
-must beat the held best by 2.4 to 2.7 mV through the branches and the comparator
-(runs/decide.txt). The capacitor is the rules' least MIM, and the equation model's scan of
-the bias, over 200 tank shifts with the comparator offset anywhere within the
-specification's ±4 mV, gives a worst code loss of 0.64 dB as built, 0.13 dB above its least,
-which would need under half that capacitor (runs/lose-bias.txt). An offset at the limit in
-a win's favour can let a code up to about 1.5 mV (0.1 dB) below the held best take its
-place, and one against a win can stop the search up to about 6.5 mV (0.5 dB) below the
-peak. On the transistors with ±4 mV injected the calibration ended within 0.84 dB of the
-best code at every corner and crossing, worst at ff and 85 °C against a win, where the
-model gives 0.60 dB (runs/offset-limit.txt).
+against a win by a lose bias, set by a capacitor ratio in the detector. In a single
+decision fired from reset, a new level must beat the held best by 2.4 to 2.7 mV through the
+branches and the comparator (runs/decide.txt). In the search, each decision's kickback
+lifts the held best after it samples, so a new level must beat it by more; no run of the
+project measures by how much. The capacitor is the rules' least MIM. The equation model
+takes the single decision's threshold, and its scan of the bias, over 200 tank shifts with
+the comparator offset anywhere within the specification's ±4 mV, gives a worst code loss of
+0.64 dB as built, 0.13 dB above its least, which would need under half that capacitor
+(runs/lose-bias.txt). Worked from the same threshold, an offset at the limit in a win's
+favour can let a code up to about 1.5 mV (0.1 dB) below the held best take its place, and
+one against a win can stop the search up to about 6.5 mV (0.5 dB) below the peak. The
+search's threshold is larger, so an offset against a win costs more than these figures
+say. On the transistors, with ±4 mV injected on nominal devices at the four corners and the
+three crossings, the calibration ended within 0.84 dB of the best code, worst at ff and
+85 °C against a win, where the model gives 0.60 dB (runs/offset-limit.txt); that is what
+those runs gave, not a bound.
 
 The core's cascode is split into four tank segments and three vdd segments a half, so the
 gain steps by 0, -2.5, -6 and -12 dB (gain 00 to 11) with the enables en1 to en3 while
@@ -92,7 +97,7 @@ minutes that CI aims at (section "CI time").
 | Input device current, drawn bias alone (bias, own row) | 3.78 to 6.4 mA | 3.87 to 4.39 mA | ss_cold, ff_cold | bias |
 | Model against transistors, gain at 2.4 GHz, every code | ≤ 1 dB | 0.052 dB | ss_hot | model |
 | Model against transistors, the model's own tolerance (own row) | ≤ 0.2 dB | 0.052 dB | ss_hot | model |
-| Calibration residual, 200 tank shifts, offset within ±4 mV, model | ≤ 1 dB | 0.64 dB | ss_hot | model |
+| Calibration residual, 200 tank shifts, offset within ±4 mV, model with one decision's threshold from reset | ≤ 1 dB | 0.64 dB | ss_hot | model |
 | Logic testbench, failed checks over 191 cases | 0 | 0 | | logic |
 | Logic reset test, unknown outputs | 0 | 0 | | logic |
 | Logic flow, detailed-route violations | 0 | 0 | | flow |
@@ -102,8 +107,9 @@ minutes that CI aims at (section "CI time").
 The chosen codes were 4, 1, 2 and 9 at tt, ss_hot, ss_cold and ff_cold, within 0.46 dB of
 the best code at each; the model chose 5, 2, 2 and 9 (doc/datasheet.rst, Model). At tt the
 search stops two codes below the best, where the schematic comparator had ended on it: the
-drawn comparator carries 0.27 to 0.35 mV of offset against a win from its layout, which
-stands in signoff/pending. The supply rejection's samples run on the joined netlists, which
+drawn comparator carries 0.27 to 0.35 mV of offset against a win from its layout, and the
+search's threshold, which the model does not take, is larger than the single decision's;
+both stand in signoff/pending. The supply rejection's samples run on the joined netlists, which
 give the m copies of a device one draw of width and length and so overstate the halves'
 mismatch; before the cascode split the stock extraction's worst sample read 66.0 dB against
 64.7 dB joined (runs/extraction.txt). The center-tapped tank coil cuts the supply's
@@ -291,8 +297,9 @@ take the parameter code in benches/codes.inc, which every deck steps with alterp
 The model bench builds model/holdtune.py, one side of the circuit as its nodal equations,
 from block runs at the corner: the drawn core's small-signal equivalent fitted to its own
 port currents and its noise, the bank at each code, the coils, the loads and bias feeds,
-the detector's held level against gain, the decision threshold in the search's own timing
-(benches/decide.sp) and the best hold's drift over a search with the comparator in place
+the detector's held level against gain, the decision threshold of one decision fired from
+reset (benches/decide.sp), which is lower than the threshold that the search meets, and the
+best hold's drift over a search with the comparator in place
 (benches/model/droop.sp). It then compares the model's gain at 2.4 GHz with the whole
 circuit's on transistors at every code and prints the worst code's error, and replays the
 search over 200 tank shifts within ±8% (seed 2024) with the comparator offset at 17 values

@@ -53,13 +53,17 @@ wiring put on the 1 pF new hold; the plan's 4 to 6 mV was the target of the 4.6 
 capacitor before it, and the bias is now chosen by the model (section "Lose bias"). The
 deck's droop hangs two 4/0.5 µm gates with source and drain at ground on the holds; with
 the comparator itself on them, the model bench's droop deck reads the drift of a search
-(section "Lose bias").
+(section "Lose bias"). The comparator never fires in this deck, so the settling is that of
+holds that no decision has kicked.
 
 ## Decision threshold
 
 `make decide` gives the threshold of the held new level against the held best, as the
 difference of their venv levels, through the real detector branches and comparator, on
-nominal devices, at the corners and the crossings. `make decide-mismatch` repeats it on 30
+nominal devices, at the corners and the crossings. The deck fires the comparator once, from
+reset, so neither hold carries an earlier decision's kickback; in the search each decision's
+kickback lifts the held best after it samples, so the threshold that the search meets is
+larger, and no run here measures it. `make decide-mismatch` repeats it on 30
 mismatch samples at ss_hot and ff_cold. The project's row decide_mismatch of
 runs/recorded.toml asks every sample to keep the threshold above zero, so that the held
 best never falls, and under 9 mV, the code-loss budget of 0.75 dB at 12 mV/dB.
@@ -104,7 +108,9 @@ bench's 200 tank shifts and 17 comparator offsets from -4 to +4 mV, with each co
 drift of the best hold over a search. The drift comes from the model bench's droop deck,
 with the comparator on the holds in its precharge: at the corners it is -0.07 to +0.24 mV,
 and at the hot crossings the hold rises, by 0.60 mV at ff_hot_low and 0.47 mV at
-ff_hot_wcs, against a win.
+ff_hot_wcs, against a win. The threshold that the scan moves is the decide deck's, of one
+decision from reset; the search's own threshold is larger (section "Decision threshold"),
+and the scan does not take that.
 
 | Threshold moved by (mV) | -3.00 | -2.00 | -1.75 | -1.50 | -1.00 | -0.50 | 0 (as built) | +1.00 | +2.00 | +2.50 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -139,15 +145,16 @@ corners and crossings. The product's netlist holds no such source.
 
 Every run ends in 52 cycles within 0.85 dB of the best code, inside the row code_loss
 (at most 1 dB). With +4 mV in a win's favour each search ends on the best code or, at
-ss_cold, on its neighbour 0.038 dB below. With -4 mV against a win a new level must beat
-the held best by about 6.4 mV, and the search stops up to three codes below the peak where
-the gain curve is flat. The worst is ff_hot_low, 0.84 dB, where the detector's slope is
-lowest (11.4 mV/dB) and the best hold rises by 0.6 mV over a search, against a win. The
-model's residual over the same offsets is at most 0.64 dB, and 0.60 dB at ff_hot_low, so
-there the transistors lose 0.24 dB more than the model, which puts neighbouring codes'
-held levels further apart than the transient does (doc/datasheet.rst, "Model"). On the
-schematic comparator, detector and bias the worst was 0.50 dB at tt; the drawn detector
-raised the threshold by about 0.6 mV.
+ss_cold, on its neighbour 0.038 dB below. With -4 mV against a win the single decision's
+threshold rises to about 6.4 mV, and the search's is larger still; the search stops up to
+three codes below the peak where the gain curve is flat. The worst is ff_hot_low, 0.84 dB,
+where the detector's slope is lowest (11.4 mV/dB) and the best hold rises by 0.6 mV over a
+search, against a win. The model's residual over the same offsets is at most 0.64 dB, and
+0.60 dB at ff_hot_low, so there the transistors lose 0.24 dB more than the model, which
+takes the single decision's threshold and not the search's larger one (doc/datasheet.rst,
+"Model"). These are the results of these runs, not a bound. On the schematic comparator,
+detector and bias the worst was 0.50 dB at tt; the drawn detector raised the threshold of
+one decision by about 0.6 mV.
 
 ## Comparator offset at the corners
 
@@ -317,7 +324,7 @@ comparator is run on nominal devices there.
 | detector settling (ns) | 6.6 | 6.9 | 7.2 |
 | droop of vbest over 640 ns, gate stand-ins (mV) | 1.58 | 0.58 | 2.06 |
 | drift of vbest over a search, comparator in place (mV, + a fall) | -0.60 | +0.18 | -0.47 |
-| decision threshold (mV) | 2.43 | 2.44 | 2.70 |
+| decision threshold, one decision from reset (mV) | 2.43 | 2.44 | 2.70 |
 | venv at the gain floor (V) | 0.943 | 0.762 | 1.060 |
 | swing per side at -25 dBm (mV) | 143 | 156 | 152 |
 | transient against AC gain (dB) | -0.022 | -0.025 | -0.019 |
