@@ -257,8 +257,8 @@ with V_th the decision threshold through both branches and the comparator for on
 fired from reset (``benches/decide.sp``), D the drift of the best hold over a search,
 the comparator held in precharge (``benches/model/droop.sp``), t_kb the time since the best
 was sampled, and V_os the comparator's offset, positive in a win's favour. The threshold
-that the search meets is larger than V_th, because each decision's kickback lifts the held
-best after it samples, and the model does not take that; no run of the project measures it.
+that the search meets is larger than V_th (see the introduction), and the model does not
+take that.
 
 Every parameter comes from a block run at the same corner in the model bench
 (``scripts/model_bench.py``): the drawn core's port currents with each port driven alone
@@ -453,5 +453,5 @@ the deck's gate stand-ins misses its 1 mV target at ff_cold (1.08 mV); the model
 each corner's slope and drift, and its residual, with the threshold of one decision from
 reset, is at most 0.64 dB. The lose bias sits 1.75 mV above the model's least worst
 residual (0.64 against 0.51 dB), because the rules' least MIM is over twice the capacitor
-that the least would need. The threshold that the search meets is larger than that of one
-decision from reset, and no run of the project measures it (search-threshold).
+that the least would need. The search's own threshold is not measured
+(search-threshold).
