@@ -345,6 +345,14 @@ and each grew from 436 s, with the core and bank the only drawn blocks (commit a
 yet (doc/design_notes.rst, "CI time with every block drawn"). The recorded calibration runs
 take about 5 to 7 min each on the schematic blocks.
 
+The last `.ci/run`, of 2026-12-26 01:33 UTC (commit 2944e71, whose circuits, layouts,
+benches and configurations are those of db5b065), in a fresh clone with the specification's
+lock beside it, an empty HOME and the machine otherwise idle, passed in 34 min 41 s of wall
+time, 4 min 41 s over the 30 that CI aims at. In it the spec rows of
+holdtune took 12.3 min and its planted faults 11.0 min, and the comparator's 30 samples on
+its own extraction 6.8 min. The figures of the section Results are those of 2026-12-25; this
+run ended on the same code at tt (code 4, 0.464 dB) and with the same verdicts.
+
 ## Documents
 
 - doc/datasheet.rst: pins, operating conditions, the sequence, every row at every corner, the model, mismatch, crossings and the drawn blocks
